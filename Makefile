@@ -1,0 +1,43 @@
+# CINTA pixel channel
+SHELL := /bin/bash
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCH ?= channel
+CORNER ?= tt
+
+.PHONY: all rtl bench test pytest signoff clean
+
+all: rtl
+	$(SIGNOFF) sim signoff/cinta.toml channel --corner tt
+
+rtl: build/rtl/cinta_cal.vvp build/rtl/cal_three.vvp
+
+build/rtl/cinta_cal.vvp: rtl/cinta_cal.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s cinta_cal -o $@ $^
+
+build/rtl/cal_three.vvp: benches/lib/cal_three.sv rtl/cinta_cal.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s cal_three -o $@ $^
+
+bench: rtl
+	$(SIGNOFF) sim signoff/cinta.toml $(BENCH) --corner $(CORNER)
+
+test: rtl pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,104 @@
+CINTA channel from power-up: calibration, test charge and photodiode exposure
+.include cells/cinta_core.spice
+.include benches/lib/photodiode.spice
+.include benches/lib/column.spice
+.include benches/lib/levels.spice
+
+.param photo_current=100e-12
+.param dark_light=0.3e-12
+
+* supply ramp, 100 us
+Vsup sup 0 pwl(0 0 100u {vdd})
+Rsup sup vdd 10
+Vgnd vss 0 0
+
+* bench levels
+Xlevels vref vcm ref_lo ref_hi inj_lo inj_hi levels
+
+* channel
+Xdut vdd vss vref in out vcm ref_lo ref_hi inj_lo inj_hi
++ rst gsw inj caz cclk trim4 trim3 trim2 trim1 trim0 cmp bias_ok cinta_core
+Xpd in vss photodiode
+Xcol vdd vss out samp col column
+
+* Light stays at the datasheet's dark limit until calibration is over, then one exposure.
+Iphoto in vss pwl(0 {dark_light} 450u {dark_light} 450.01u 0
++ 538u 0 538.01u {photo_current} 564u {photo_current} 564.01u 0)
+
+* reader clock and power-on reset
+Vclk clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 0.495u 1u)
+Rclk clk_src clk 1k
+Crst_n rst_n 0 5f
+Vrst_n rst_n_src 0 pwl(0 0 100u 0 100.005u {vdd})
+Rrst_n rst_n_src rst_n 1k
+Cclk clk 0 5f
+
+* host readout: test charge, then photodiode, both in high gain
+Vhrst hrst_src 0 pwl(0 {vdd} 464u {vdd} 464.005u 0 520u 0 520.005u {vdd} 524u {vdd} 524.005u 0)
+Rhrst hrst_src host_rst 1k
+Vhgsw hgsw_src 0 pwl(0 {vdd} 462u {vdd} 462.005u 0 520u 0 520.005u {vdd} 522u {vdd} 522.005u 0)
+Rhgsw hgsw_src host_gsw 1k
+Vhinj hinj_src 0 pwl(0 0 478u 0 478.005u {vdd} 518u {vdd} 518.005u 0)
+Rhinj hinj_src host_inj 1k
+
+* The column switch stays closed through calibration and opens only to hold a sample.
+Vsamp samp_src 0 pwl(0 {vdd} 474u {vdd} 474.005u 0 476u 0 476.005u {vdd}
++ 510u {vdd} 510.005u 0 512u 0 512.005u {vdd}
++ 534u {vdd} 534.005u 0 536u 0 536.005u {vdd}
++ 580u {vdd} 580.005u 0)
+Rsamp samp_src samp 1k
+
+* calibration logic
+aadc [clk rst_n bias_ok cmp host_rst host_gsw host_inj]
++ [d_clk d_rst_n d_bias_ok d_cmp d_host_rst d_host_gsw d_host_inj] to_logic
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
+acal [d_clk d_rst_n d_bias_ok d_cmp d_host_rst d_host_gsw d_host_inj]
++ [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_rst d_gsw d_inj d_caz d_cclk d_cal_done] cal
+.model cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cinta_cal.vvp"]
+adac [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_rst d_gsw d_inj d_caz d_cclk d_cal_done]
++ [trim4 trim3 trim2 trim1 trim0 rst gsw inj caz cclk cal_done] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=5n t_fall=5n
+Ccal_done cal_done 0 5f
+
+.csparam vhalf={vdd/2}
+.csparam vsupply={vdd}
+.csparam test_charge={cinj_design*(inj_hi_level-inj_lo_level)}
+.csparam photo_charge={photo_current*26u}
+
+.control
+set num_threads=1
+save v(out) v(col) v(cal_done) i(vsup) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+tran 20n 585u
+
+* calibration
+meas tran cal_done_s when v(cal_done)=vhalf rise=1
+let cal_done_us = cal_done_s*1e6
+meas tran t4 find v(trim4) at=450u
+meas tran t3 find v(trim3) at=450u
+meas tran t2 find v(trim2) at=450u
+meas tran t1 find v(trim1) at=450u
+meas tran t0 find v(trim0) at=450u
+let trim_code = 16*(t4 gt vhalf) + 8*(t3 gt vhalf) + 4*(t2 gt vhalf) + 2*(t1 gt vhalf) + (t0 gt vhalf)
+
+* test charge through CDS
+meas tran out_reset_on find v(out) at=463.9u
+meas tran out_reset find v(out) at=473.9u
+meas tran test_reset find v(col) at=475.5u
+meas tran test_signal find v(col) at=511.5u
+let pedestal_mv = (out_reset - out_reset_on)*1e3
+let test_step_v = test_signal - test_reset
+let test_gain_uv_e = test_step_v*1.602177e-19/test_charge*1e6
+
+* photodiode charge through CDS
+meas tran photo_reset find v(col) at=535.5u
+meas tran photo_signal find v(col) at=581.5u
+let photo_step_v = photo_signal - photo_reset
+let photo_gain_uv_e = photo_step_v*1.602177e-19/photo_charge*1e6
+
+* power while integrating
+meas tran supply_current avg i(vsup) from=538u to=579u
+let power_uw = -supply_current*vsupply*1e6
+
+print cal_done_us trim_code pedestal_mv test_step_v test_gain_uv_e photo_step_v photo_gain_uv_e power_uw
+.endc
+.end

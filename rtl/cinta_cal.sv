@@ -1,0 +1,138 @@
+// CINTA start-up calibration
+`timescale 1ns / 1ps
+
+module cinta_cal #(
+    parameter int TRIAL_CYCLES = 47,
+    parameter int GSW_OFF = 4,
+    parameter int RST_OFF = 6,
+    parameter int CAZ_OFF = 16,
+    parameter int INJ_ON = 18,
+    parameter int CCLK_ON = 42,
+    parameter int DECIDE = 46
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       bias_ok,
+    input  logic       cmp,
+    input  logic       host_rst,
+    input  logic       host_gsw,
+    input  logic       host_inj,
+    output logic [4:0] trim,
+    output logic       rst,
+    output logic       gsw,
+    output logic       inj,
+    output logic       caz,
+    output logic       cclk,
+    output logic       cal_done
+);
+
+  typedef enum logic [1:0] {
+    WAIT_BIAS,
+    TRIAL,
+    DONE
+  } state_t;
+
+  state_t     state;
+  logic [1:0] bias_sync;
+  logic [1:0] cmp_sync;
+  logic [5:0] cycle;
+  logic [2:0] bit_index;
+  logic [4:0] code;
+  logic       trial_rst;
+  logic       trial_gsw;
+  logic       trial_inj;
+  logic       trial_caz;
+  logic       trial_cclk;
+  logic [4:0] code_q;
+  logic       rst_q;
+  logic       gsw_q;
+  logic       inj_q;
+
+  // Resynchronise the analog inputs
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      bias_sync <= '0;
+      cmp_sync  <= '0;
+    end else begin
+      bias_sync <= {bias_sync[0], bias_ok};
+      cmp_sync  <= {cmp_sync[0], cmp};
+    end
+  end
+
+  // Step the search one trial at a time
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state     <= WAIT_BIAS;
+      cycle     <= '0;
+      bit_index <= 3'd4;
+      code      <= 5'b10000;
+    end else begin
+      case (state)
+        WAIT_BIAS: begin
+          if (bias_sync[1]) state <= TRIAL;
+        end
+
+        TRIAL: begin
+          if (cycle == 6'(DECIDE)) begin
+            cycle <= '0;
+
+            // A set comparator output means the step already exceeds the reference
+            if (cmp_sync[1]) code[bit_index] <= 1'b0;
+
+            if (bit_index == 3'd0) begin
+              state <= DONE;
+            end else begin
+              bit_index <= bit_index - 3'd1;
+              code[bit_index-3'd1] <= 1'b1;
+            end
+          end else begin
+            cycle <= cycle + 6'd1;
+          end
+        end
+
+        default: ;
+      endcase
+    end
+  end
+
+  // Decode the trial phases
+  always_comb begin
+    trial_rst  = cycle < 6'(RST_OFF);
+    trial_gsw  = cycle < 6'(GSW_OFF);
+    trial_caz  = cycle < 6'(CAZ_OFF);
+    trial_inj  = cycle >= 6'(INJ_ON);
+    trial_cclk = cycle == 6'(CCLK_ON);
+  end
+
+  // Register the outputs so that no decode glitch reaches the switches
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      code_q   <= '0;
+      rst_q    <= 1'b1;
+      gsw_q    <= 1'b1;
+      inj_q    <= 1'b0;
+      caz      <= 1'b1;
+      cclk     <= 1'b0;
+      cal_done <= 1'b0;
+    end else if (state == TRIAL) begin
+      code_q <= code;
+      rst_q  <= trial_rst;
+      gsw_q  <= trial_gsw;
+      inj_q  <= trial_inj;
+      caz    <= trial_caz;
+      cclk   <= trial_cclk;
+    end else if (state == DONE) begin
+      code_q   <= code;
+      caz      <= 1'b0;
+      cclk     <= 1'b0;
+      cal_done <= 1'b1;
+    end
+  end
+
+  // Hand the integrator to the host once calibrated
+  assign trim = code_q;
+  assign rst  = cal_done ? host_rst : rst_q;
+  assign gsw  = cal_done ? host_gsw : gsw_q;
+  assign inj  = cal_done ? host_inj : inj_q;
+
+endmodule
