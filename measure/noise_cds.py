@@ -8,6 +8,7 @@ from measure.rawfile import read_raw
 
 ELECTRON = 1.602177e-19
 CDS_INTERVAL = 1e-3
+DECISION_INTERVAL = 26e-6
 GAIN_FREQUENCY = 100.0
 
 
@@ -58,6 +59,10 @@ def main(folder):
     print(f"thermal_noise_e = {thermal_e:.4g}")
     print(f"flicker_noise_e = {flicker_e:.4g}")
     print(f"noise_gain_uv_e = {volts_per_electron * 1e6:.5g}")
+
+    # A calibration trial is the same integrating state, sampled by caz release and cclk.
+    decision_mv = 3 * np.sqrt(cds_variance(frequency, total, DECISION_INTERVAL)) * 1e3
+    print(f"decision_noise_mv = {decision_mv:.4g}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,124 @@
+Design review
+=============
+
+The channel plan was reviewed against the specification before any circuit was drawn, by readers
+who had no part in it and who worked concrete cases through it. A second reading of the plan
+added cases R1 and R2. Each finding below names its failing case, its severity, the fix that the
+design carries, and the bench or run that covers it. A cover marked *not built yet* waits for the
+part named, and the matching item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR1
+     - The gain rises with C2, but the first plan let the search keep a bit while the step exceeded
+       the reference. The code then latches at 31 (+30%) at every corner.
+     - serious
+     - A set trim bit adds its units. The search keeps a bit while the step is still below the
+       reference, and the reference step is half an LSB above the target (``rtl/cinta_cal.sv``).
+     - ``trim`` rows (code 0 low, code 31 high), ``calgain`` and ``channel`` at every corner.
+       The logic bench against the model is *not built yet*.
+   * - DR2
+     - An injector plate rising from inj_lo to inj_hi pushes charge into the input, the output
+       falls below the reset level and clips, and every bit is dropped.
+     - serious
+     - The plate rests at inj_hi and falls to inj_lo while inj is asserted, and the comparator
+       reference steps up.
+     - ``trim`` and ``channel`` print the signed step. A step of the wrong sign gives a negative
+       gain, and ``trim`` prints a range of -100%, so both fail.
+   * - DR3
+     - Ground-side trim switches leave floating bottom plates on x, about 12.8 fF, which erodes
+       the lower trim range below 20% at cap low.
+     - serious
+     - Each bit's series switch sits on the x side, and a second switch holds an open bit's plate
+       at vss. The schematic carries 3 fF of estimated wire load on x.
+     - ``trim`` rows at ff_cold on the schematic. The extracted Cx is *not built yet* (divider
+       layout).
+   * - DR4
+     - Capacitance from in to out adds to the 5.34 fF effective feedback, and each 0.1 fF costs
+       1.8% of gain.
+     - serious
+     - The schematic carries 0.05 fF of estimated in-to-out coupling. Shielding of in and the
+       array order belong to the layout.
+     - ``trim`` rows on the schematic. The extracted C_io and the model's C_io term are
+       *not built yet* (divider layout, channel model).
+   * - DR5
+     - A bench that shifts the reference by a budget figure cannot see a comparator whose real
+       offset is larger.
+     - serious
+     - The comparator's 3-sigma offset has its own row (30 samples), and ``calgain`` shifts the
+       reference step by exactly that limit, -9 and +9 mV.
+     - ``comparator_offset`` and ``cal_gain`` rows.
+   * - DR6
+     - The noise budget had no flicker term and used nominal capacitance.
+     - serious
+     - pfet_01v8_lvt input pair of about 30 um2 per device, degenerated folding sinks and top
+       sources, a 1 ms CDS interval, and the budget 30 + 14 + 2 e- in quadrature.
+     - ``read_noise`` row at ss_hot. The noise bench prints its thermal and flicker parts apart.
+   * - DR7
+     - With reset open the input has no DC path, gmin pulls it to a rail, and .noise and the
+       loop-gain analysis describe a dead amplifier.
+     - serious
+     - The noise and stability benches hold the reset operating point with noiseless 5e12 H
+       inductors from out to in and from out to x.
+     - Project rows ``stability_operating_point`` and ``noise_operating_point`` (within 10 mV).
+   * - DR8
+     - Cinj drawn inside the divider's array gives the drawn divider one device more than its
+       schematic, so LVS fails.
+     - serious
+     - Cinj stays in ``cinta_injector`` and will be drawn with the same unit beside the array.
+     - LVS of the drawn divider, *not built yet*.
+   * - DR9
+     - Only low-gain phase margin was benched, though reset has the widest loop.
+     - minor
+     - The stability bench also measures high gain and reset, with the sample switch open in
+       reset.
+     - Project rows ``hg_phase_margin`` and ``reset_phase_margin``, at least 55 degrees.
+   * - DR10
+     - After calibration nothing could assert inj for a test-charge exposure.
+     - minor
+     - host_rst, host_gsw and host_inj pass through once cal_done is asserted.
+     - ``channel`` (its test-charge exposure follows calibration).
+   * - DR11
+     - A bare minimum reset switch releases about 0.3 fC, a 55 mV pedestal at ff_cold.
+     - minor
+     - CMOS reset switch with half-size dummies on the input side.
+     - ``channel`` prints the pedestal, project row ``reset_pedestal`` (30 mV), and the
+       ``hg_swing`` row at ss_cold.
+   * - DR12
+     - 70 dB of OTA gain leaves a high-gain loop gain below the 50 that 1% INL needs at cap low.
+     - minor
+     - At least 72 dB over the 0.8 V span.
+     - ``hg_inl`` row at ff_cold.
+   * - DR13
+     - Settling a trial within 50 us needs about 28 uS of input gm at the slow corners.
+     - minor
+     - Stated as a budget line for the OTA.
+     - ``startup`` and ``cal_gain`` rows at ss_cold.
+   * - DR14
+     - The plan's prose overused one sentence pattern.
+     - minor
+     - Rewritten.
+     - none
+   * - R1
+     - Light on the photodiode during power-up calibration is trimmed into the gain. At 4.3 pA the
+       gain lands about 3% low, and at 40 pA the code stops near 1.
+     - serious
+     - The photodiode must stay dark until cal_done, at most 0.3 pA (about 0.3% of gain). The
+       datasheet states the limit.
+     - ``channel`` and ``calgain`` apply 0.3 pA through calibration.
+   * - R2
+     - With the column switch open during calibration the OTA drives about 0.2 pF, and its thermal
+       noise grows by about 3.4 times, over the decision-noise budget.
+     - serious
+     - The column sample switch must stay closed on its 2 pF capacitor until cal_done. The
+       datasheet states the rule.
+     - ``channel`` and ``calgain`` keep the switch closed through calibration. The noise bench
+       weights the same spectrum over the 26 us from caz release to cclk, project row
+       ``decision_noise`` (3.6 mV, 3 sigma).
