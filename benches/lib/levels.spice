@@ -11,7 +11,7 @@
 .subckt levels vref vcm ref_lo ref_hi inj_lo inj_hi ref_shift=0
 Vvref vref_src 0 {vref_level}
 Rvref vref_src vref 1k noisy=0
-Vvcm vcm_src 0 {vdd/2}
+Vvcm vcm_src 0 {vref_level}
 Rvcm vcm_src vcm 1k noisy=0
 Vreflo reflo_src 0 {ref_lo_level}
 Rreflo reflo_src ref_lo 1k noisy=0

@@ -1,0 +1,68 @@
+* CINTA comparator trip point over 33 trials
+.include cells/cinta_comparator.spice
+
+* trial timing and bench levels
+.param trial=8u caz_off=2u step_on=3u clk_on=5u step_off=7.5u
+.param vcm_level=0.45 sig_rest=0.47 ref_low=0.5 ref_step=0.605
+.csparam trial={trial}
+.csparam clk_on={clk_on}
+
+* supply and levels
+Vdd vdd 0 {vdd}
+Vvcm vcm_src 0 {vcm_level}
+Rvcm vcm_src vcm 1k
+Vlo lo_src 0 {ref_low}
+Rlo lo_src ref_lo 1k
+Vhi hi_src 0 {ref_low+ref_step}
+Rhi hi_src ref_hi 1k
+
+* signal step, ref_step plus d_k with d_k from -16 mV to +16 mV in 1 mV steps
+Vshape shape 0 PULSE(0 1 {step_on} 50n 50n {step_off-step_on-50n} {trial})
+Bsig sig_src 0 V = {sig_rest} + v(shape)*({ref_step} + 1m*(floor(time/{trial}) - 16))
+Rsig sig_src sig 1k
+
+* control inputs
+Vcaz caz_src 0 PULSE({vdd} 0 {caz_off} 5n 5n {step_off-caz_off-0.5u} {trial})
+Rcaz caz_src caz 1k
+Vinj inj_src 0 PULSE(0 {vdd} {step_on} 5n 5n {step_off-step_on} {trial})
+Rinj inj_src inj 1k
+Vclk clk_src 0 PULSE(0 {vdd} {clk_on} 5n 5n 1u {trial})
+Rclk clk_src cclk 1k
+
+Xdut vdd 0 sig ref_lo ref_hi vcm caz inj cclk cmp cinta_comparator
+Cload cmp 0 5f
+
+* Start with the output latch cleared, because its operating point is metastable.
+.ic v(xdut.q)=0
+
+* Tighten the tolerances, because the defaults let latches flip and floating nodes
+* reach nonphysical levels at the clock edges.
+.option reltol=1e-4 trtol=1
+
+.control
+set num_threads=1
+save v(cmp)
+
+* run the trials
+let tstop = 33*trial
+tran 5n $&tstop
+echo "simulated 33 trials"
+
+* write the decisions
+* trials.txt: a header line starting with #, then one row per trial with d_k in mV and the decision (1 when the signal step exceeds the reference step)
+echo "# d_mv decision" > trials.txt
+let k = 0
+while k < 33
+  let start = k*trial + clk_on + 1.2u
+  let stop = k*trial + clk_on + 1.9u
+  let window = (time ge start) * (time le stop)
+  let high = vecmax(v(cmp)*window)
+  let decision = high gt 0.9
+  let d_mv = k - 16
+  echo "$&d_mv $&decision" >> trials.txt
+  let k = k + 1
+end
+echo "wrote trials.txt"
+.endc
+
+.end
