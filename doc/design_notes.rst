@@ -16,3 +16,64 @@ Parameter expressions in a netlist .meas
    A netlist ``.meas`` whose threshold was a parameter expression made ngspice parse the deck a
    second time, and the co-simulation then refused to start again. The benches pass levels to
    their ``.control`` blocks with ``.csparam`` and measure there.
+
+Simulator leakage on the integrating node
+   The first linearity run integrated a 5 pA ramp at about 55% of the expected slope, and the
+   photodiode gain at tt sat 2.5% under the test-charge gain. A DC probe on the divider's input
+   found 2.7 pA flowing into in at every corner and every output level, with no temperature
+   dependence. ngspice puts its gmin (1e-12 S) across every junction, and the reset switch and
+   its dummies hang six junctions on in, two of them PMOS junctions biased 1.35 V to their well.
+   The configuration sets gmin to 1e-15 S, which leaves 30 fA, the kit's own junction leakage.
+
+OTA
+---
+
+Flicker noise of the folding sinks
+   With the current mirror on the NMOS folding sinks, sink flicker noise alone gave about 44 e- of
+   read noise. The mirror was moved to the degenerated PMOS top sources, and the large sinks sit on
+   a fixed bias with 0.13 V of degeneration, where they add about 2 e-.
+
+Bias noise through the input pair's bulk
+   With the input pair's bulk on its tail node the noise bench read 61 e- at tt, because tail
+   current noise reached the integrating node through the gate-to-bulk capacitance. The pair's
+   bulk is tied to vdd, and the read noise at tt fell to 29 e-.
+
+DC gain
+   Without cascodes under the input pair the gain was about 70 dB, below the 72 dB that high-gain
+   INL needs at cap low. A pfet_01v8_lvt cascode (w=20, l=0.5, gate on vss) under each input
+   device brought it to 76 to 83 dB over the corners.
+
+Reset phase margin
+   In reset the loop is widest and the sample switch is open, and the margin at ff_cold was about
+   52 degrees. Thirty MIM units (0.25 pF) on the output hold it at 57 degrees, at a cost of about
+   10% in settling time.
+
+Width bins
+   The kit's width bins moved the current of one w=16 device 65% away from sixteen w=1 units, so
+   every mirror is built from repeated unit devices.
+
+Comparator
+----------
+
+StrongARM kickback on the coupling nodes
+   A StrongARM wired straight to the coupling capacitors drew tens of fC of gate charge at the
+   clock edge. Its trip point then depended on how stiff sig looked at that instant: below -16 mV
+   with sig behind 1 kOhm, above +16 mV with sig held on 60 fF. A preamplifier with a gain of about
+   7 now shields the coupling nodes. It is enabled from caz to the fall of cclk, so it draws about
+   0.6 uA during a trial and nothing during integration.
+
+Common mode
+   At a common mode of vdd/2 the preamplifier had no headroom and its gain fell to about 1. The
+   comparator's auto-zero level vcm is 0.45 V, the same as vref.
+
+Latch convergence
+   With ngspice's default tolerances the latches flipped at clock edges and floating nodes drifted
+   to impossible levels. Every run uses reltol=1e-4, and the comparator bench also sets trtol=1.
+
+Bias
+----
+
+Model bins at the slow corner
+   pfet_01v8 and nfet_01v8 at w=0.42 and l=20 stop ngspice at the ss corner with a fatal BSIM
+   parameter error ("Pclm is not positive"). The long weak stacks use l=8 (and l=18 in the
+   comparator).
