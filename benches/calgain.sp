@@ -4,7 +4,7 @@ CINTA calibrated gain with the reference step shifted by the comparator offset l
 .include benches/lib/column.spice
 .include benches/lib/levels.spice
 
-.param dark_light=0.3e-12
+.param dark_light=0.2e-12
 .param offset_limit=9m
 
 * supply ramp, 100 us
@@ -27,7 +27,7 @@ Vhgsw hgsw_src 0 pwl(0 {vdd} 462u {vdd} 462.005u 0)
 Rhgsw hgsw_src host_gsw 1k
 Vhinj hinj_src 0 pwl(0 0 478u 0 478.005u {vdd})
 Rhinj hinj_src host_inj 1k
-Vsamp samp_src 0 pwl(0 {vdd} 474u {vdd} 474.005u 0 476u 0 476.005u {vdd} 510u {vdd} 510.005u 0)
+Vsamp samp_src 0 pwl(0 {vdd} 474u {vdd} 474.005u 0 476u 0 476.005u {vdd} 540u {vdd} 540.005u 0)
 Rsamp samp_src samp 1k
 
 * channel low, reference step shifted by -offset_limit
@@ -78,23 +78,23 @@ adac [d_trim4_low d_trim3_low d_trim2_low d_trim1_low d_trim0_low d_rst_low d_gs
 .control
 set num_threads=1
 save v(col_low) v(col_mid) v(col_high) v(cal_done_low) v(cal_done_mid) v(cal_done_high)
-tran 20n 515u
+tran 20n 545u
 
 * channel low
 meas tran reset_low find v(col_low) at=475.5u
-meas tran signal_low find v(col_low) at=511.5u
+meas tran signal_low find v(col_low) at=541.5u
 let low_gain_uv_e = (signal_low - reset_low)*1.602177e-19/test_charge*1e6
 print low_gain_uv_e
 
 * channel mid
 meas tran reset_mid find v(col_mid) at=475.5u
-meas tran signal_mid find v(col_mid) at=511.5u
+meas tran signal_mid find v(col_mid) at=541.5u
 let mid_gain_uv_e = (signal_mid - reset_mid)*1.602177e-19/test_charge*1e6
 print mid_gain_uv_e
 
 * channel high
 meas tran reset_high find v(col_high) at=475.5u
-meas tran signal_high find v(col_high) at=511.5u
+meas tran signal_high find v(col_high) at=541.5u
 let high_gain_uv_e = (signal_high - reset_high)*1.602177e-19/test_charge*1e6
 print high_gain_uv_e
 .endc

@@ -5,7 +5,7 @@ CINTA channel from power-up: calibration, test charge and photodiode exposure
 .include benches/lib/levels.spice
 
 .param photo_current=100e-12
-.param dark_light=0.3e-12
+.param dark_light=0.2e-12
 
 * supply ramp, 100 us
 Vsup sup 0 pwl(0 0 100u {vdd})
@@ -23,7 +23,7 @@ Xcol vdd vss out samp col column
 
 * Light stays at the datasheet's dark limit until calibration is over, then one exposure.
 Iphoto in vss pwl(0 {dark_light} 450u {dark_light} 450.01u 0
-+ 538u 0 538.01u {photo_current} 564u {photo_current} 564.01u 0)
++ 568u 0 568.01u {photo_current} 594u {photo_current} 594.01u 0)
 
 * reader clock and power-on reset
 Vclk clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 0.495u 1u)
@@ -34,18 +34,18 @@ Rrst_n rst_n_src rst_n 1k
 Cclk clk 0 5f
 
 * host readout: test charge, then photodiode, both in high gain
-Vhrst hrst_src 0 pwl(0 {vdd} 464u {vdd} 464.005u 0 520u 0 520.005u {vdd} 524u {vdd} 524.005u 0)
+Vhrst hrst_src 0 pwl(0 {vdd} 464u {vdd} 464.005u 0 550u 0 550.005u {vdd} 554u {vdd} 554.005u 0)
 Rhrst hrst_src host_rst 1k
-Vhgsw hgsw_src 0 pwl(0 {vdd} 462u {vdd} 462.005u 0 520u 0 520.005u {vdd} 522u {vdd} 522.005u 0)
+Vhgsw hgsw_src 0 pwl(0 {vdd} 462u {vdd} 462.005u 0 550u 0 550.005u {vdd} 552u {vdd} 552.005u 0)
 Rhgsw hgsw_src host_gsw 1k
-Vhinj hinj_src 0 pwl(0 0 478u 0 478.005u {vdd} 518u {vdd} 518.005u 0)
+Vhinj hinj_src 0 pwl(0 0 478u 0 478.005u {vdd} 548u {vdd} 548.005u 0)
 Rhinj hinj_src host_inj 1k
 
 * The column switch stays closed through calibration and opens only to hold a sample.
 Vsamp samp_src 0 pwl(0 {vdd} 474u {vdd} 474.005u 0 476u 0 476.005u {vdd}
-+ 510u {vdd} 510.005u 0 512u 0 512.005u {vdd}
-+ 534u {vdd} 534.005u 0 536u 0 536.005u {vdd}
-+ 580u {vdd} 580.005u 0)
++ 540u {vdd} 540.005u 0 542u 0 542.005u {vdd}
++ 564u {vdd} 564.005u 0 566u 0 566.005u {vdd}
++ 640u {vdd} 640.005u 0)
 Rsamp samp_src samp 1k
 
 * calibration logic
@@ -68,7 +68,7 @@ Ccal_done cal_done 0 5f
 .control
 set num_threads=1
 save v(out) v(col) v(cal_done) i(vsup) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 20n 585u
+tran 20n 645u
 
 * calibration
 meas tran cal_done_s when v(cal_done)=vhalf rise=1
@@ -84,19 +84,19 @@ let trim_code = 16*(t4 gt vhalf) + 8*(t3 gt vhalf) + 4*(t2 gt vhalf) + 2*(t1 gt 
 meas tran out_reset_on find v(out) at=463.9u
 meas tran out_reset find v(out) at=473.9u
 meas tran test_reset find v(col) at=475.5u
-meas tran test_signal find v(col) at=511.5u
+meas tran test_signal find v(col) at=541.5u
 let pedestal_mv = (out_reset - out_reset_on)*1e3
 let test_step_v = test_signal - test_reset
 let test_gain_uv_e = test_step_v*1.602177e-19/test_charge*1e6
 
 * photodiode charge through CDS
-meas tran photo_reset find v(col) at=535.5u
-meas tran photo_signal find v(col) at=581.5u
+meas tran photo_reset find v(col) at=565.5u
+meas tran photo_signal find v(col) at=641.5u
 let photo_step_v = photo_signal - photo_reset
 let photo_gain_uv_e = photo_step_v*1.602177e-19/photo_charge*1e6
 
 * power while integrating
-meas tran supply_current avg i(vsup) from=538u to=579u
+meas tran supply_current avg i(vsup) from=568u to=639u
 let power_uw = -supply_current*vsupply*1e6
 
 print cal_done_us trim_code pedestal_mv test_step_v test_gain_uv_e photo_step_v photo_gain_uv_e power_uw

@@ -82,17 +82,17 @@ In high gain you assert rst and gsw, release gsw and then rst, and sample the re
 column capacitor once the pedestal has settled. The channel integrates, and you sample the signal
 level. The difference is the CDS output. In low gain gsw stays asserted.
 
-After rst_n is released and bias_ok is asserted, the logic runs five trials of 47 clock cycles, one
+After rst_n is released and bias_ok is asserted, the logic runs five trials of 64 clock cycles, one
 for each trim bit from the most significant down. Each trial sets the trial code, resets the
 integrator with caz asserted, releases gsw (cycle 4), rst (cycle 6) and caz (cycle 16), asserts inj
-(cycle 18) and fires cclk once (cycle 42). A bit is kept while the output step is still below the
-reference step, because a larger code gives a larger gain. The code is then latched, cal_done is
+(cycle 17) and fires cclk once (cycle 59), which leaves the output 42 us to settle. A bit is
+kept while the output step is still below the reference step, because a larger code gives a larger gain. The code is then latched, cal_done is
 asserted, and rst, gsw and inj follow host_rst, host_gsw and host_inj.
 
 Two rules hold until cal_done is asserted:
 
-- The photodiode must stay dark, at most 0.3 pA. A photocurrent adds to the test charge during the
-  26 us that each trial integrates, and 0.3 pA moves the calibrated gain by about 0.3%.
+- The photodiode must stay dark, at most 0.2 pA. A photocurrent adds to the test charge during the
+  43 us that each trial integrates, and 0.2 pA moves the calibrated gain by about 0.27%.
 - The column sample switch must stay closed on its 2 pF capacitor. With the switch open the OTA
   drives about 0.2 pF, and the decision noise of a trial grows about threefold.
 

@@ -110,9 +110,9 @@ part named, and the matching item stands in ``signoff/pending``.
      - Light on the photodiode during power-up calibration is trimmed into the gain. At 4.3 pA the
        gain lands about 3% low, and at 40 pA the code stops near 1.
      - serious
-     - The photodiode must stay dark until cal_done, at most 0.3 pA (about 0.3% of gain). The
-       datasheet states the limit.
-     - ``channel`` and ``calgain`` apply 0.3 pA through calibration.
+     - The photodiode must stay dark until cal_done, at most 0.2 pA, which moves the gain by about
+       0.27% over the 43 us that a trial integrates. The datasheet states the limit.
+     - ``channel`` and ``calgain`` apply 0.2 pA through calibration.
    * - R2
      - With the column switch open during calibration the OTA drives about 0.2 pF, and its thermal
        noise grows by about 3.4 times, over the decision-noise budget.
@@ -120,5 +120,5 @@ part named, and the matching item stands in ``signoff/pending``.
      - The column sample switch must stay closed on its 2 pF capacitor until cal_done. The
        datasheet states the rule.
      - ``channel`` and ``calgain`` keep the switch closed through calibration. The noise bench
-       weights the same spectrum over the 26 us from caz release to cclk, project row
+       weights the same spectrum over the 43 us from caz release to cclk, project row
        ``decision_noise`` (3.6 mV, 3 sigma).

@@ -8,7 +8,7 @@ from measure.rawfile import read_raw
 
 ELECTRON = 1.602177e-19
 CDS_INTERVAL = 1e-3
-DECISION_INTERVAL = 26e-6
+DECISION_INTERVAL = 43e-6
 GAIN_FREQUENCY = 100.0
 
 

@@ -2,13 +2,12 @@
 `timescale 1ns / 1ps
 
 module cinta_cal #(
-    parameter int TRIAL_CYCLES = 47,
     parameter int GSW_OFF = 4,
     parameter int RST_OFF = 6,
     parameter int CAZ_OFF = 16,
-    parameter int INJ_ON = 18,
-    parameter int CCLK_ON = 42,
-    parameter int DECIDE = 46
+    parameter int INJ_ON = 17,
+    parameter int CCLK_ON = 59,
+    parameter int DECIDE = 63
 ) (
     input  logic       clk,
     input  logic       rst_n,
