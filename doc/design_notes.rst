@@ -77,3 +77,13 @@ Model bins at the slow corner
    pfet_01v8 and nfet_01v8 at w=0.42 and l=20 stop ngspice at the ss corner with a fatal BSIM
    parameter error ("Pclm is not positive"). The long weak stacks use l=8 (and l=18 in the
    comparator).
+
+Calibration
+-----------
+
+Trial settling at the slow corner
+   With 47-cycle trials the output had 24 us to settle before cclk. The OTA settles a 0.6 V
+   high-gain step to 0.1% in 42 to 49 us, so at ss_cold every trial saw too small a step, the
+   search chose too high a code, and the calibrated gain came out 5.2% high with the reference
+   shifted by +9 mV. The trials are now 64 cycles long with cclk at cycle 59, which leaves 42 us,
+   and cal_done comes at about 424 us. The worst calibrated error at ss_cold fell to 1.7%.
