@@ -36,8 +36,9 @@ Cload cmp 0 5f
 .ic v(xdut.q)=0
 
 * Tighten the tolerances, because the defaults let latches flip and floating nodes
-* reach nonphysical levels at the clock edges.
-.option reltol=1e-4 trtol=1
+* reach nonphysical levels at the clock edges. Gear integration, because one mismatch
+* sample stopped on a too-small timestep under the trapezoidal rule.
+.option reltol=1e-4 trtol=1 method=gear
 
 .control
 set num_threads=1

@@ -142,4 +142,7 @@ XMqnp1 q_n q q_n_stack0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 XMoutn cmp q_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the 5 fF bridge input
 XMoutp cmp q_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet width for balanced edges
 
+* estimated wire loads on the coupling nodes
+CWINA in_a vss 2f
+CWINB in_b vss 2f
 .ends cinta_comparator

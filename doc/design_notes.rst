@@ -46,7 +46,8 @@ DC gain
 Reset phase margin
    In reset the loop is widest and the sample switch is open, and the margin at ff_cold was about
    52 degrees. Thirty MIM units (0.25 pF) on the output hold it at 57 degrees, at a cost of about
-   10% in settling time.
+   10% in settling time. With estimated wire loads on the folding, cascode and mirror nodes the
+   margin at ff_cold is 55.7 degrees, which leaves almost nothing for the extracted layout.
 
 Width bins
    The kit's width bins moved the current of one w=16 device 65% away from sixteen w=1 units, so
@@ -69,6 +70,9 @@ Common mode
 Latch convergence
    With ngspice's default tolerances the latches flipped at clock edges and floating nodes drifted
    to impossible levels. Every run uses reltol=1e-4, and the comparator bench also sets trtol=1.
+   Once the coupling nodes carried their estimated wire load, one of the 30 mismatch samples
+   stopped on a too-small timestep in a latch decision. The comparator bench integrates with the
+   Gear method, which ran all 30 samples (3 sigma 5.19 mV against 5.19 mV before the wire load).
 
 Bias
 ----
