@@ -92,9 +92,11 @@ asserted, and rst, gsw and inj follow host_rst, host_gsw and host_inj.
 Two rules hold until cal_done is asserted:
 
 - The photodiode must stay dark, at most 0.2 pA. A photocurrent adds to the test charge during the
-  43 us that each trial integrates, and 0.2 pA moves the calibrated gain by about 0.27%.
+  43 us that each trial integrates, and 0.2 pA moves the calibrated gain by about 0.27% (by
+  calculation: 8.6 aC against the 3.2 fC test charge).
 - The column sample switch must stay closed on its 2 pF capacitor. With the switch open the OTA
-  drives about 0.2 pF, and the decision noise of a trial grows about threefold.
+  drives about 0.2 pF, and the decision noise of a trial grows about threefold (by calculation,
+  as the square root of the load ratio).
 
 Results
 -------

@@ -2,6 +2,9 @@ Design notes
 ============
 
 Each design failure met while building the channel is kept here with its cause and its fix.
+Every figure here comes from a schematic simulation, never from an extracted layout. Each note
+names its run: a project bench under ``signoff sim`` at the corner given, or a scratch deck that
+held one block alone on the same corner models and was not kept.
 
 Simulation set-up
 -----------------
@@ -18,9 +21,9 @@ Parameter expressions in a netlist .meas
    their ``.control`` blocks with ``.csparam`` and measure there.
 
 Simulator leakage on the integrating node
-   The first linearity run integrated a 5 pA ramp at about 55% of the expected slope, and the
-   photodiode gain at tt sat 2.5% under the test-charge gain. A DC probe on the divider's input
-   found 2.7 pA flowing into in at every corner and every output level, with no temperature
+   The first full ``signoff run`` integrated the 5 pA ramp of the linearity bench at about 55% of
+   the expected slope at tt, and the channel bench's photodiode gain at tt sat 2.5% under its
+   test-charge gain. A scratch DC deck of the divider alone (its input held at 0.45 V) found 2.7 pA flowing into in at every corner and every output level, with no temperature
    dependence. ngspice puts its gmin (1e-12 S) across every junction, and the reset switch and
    its dummies hang six junctions on in, two of them PMOS junctions biased 1.35 V to their well.
    The configuration sets gmin to 1e-15 S, which leaves 30 fA, the kit's own junction leakage.
@@ -30,55 +33,59 @@ OTA
 
 Flicker noise of the folding sinks
    With the current mirror on the NMOS folding sinks, sink flicker noise alone gave about 44 e- of
-   read noise. The mirror was moved to the degenerated PMOS top sources, and the large sinks sit on
+   read noise (scratch noise deck of the OTA in high-gain feedback, ss_hot). The mirror was moved to the degenerated PMOS top sources, and the large sinks sit on
    a fixed bias with 0.13 V of degeneration, where they add about 2 e-.
 
 Bias noise through the input pair's bulk
-   With the input pair's bulk on its tail node the noise bench read 61 e- at tt, because tail
+   With the input pair's bulk on its tail node the project's noise bench read 61 e- at tt, because tail
    current noise reached the integrating node through the gate-to-bulk capacitance. The pair's
    bulk is tied to vdd, and the read noise at tt fell to 29 e-.
 
 DC gain
-   Without cascodes under the input pair the gain was about 70 dB, below the 72 dB that high-gain
+   Without cascodes under the input pair the OTA bench (``benches/ota.sp``, tt) read about 70 dB, below the 72 dB that high-gain
    INL needs at cap low. A pfet_01v8_lvt cascode (w=20, l=0.5, gate on vss) under each input
    device brought it to 76 to 83 dB over the corners.
 
 Reset phase margin
-   In reset the loop is widest and the sample switch is open, and the margin at ff_cold was about
-   52 degrees. Thirty MIM units (0.25 pF) on the output hold it at 57 degrees, at a cost of about
+   In reset the loop is widest and the sample switch is open, and the stability bench read about
+   52 degrees at ff_cold. Thirty MIM units (0.25 pF) on the output hold it at 57 degrees, at a cost of about
    10% in settling time. With estimated wire loads on the folding, cascode and mirror nodes the
    margin at ff_cold is 55.7 degrees, which leaves almost nothing for the extracted layout.
 
 Width bins
-   The kit's width bins moved the current of one w=16 device 65% away from sixteen w=1 units, so
+   In a scratch DC deck at tt, the kit's width bins moved the current of one w=16 device 65% away
+   from sixteen w=1 units, so
    every mirror is built from repeated unit devices.
 
 Comparator
 ----------
 
 StrongARM kickback on the coupling nodes
-   A StrongARM wired straight to the coupling capacitors drew tens of fC of gate charge at the
-   clock edge. Its trip point then depended on how stiff sig looked at that instant: below -16 mV
+   In a scratch trip-point deck at tt, a StrongARM wired straight to the coupling capacitors drew
+   tens of fC of gate charge at the clock edge. Its trip point then depended on how stiff sig looked at that instant: below -16 mV
    with sig behind 1 kOhm, above +16 mV with sig held on 60 fF. A preamplifier with a gain of about
    7 now shields the coupling nodes. It is enabled from caz to the fall of cclk, so it draws about
    0.6 uA during a trial and nothing during integration.
 
 Common mode
-   At a common mode of vdd/2 the preamplifier had no headroom and its gain fell to about 1. The
+   At a common mode of vdd/2 the preamplifier had no headroom and its gain fell to about 1 (scratch
+   comparator deck, tt). The
    comparator's auto-zero level vcm is 0.45 V, the same as vref.
 
 Latch convergence
-   With ngspice's default tolerances the latches flipped at clock edges and floating nodes drifted
+   In the comparator bench at tt, with ngspice's default tolerances the latches flipped at clock edges and floating nodes drifted
    to impossible levels. Every run uses reltol=1e-4, and the comparator bench also sets trtol=1.
-   Once the coupling nodes carried their estimated wire load, one of the 30 mismatch samples
+   Once the coupling nodes carried their estimated wire load, one of the 30 mismatch samples of the
+   comparator bench
    stopped on a too-small timestep in a latch decision. The comparator bench integrates with the
-   Gear method, which ran all 30 samples (3 sigma 5.19 mV against 5.19 mV before the wire load).
+   Gear method, and all 30 samples then ran.
 
 Bias
 ----
 
 Model bins at the slow corner
-   pfet_01v8 and nfet_01v8 at w=0.42 and l=20 stop ngspice at the ss corner with a fatal BSIM
+   In scratch decks of the bias and comparator, pfet_01v8 and nfet_01v8 at w=0.42 and l=20 stop
+   ngspice at the ss corner with a fatal BSIM
    parameter error ("Pclm is not positive"). The long weak stacks use l=8 (and l=18 in the
    comparator).
 
@@ -87,7 +94,8 @@ Calibration
 
 Trial settling at the slow corner
    With 47-cycle trials the output had 24 us to settle before cclk. The OTA settles a 0.6 V
-   high-gain step to 0.1% in 42 to 49 us, so at ss_cold every trial saw too small a step, the
+   high-gain step to 0.1% in 42 to 49 us (scratch settling deck, tt to ss_hot), so at ss_cold
+   every trial saw too small a step, the
    search chose too high a code, and the calibrated gain came out 5.2% high with the reference
    shifted by +9 mV. The trials are now 64 cycles long with cclk at cycle 59, which leaves 42 us,
-   and cal_done comes at about 424 us. The worst calibrated error at ss_cold fell to 1.7%.
+   and cal_done comes at about 424 us. The calgain bench's worst error at ss_cold fell to 1.7%.

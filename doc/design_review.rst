@@ -4,7 +4,9 @@ Design review
 The channel plan was reviewed against the specification before any circuit was drawn, by readers
 who had no part in it and who worked concrete cases through it. A second reading of the plan
 added cases R1 and R2. Each finding below names its failing case, its severity, the fix that the
-design carries, and the bench or run that covers it. A cover marked *not built yet* waits for the
+design carries, and the bench or run that covers it. The figures in the failing cases are hand
+calculations from the plan, not simulations. The covering rows are judged by ``make test``, and
+the README gives their figures with the run that made them. A cover marked *not built yet* waits for the
 part named, and the matching item stands in ``signoff/pending``.
 
 .. list-table::

@@ -27,17 +27,18 @@ the failures met on the way are in `doc/design_notes.rst`.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), made by `make test` on
-commit a017b74, whose `signoff run` ended in SIGNOFF OPEN. Worst means the worst of the four CI
+commit 4260075, run by `.ci/run` in a clean clone with an empty HOME; its `signoff run` ended
+in SIGNOFF OPEN. Worst means the worst of the four CI
 corners (tt, ss_hot, ss_cold, ff_cold) unless the row names its corners. Read noise is an estimate
 from .noise, because ngspice transients carry no device noise.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Gain against photodiode charge, whole channel from power-up | 28.8 to 31.2 uV/e- | 29.55 uV/e- | tt | met |
-| Gain against the test charge, whole channel from power-up | 28.8 to 31.2 uV/e- | 29.53 to 30.24 uV/e- | all | met |
+| Gain against the test charge, whole channel from power-up | 28.8 to 31.2 uV/e- | 29.54 to 30.24 uV/e- | all | met |
 | Bias start-up and latched trim code after the ramp's start | at most 500 us | 423.5 us | all | met |
 | Power during integration | at most 11 uW | 7.65 uW | tt | met |
-| Calibrated gain error, reference shifted by -9, 0, +9 mV | at most 4% | 1.74% | ss_cold | met |
+| Calibrated gain error, reference shifted by -9, 0, +9 mV | at most 4% | 1.76% | ss_cold | met |
 | Comparator offset as an output step, 3 sigma of 30 | at most 9 mV | 6.96 mV | tt | met |
 | Trim range above 30 uV/e- (code 31) | at least 20% | 20.17% | ss_cold | met |
 | Trim range below 30 uV/e- (code 0) | at least 20% | 24.72% | ff_cold | met |
@@ -47,12 +48,12 @@ from .noise, because ngspice transients carry no device noise.
 | High-gain INL over 0.8 V | at most 1% FS | 0.50% | ff_cold | met |
 | Low-gain linear swing, INL within 1% | at least 0.8 V | 1.115 V | ss_hot | met |
 | Low-gain INL over 0.8 V | at most 1% FS | 0.10% | ss_cold | met |
-| Phase margin, low gain | at least 55 deg | 88.3 deg | ss_cold | met |
+| Phase margin, low gain | at least 55 deg | 88.2 deg | ss_cold | met |
 | Phase margin, high gain | at least 55 deg | 90.1 deg | ss_cold | met |
-| Phase margin, reset with the sample switch open | at least 55 deg | 57.2 deg | ff_cold | met |
+| Phase margin, reset with the sample switch open | at least 55 deg | 55.7 deg | ff_cold | met |
 | Bias start-up, 100 us ramp | at most 150 us | 93.0 us | ss_cold | met |
 | Bias start-up, 10 ms ramp | at most 10050 us | 9135 us | ss_cold | met |
-| High-gain reset pedestal | within 30 mV | 13.9 mV | ff_cold | met |
+| High-gain reset pedestal | within 30 mV | 13.3 mV | ff_cold | met |
 | Decision noise in a calibration trial, 3 sigma | at most 3.6 mV | 2.52 mV | ff_cold | met |
 | Model agreement, logic bench and reset test, logic flow | see `signoff/pending` | not built | | open |
 
