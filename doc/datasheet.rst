@@ -87,7 +87,8 @@ for each trim bit from the most significant down. Each trial sets the trial code
 integrator with caz asserted, releases gsw (cycle 4), rst (cycle 6) and caz (cycle 16), asserts inj
 (cycle 17) and fires cclk once (cycle 59), which leaves the output 42 us to settle. A bit is
 kept while the output step is still below the reference step, because a larger code gives a larger gain. The code is then latched, cal_done is
-asserted, and rst, gsw and inj follow host_rst, host_gsw and host_inj.
+asserted, and rst, gsw and inj follow host_rst, host_gsw and host_inj. From then on no register
+of the logic changes state, so you can stop clk. The logic has no clock gate of its own.
 
 Two rules hold until cal_done is asserted:
 
