@@ -11,36 +11,36 @@ XRBP vdd pbias_src vss sky130_fd_pr__res_high_po w=0.35 l=1170 $ 0.1 V at one un
 
 * tail, 30 units
 XRT vdd tail_src vss sky130_fd_pr__res_high_po w=0.35 l=39 $ pbias degeneration scaled by 30
-XMT1 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
-XMT2 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
-XMT3 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
-XMT4 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
-XMT5 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
-XMT6 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
-XMT7 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
-XMT8 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
-XMT9 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
-XMT10 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
-XMT11 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
-XMT12 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
-XMT13 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
-XMT14 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
-XMT15 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
-XMT16 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
-XMT17 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
-XMT18 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
-XMT19 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
-XMT20 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
-XMT21 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
-XMT22 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
-XMT23 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
-XMT24 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
-XMT25 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
-XMT26 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
-XMT27 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
-XMT28 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
-XMT29 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
-XMT30 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit
+XMT1 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long unit, copies the pbias diode
+XMT2 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT3 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT4 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT5 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT6 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT7 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT8 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT9 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT10 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT11 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT12 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT13 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT14 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT15 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT16 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT17 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT18 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT19 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT20 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT21 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT22 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT23 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT24 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT25 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT26 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT27 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT28 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT29 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT30 tail pbias tail_src vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sink bias leg
 XRSP vdd nsink_psrc vss sky130_fd_pr__res_high_po w=0.35 l=1170 $ same drop as the pbias diode
@@ -72,66 +72,67 @@ XMI1 fold_l vss pair_l pair_l sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5
 XMI2 fold_r vss pair_r pair_r sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to XMI1
 
 * folding sinks, 19 units a side
+* Large total gate area and 0.13 V of degeneration lower their flicker noise at the output.
 XRSL sink_l vss vss sky130_fd_pr__res_high_po w=0.35 l=80 $ sink diode degeneration scaled by 19
 XRSR sink_r vss vss sky130_fd_pr__res_high_po w=0.35 l=80 $ matched to XRSL
-XMSL1 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSL2 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSL3 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSL4 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSL5 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSL6 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSL7 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSL8 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSL9 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSL10 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSL11 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSL12 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSL13 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSL14 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSL15 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSL16 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSL17 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSL18 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSL19 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSR1 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSR2 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSR3 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSR4 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSR5 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSR6 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSR7 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSR8 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSR9 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSR10 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSR11 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSR12 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSR13 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSR14 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSR15 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSR16 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSR17 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSR18 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
-XMSR19 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit, large total area for flicker noise
+XMSL1 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSL2 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSL3 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSL4 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSL5 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSL6 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSL7 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSL8 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSL9 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSL10 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSL11 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSL12 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSL13 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSL14 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSL15 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSL16 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSL17 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSL18 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSL19 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSR1 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSR2 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSR3 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSR4 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSR5 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSR6 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSR7 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSR8 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSR9 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSR10 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSR11 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSR12 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSR13 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSR14 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSR15 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSR16 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSR17 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSR18 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSR19 fold_r nsink sink_r vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * nmos cascodes, four units a side
 XMNL1 mirror ncasc fold_l vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode unit, long for output resistance
-XMNL2 mirror ncasc fold_l vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode unit, long for output resistance
-XMNL3 mirror ncasc fold_l vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode unit, long for output resistance
-XMNL4 mirror ncasc fold_l vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode unit, long for output resistance
-XMNR1 out ncasc fold_r vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode unit, long for output resistance
-XMNR2 out ncasc fold_r vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode unit, long for output resistance
-XMNR3 out ncasc fold_r vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode unit, long for output resistance
-XMNR4 out ncasc fold_r vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode unit, long for output resistance
+XMNL2 mirror ncasc fold_l vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNL3 mirror ncasc fold_l vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNL4 mirror ncasc fold_l vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNR1 out ncasc fold_r vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNR2 out ncasc fold_r vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNR3 out ncasc fold_r vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNR4 out ncasc fold_r vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pmos cascodes, four units a side
 XMPL1 mirror pcasc casc_l vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode unit, small for the mirror pole
-XMPL2 mirror pcasc casc_l vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode unit, small for the mirror pole
-XMPL3 mirror pcasc casc_l vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode unit, small for the mirror pole
-XMPL4 mirror pcasc casc_l vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode unit, small for the mirror pole
-XMPR1 out pcasc casc_r vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode unit, small for the mirror pole
-XMPR2 out pcasc casc_r vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode unit, small for the mirror pole
-XMPR3 out pcasc casc_r vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode unit, small for the mirror pole
-XMPR4 out pcasc casc_r vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode unit, small for the mirror pole
+XMPL2 mirror pcasc casc_l vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPL3 mirror pcasc casc_l vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPL4 mirror pcasc casc_l vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPR1 out pcasc casc_r vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPR2 out pcasc casc_r vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPR3 out pcasc casc_r vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPR4 out pcasc casc_r vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * top mirror
 XRML vdd top_l vss sky130_fd_pr__res_high_po w=0.35 l=175.5 $ 60 mV at the branch current
@@ -139,38 +140,56 @@ XRMR vdd top_r vss sky130_fd_pr__res_high_po w=0.35 l=175.5 $ matched to XRML
 XMML casc_l mirror top_l vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate area for a fast mirror pole
 XMMR casc_r mirror top_r vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XMML
 
-* Thirty unit capacitors load the output by 0.25 pF. They hold the reset-state phase margin,
-* where the column capacitor is switched away and the load drops to about 0.6 pF.
-XCO1 out vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ output load unit
-XCO2 out vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ output load unit
-XCO3 out vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ output load unit
-XCO4 out vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ output load unit
-XCO5 out vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ output load unit
-XCO6 out vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ output load unit
-XCO7 out vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ output load unit
-XCO8 out vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ output load unit
-XCO9 out vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ output load unit
-XCO10 out vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ output load unit
-XCO11 out vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ output load unit
-XCO12 out vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ output load unit
-XCO13 out vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ output load unit
-XCO14 out vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ output load unit
-XCO15 out vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ output load unit
-XCO16 out vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ output load unit
-XCO17 out vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ output load unit
-XCO18 out vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ output load unit
-XCO19 out vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ output load unit
-XCO20 out vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ output load unit
-XCO21 out vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ output load unit
-XCO22 out vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ output load unit
-XCO23 out vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ output load unit
-XCO24 out vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ output load unit
-XCO25 out vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ output load unit
-XCO26 out vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ output load unit
-XCO27 out vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ output load unit
-XCO28 out vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ output load unit
-XCO29 out vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ output load unit
-XCO30 out vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ output load unit
+* output load, 45 units behind 57 kOhm
+* The load holds the reset-state phase margin, where the column capacitor is switched away and
+* the OTA drives about 0.6 pF. The degenerated top mirror puts a pole near 13 MHz, close to the
+* 5 MHz crossover at ff_cold, and the series resistor places a zero near 7 MHz against it.
+XRZ out load vss sky130_fd_pr__res_high_po w=0.35 l=63 $ 57 kOhm with 0.375 pF
+XCO1 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO2 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO3 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO4 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO5 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO6 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO7 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO8 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO9 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO10 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO11 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO12 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO13 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO14 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO15 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO16 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO17 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO18 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO19 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO20 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO21 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO22 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO23 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO24 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO25 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO26 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO27 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO28 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO29 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO30 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO31 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO32 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO33 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO34 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO35 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO36 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO37 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO38 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO39 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO40 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO41 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO42 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO43 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO44 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+XCO45 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 
 * estimated wire loads, dropped once the OTA is drawn
 CWFOLDL fold_l vss 4f
