@@ -17,20 +17,32 @@ Xdut vdd vss vref in out vcm ref_lo ref_hi inj_lo inj_hi
 Xpd in vss photodiode
 Xcol vdd vss out samp col column
 
+* exposure timing
+* Each step is held 130 us and injected 60 us after the reset release, because the high-gain
+* loop settles with a time constant of about 10 us at code 31 and the slow corners. Both the
+* pedestal before the step and the step itself must have settled where they are sampled.
+.param wait=60u hold=130u
+.param inj0={64u+wait}
+.param again={inj0+hold+4u}
+.param inj1={again+12u+wait}
+.csparam inj0={inj0}
+.csparam inj1={inj1}
+.csparam hold={hold}
+
 * Code 0 for the first exposure, code 31 for the second, changed under reset.
-Vcode code_src 0 pwl(0 0 105u 0 105.005u {vdd})
+Vcode code_src 0 pwl(0 0 {again+5u} 0 {again+5.005u} {vdd})
 Rtrim4 code_src trim4 1k
 Rtrim3 code_src trim3 1k
 Rtrim2 code_src trim2 1k
 Rtrim1 code_src trim1 1k
 Rtrim0 code_src trim0 1k
 
-* two exposures: reset, release gsw then rst, inject 16 us later
-Vrst rst_src 0 pwl(0 {vdd} 64u {vdd} 64.005u 0 100u 0 100.005u {vdd} 114u {vdd} 114.005u 0)
+* two exposures: reset, release gsw then rst, inject after the wait
+Vrst rst_src 0 pwl(0 {vdd} 64u {vdd} 64.005u 0 {again} 0 {again+5n} {vdd} {again+12u} {vdd} {again+12.005u} 0)
 Rrst rst_src rst 1k
-Vgsw gsw_src 0 pwl(0 {vdd} 62u {vdd} 62.005u 0 100u 0 100.005u {vdd} 112u {vdd} 112.005u 0)
+Vgsw gsw_src 0 pwl(0 {vdd} 62u {vdd} 62.005u 0 {again} 0 {again+5n} {vdd} {again+10u} {vdd} {again+10.005u} 0)
 Rgsw gsw_src gsw 1k
-Vinj inj_src 0 pwl(0 0 76u 0 76.005u {vdd} 100u {vdd} 100.005u 0 126u 0 126.005u {vdd})
+Vinj inj_src 0 pwl(0 0 {inj0} 0 {inj0+5n} {vdd} {again} {vdd} {again+5n} 0 {inj1} 0 {inj1+5n} {vdd})
 Rinj inj_src inj 1k
 
 * comparator held in auto-zero, column switch closed
@@ -45,14 +57,20 @@ Rsamp samp_src samp 1k
 
 .control
 set num_threads=1
+set filetype=ascii
 save v(out)
-tran 20n 150u
+let tstop = inj1 + hold + 2u
+tran 20n $&tstop
 
-* steps against the test charge
-meas tran low_before find v(out) at=75.5u
-meas tran low_after find v(out) at=99.5u
-meas tran high_before find v(out) at=125.5u
-meas tran high_after find v(out) at=149.5u
+* steps against the test charge, sampled at the end of each hold
+let before0 = inj0 - 0.5u
+let sample0 = inj0 + hold - 0.5u
+let before1 = inj1 - 0.5u
+let sample1 = inj1 + hold - 0.5u
+meas tran low_before find v(out) at=$&before0
+meas tran low_after find v(out) at=$&sample0
+meas tran high_before find v(out) at=$&before1
+meas tran high_after find v(out) at=$&sample1
 let code0_step_v = low_after - low_before
 let code31_step_v = high_after - high_before
 let code0_gain_uv_e = code0_step_v*1.602177e-19/test_charge*1e6
@@ -68,5 +86,11 @@ if code31_step_v le 0
   let range_up_pct = -100
 end
 print code0_step_v code31_step_v code0_gain_uv_e code31_gain_uv_e range_up_pct range_down_pct
+
+* write the waveform and the sample times for the settling figure
+write out.raw v(out)
+echo "# name before_s sample_s" > exposures.txt
+echo "code0 $&before0 $&sample0" >> exposures.txt
+echo "code31 $&before1 $&sample1" >> exposures.txt
 .endc
 .end
