@@ -1,20 +1,16 @@
 * CINTA comparator trip point over 33 trials
 .include cells/cinta_comparator.spice
+.include benches/lib/levels.spice
 
-* trial timing and bench levels
+* trial timing and the output's rest level, the reset level plus a 20 mV pedestal
 .param trial=8u caz_off=2u step_on=3u clk_on=5u step_off=7.5u
-.param vcm_level=0.45 sig_rest=0.47 ref_low=0.5 ref_step=0.605
+.param sig_rest={vref_level+0.02}
 .csparam trial={trial}
 .csparam clk_on={clk_on}
 
-* supply and levels
+* supply and the channel's bench levels
 Vdd vdd 0 {vdd}
-Vvcm vcm_src 0 {vcm_level}
-Rvcm vcm_src vcm 1k
-Vlo lo_src 0 {ref_low}
-Rlo lo_src ref_lo 1k
-Vhi hi_src 0 {ref_low+ref_step}
-Rhi hi_src ref_hi 1k
+Xlevels vref vcm ref_lo ref_hi inj_lo inj_hi levels
 
 * signal step, ref_step plus d_k with d_k from -16 mV to +16 mV in 1 mV steps
 Vshape shape 0 PULSE(0 1 {step_on} 50n 50n {step_off-step_on-50n} {trial})
