@@ -1,6 +1,7 @@
 """Read noise with correlated double sampling, from an ngspice noise spectrum."""
 
 import os
+import re
 
 import numpy as np
 
@@ -43,6 +44,138 @@ def flicker_density(vectors):
     return np.sqrt(np.sum(np.abs(np.array(parts)) ** 2, axis=0))
 
 
+# top-level instances of the noise bench
+BLOCKS = {
+    "xdivider": "divider switches",
+    "xinjector": "injector",
+    "xcomparator": "comparator",
+    "xbias": "bias",
+    "xcol": "column switch",
+    "xpd": "photodiode",
+}
+OTA_INSTANCE = "xota"
+THERMAL_PART = re.compile(r"(_thermal|\.(id|rd|rs|rg|rbdb|rbpb|rbpd|rbps|rbsb|igb|igd|igs))$")
+
+
+def read_subcircuit(text, name):
+    """Instances of one subcircuit as {instance: (nets, model)}, continuation lines joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+
+    instances, inside = {}, False
+    for line in lines:
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = fields[1].lower() == name
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] in "xmr":
+            nodes = [field.lower() for field in fields[1:] if "=" not in field]
+            if len(nodes) < 2:
+                raise ValueError(f"cannot read instance line {line!r}")
+            instances[keyword] = (nodes[:-1], nodes[-1])
+    if not instances:
+        raise ValueError(f"no subcircuit {name} with devices in the netlist")
+    return instances
+
+
+def ota_groups(instances):
+    """Noise group of every OTA device, from the nets it connects."""
+    rails = {"vdd", "vss"}
+    parent = {}
+
+    def root(net):
+        while parent.get(net, net) != net:
+            net = parent[net]
+        return net
+
+    # join each resistor chain, so that a segmented resistor is one group
+    resistors = {name: nets for name, (nets, model) in instances.items() if "res_" in model}
+    for nets in resistors.values():
+        ends = [net for net in nets[:2] if net not in rails]
+        for net in ends[1:]:
+            parent[root(net)] = root(ends[0])
+    chains = {}
+    for nets in resistors.values():
+        for net in nets[:2]:
+            if net not in rails:
+                chains.setdefault(root(net), set()).add(net)
+
+    groups = {}
+    for name, (nets, model) in instances.items():
+        if name in resistors:
+            chain = chains.get(root(next((net for net in nets[:2] if net not in rails), "")), set())
+            if chain & {"sink_l", "sink_r"}:
+                groups[name] = "OTA folding sinks"
+            elif chain & {"top_l", "top_r"}:
+                groups[name] = "OTA top mirror"
+            elif "tail_src" in chain:
+                groups[name] = "OTA tail"
+            elif "out" in chain:
+                groups[name] = "OTA output load"
+            else:
+                groups[name] = "OTA bias legs"
+        elif "fet" in model and len(nets) == 4:
+            drain, gate, source, _ = nets
+            if gate in ("inp", "inn"):
+                groups[name] = "OTA input pair"
+            elif gate == "vss" and {drain, source} & {"pair_l", "pair_r"}:
+                groups[name] = "OTA input cascodes"
+            elif gate == "nsink" and drain in ("fold_l", "fold_r"):
+                groups[name] = "OTA folding sinks"
+            elif gate == "mirror":
+                groups[name] = "OTA top mirror"
+            elif gate in ("ncasc", "pcasc") and drain != gate:
+                groups[name] = "OTA cascodes"
+            elif gate == "pbias" and drain == "tail":
+                groups[name] = "OTA tail"
+            else:
+                groups[name] = "OTA bias legs"
+    return groups
+
+
+def generator(name):
+    """Instance path and kind (thermal or flicker) of one noise part, or None for a device total."""
+    if name.endswith("1overf"):
+        kind = "flicker"
+    elif THERMAL_PART.search(name):
+        kind = "thermal"
+    else:
+        return None
+    rest = re.sub(r"^onoise[._]", "", name)
+    if "." not in rest:
+        return [], kind
+    return rest.split(".", 1)[1].split("."), kind
+
+
+def group_densities(vectors, groups):
+    """Noise density of each group and kind, the OTA split by device."""
+    powers = {}
+    for name, values in vectors.items():
+        part = generator(name)
+        if part is None:
+            continue
+        path, kind = part
+        top = path[0] if path else ""
+        if top == OTA_INSTANCE:
+            if len(path) < 2 or path[1] not in groups:
+                raise ValueError(f"noise part {name} names no device of the OTA netlist")
+            group = groups[path[1]]
+        else:
+            group = BLOCKS.get(top, "bench sources")
+        key = (group, kind)
+        powers[key] = powers.get(key, 0.0) + np.abs(values) ** 2
+    if not powers:
+        raise ValueError("no noise parts in the noise plot")
+    return {key: np.sqrt(power) for key, power in powers.items()}
+
+
 def main(folder):
     noise = read_raw(os.path.join(folder, "noise.raw"))
     gain = read_raw(os.path.join(folder, "gain.raw"))
@@ -60,6 +193,18 @@ def main(folder):
     print(f"thermal_noise_e = {thermal_e:.4g}")
     print(f"flicker_noise_e = {flicker_e:.4g}")
     print(f"noise_gain_uv_e = {volts_per_electron * 1e6:.5g}")
+
+    # split by group, which must add up to the simulator's total
+    with open(os.path.join(folder, "cells.spice")) as handle:
+        groups = ota_groups(read_subcircuit(handle.read(), "cinta_ota"))
+    densities = group_densities(noise, groups)
+    split = {key: cds_variance(frequency, density, CDS_INTERVAL) for key, density in densities.items()}
+    if abs(sum(split.values()) / cds_variance(frequency, total, CDS_INTERVAL) - 1) > 0.01:
+        raise ValueError("noise groups do not add up to the total")
+    for group in sorted({group for group, _ in split}, key=lambda name: -split.get((name, "thermal"), 0) - split.get((name, "flicker"), 0)):
+        thermal = np.sqrt(split.get((group, "thermal"), 0.0)) / volts_per_electron
+        flicker = np.sqrt(split.get((group, "flicker"), 0.0)) / volts_per_electron
+        print(f"split: {group:<22} thermal {thermal:6.2f} e-   flicker {flicker:6.2f} e-")
 
     # A calibration trial is the same integrating state, sampled by caz release and cclk.
     decision_mv = 3 * np.sqrt(cds_variance(frequency, total, DECISION_INTERVAL)) * 1e3

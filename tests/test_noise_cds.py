@@ -3,7 +3,15 @@
 import numpy as np
 import pytest
 
-from measure.noise_cds import cds_variance, conversion_gain, flicker_density
+from measure.noise_cds import (
+    cds_variance,
+    conversion_gain,
+    flicker_density,
+    generator,
+    group_densities,
+    ota_groups,
+    read_subcircuit,
+)
 from measure.rawfile import read_raw
 
 INTERVAL = 1e-3
@@ -94,3 +102,81 @@ def test_truncated_raw_file_fails(tmp_path):
 def test_missing_raw_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         read_raw(tmp_path / "noise.raw")
+
+
+OTA_NETLIST = """* two cells
+.subckt cinta_ota vdd vss inp inn out nbias
+XM1 pair_l inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 $ pair
+XM2 pair_r inn tail vdd sky130_fd_pr__pfet_01v8_lvt
++ w=80 l=0.5
+XMI1 fold_l vss pair_l pair_l sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5
+XMS1 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2
+XR1 sink_l mid vss sky130_fd_pr__res_high_po w=0.35 l=40
+XR2 mid vss vss sky130_fd_pr__res_high_po w=0.35 l=40
+XMML casc_l mirror top_l vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+XRML vdd top_l vss sky130_fd_pr__res_high_po w=0.35 l=175.5
+XMSD nsink nsink nsink_src vss sky130_fd_pr__nfet_01v8 w=2 l=2
+XRSD nsink_src vss vss sky130_fd_pr__res_high_po w=0.35 l=1521
+XCO1 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
+.ends cinta_ota
+.subckt other a b
+XM1 a b a a sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends other
+"""
+
+
+def test_ota_groups_follow_the_nets():
+    groups = ota_groups(read_subcircuit(OTA_NETLIST, "cinta_ota"))
+    assert groups["xm1"] == groups["xm2"] == "OTA input pair"
+    assert groups["xmi1"] == "OTA input cascodes"
+    assert groups["xms1"] == "OTA folding sinks"
+    assert groups["xr1"] == groups["xr2"] == "OTA folding sinks"
+    assert groups["xmml"] == groups["xrml"] == "OTA top mirror"
+    assert groups["xmsd"] == groups["xrsd"] == "OTA bias legs"
+    assert "xco1" not in groups
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(ValueError):
+        read_subcircuit(OTA_NETLIST, "cinta_divider")
+
+
+def test_generator_names():
+    assert generator("onoise.m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt.1overf") == (["xota", "xm1", "msky130_fd_pr__pfet_01v8_lvt", "1overf"], "flicker")
+    assert generator("onoise.m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt.id")[1] == "thermal"
+    assert generator("onoise_r.xota.xrml.rbody_thermal") == (["xota", "xrml", "rbody_thermal"], "thermal")
+    assert generator("onoise_rcaz_1overf") == ([], "flicker")
+    assert generator("onoise.m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt") is None
+    assert generator("onoise_r.xota.xrml.rbody") is None
+    assert generator("onoise_spectrum") is None
+
+
+def test_group_densities_add_in_power():
+    groups = ota_groups(read_subcircuit(OTA_NETLIST, "cinta_ota"))
+    flat = np.ones(3)
+    vectors = {
+        "onoise.m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt.id": 3 * flat,
+        "onoise.m.xota.xm2.msky130_fd_pr__pfet_01v8_lvt.id": 4 * flat,
+        "onoise.m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt": 99 * flat,
+        "onoise.m.xota.xm2.msky130_fd_pr__pfet_01v8_lvt.1overf": 2 * flat,
+        "onoise_r.xota.xr2.rbody_thermal": 1 * flat,
+        "onoise.m.xbias.xmbn1.msky130_fd_pr__nfet_01v8.rd": 6 * flat,
+        "onoise_rcaz_thermal": 8 * flat,
+    }
+    densities = group_densities(vectors, groups)
+    assert densities[("OTA input pair", "thermal")] == pytest.approx(5 * flat)
+    assert densities[("OTA input pair", "flicker")] == pytest.approx(2 * flat)
+    assert densities[("OTA folding sinks", "thermal")] == pytest.approx(flat)
+    assert densities[("bias", "thermal")] == pytest.approx(6 * flat)
+    assert densities[("bench sources", "thermal")] == pytest.approx(8 * flat)
+
+
+def test_unknown_ota_device_fails():
+    groups = ota_groups(read_subcircuit(OTA_NETLIST, "cinta_ota"))
+    with pytest.raises(ValueError):
+        group_densities({"onoise.m.xota.x99.msky130_fd_pr__nfet_01v8.id": np.ones(3)}, groups)
+
+
+def test_no_noise_parts_fails():
+    with pytest.raises(ValueError):
+        group_densities({"onoise_spectrum": np.ones(3)}, {})
