@@ -5,8 +5,10 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= channel
 CORNER ?= tt
+CROSSING_CORNERS := ss_cold ff_hot_low ss_rc_low ff_rc_high
+CROSSING_BENCHES := bias ota comparator trim stability noise
 
-.PHONY: all rtl bench test pytest signoff clean
+.PHONY: all rtl bench test pytest signoff crossings clean
 
 all: rtl
 	$(SIGNOFF) sim signoff/cinta.toml channel --corner tt
@@ -38,6 +40,18 @@ signoff: rtl
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status
+
+# Each block's shortest bench at the crossings, once, outside CI
+crossings: rtl
+	@mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    echo "== $$bench at $$corner"; \
+	    $(SIGNOFF) sim crossings/cinta_crossings.toml $$bench --corner $$corner --samples 0 \
+	      > build/crossings/$$bench.$$corner.log 2>&1 || echo "$$bench at $$corner did not run"; \
+	    grep -h "^row\|^$$bench " build/crossings/$$bench.$$corner.log; \
+	  done; \
+	done
 
 clean:
 	rm -rf build

@@ -33,8 +33,15 @@ OTA
 
 Flicker noise of the folding sinks
    With the current mirror on the NMOS folding sinks, sink flicker noise alone gave about 44 e- of
-   read noise (scratch noise deck of the OTA in high-gain feedback, ss_hot). The mirror was moved to the degenerated PMOS top sources, and the large sinks sit on
-   a fixed bias with 0.13 V of degeneration, where they add about 2 e-.
+   read noise (scratch noise deck of the OTA in high-gain feedback, ss_hot). The mirror was moved
+   to the degenerated PMOS top sources, and the large sinks sit on a fixed bias with 0.13 V of
+   degeneration. An earlier version of this note put the sinks' share at about 2 e-. The noise
+   bench's split by device group (``signoff sim signoff/cinta.toml noise --corner ss_hot``, on
+   the schematic of commit 4260075) contradicts it: the sinks with their degeneration resistors
+   give 14.6 e- of thermal and 12.2 e- of flicker noise, second only to the input pair (17.8 e-
+   and 17.1 e-). The top mirror adds 7.4 e- and 8.3 e-, and every other group stays under 4 e-.
+   The resistors' own thermal noise (4kT/R) is most of the sinks' thermal share, because 0.13 V
+   of degeneration makes gm·R only about 4.
 
 Bias noise through the input pair's bulk
    With the input pair's bulk on its tail node the project's noise bench read 61 e- at tt, because tail
