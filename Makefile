@@ -48,7 +48,7 @@ crossings: rtl
 	  for bench in $(CROSSING_BENCHES); do \
 	    echo "== $$bench at $$corner"; \
 	    $(SIGNOFF) sim crossings/cinta_crossings.toml $$bench --corner $$corner --samples 0 \
-	      > build/crossings/$$bench.$$corner.log 2>&1 || echo "$$bench at $$corner did not run"; \
+	      > build/crossings/$$bench.$$corner.log 2>&1 || echo "$$bench at $$corner: a row missed or the run failed"; \
 	    grep -h "^row\|^$$bench " build/crossings/$$bench.$$corner.log; \
 	  done; \
 	done

@@ -61,36 +61,18 @@ set filetype=ascii
 save v(out)
 let tstop = inj1 + hold + 2u
 tran 20n $&tstop
+echo "simulated two exposures"
 
-* steps against the test charge, sampled at the end of each hold
+* write the waveform and the test charge, with each step's baseline and sample times
 let before0 = inj0 - 0.5u
 let sample0 = inj0 + hold - 0.5u
 let before1 = inj1 - 0.5u
 let sample1 = inj1 + hold - 0.5u
-meas tran low_before find v(out) at=$&before0
-meas tran low_after find v(out) at=$&sample0
-meas tran high_before find v(out) at=$&before1
-meas tran high_after find v(out) at=$&sample1
-let code0_step_v = low_after - low_before
-let code31_step_v = high_after - high_before
-let code0_gain_uv_e = code0_step_v*1.602177e-19/test_charge*1e6
-let code31_gain_uv_e = code31_step_v*1.602177e-19/test_charge*1e6
-let range_up_pct = (code31_gain_uv_e/30 - 1)*100
-let range_down_pct = (1 - code0_gain_uv_e/30)*100
-
-* A step of the wrong sign is no trim range at all
-if code0_step_v le 0
-  let range_down_pct = -100
-end
-if code31_step_v le 0
-  let range_up_pct = -100
-end
-print code0_step_v code31_step_v code0_gain_uv_e code31_gain_uv_e range_up_pct range_down_pct
-
-* write the waveform and the sample times for the settling figure
 write out.raw v(out)
-echo "# name before_s sample_s" > exposures.txt
+echo "# test_charge in C, then name before_s sample_s" > exposures.txt
+echo "test_charge $&test_charge" >> exposures.txt
 echo "code0 $&before0 $&sample0" >> exposures.txt
 echo "code31 $&before1 $&sample1" >> exposures.txt
+echo "wrote out.raw and exposures.txt"
 .endc
 .end
