@@ -52,7 +52,7 @@ XRSD nsink_src vss vss sky130_fd_pr__res_high_po w=0.35 l=1521 $ 0.13 V at one u
 XRCP vdd ncasc_psrc vss sky130_fd_pr__res_high_po w=0.35 l=1170 $ same drop as the pbias diode
 XMCP ncasc pbias ncasc_psrc vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pmos unit feeding the cascode diode
 XMCD ncasc ncasc ncasc_src vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode unit as diode
-XRCD ncasc_src vss vss sky130_fd_pr__res_high_po w=0.35 l=2925 $ sink drop plus 0.12 V of sink drain-source margin
+XRCD ncasc_src vss vss sky130_fd_pr__res_high_po w=0.35 l=2700 $ sink drop plus about 0.1 V of sink drain-source margin
 
 * pmos cascode bias leg
 XRVP vdd pcasc_src vss sky130_fd_pr__res_high_po w=0.35 l=1872 $ mirror drop plus 0.1 V of drain-source margin
@@ -67,9 +67,10 @@ XM2 pair_r inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 p
 
 * The input cascodes have their gates on vss. Their source-gate voltage alone keeps the pair
 * drains near 0.34 to 0.5 V, which lifts the fold node impedance above the pair's short-channel
-* output resistance.
-XMI1 fold_l vss pair_l pair_l sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low source-gate voltage at 1.3 uA
-XMI2 fold_r vss pair_r pair_r sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to XMI1
+* output resistance. At the fast corners the lvt threshold is low, and a wider cascode sat in
+* triode there and cost the OTA up to 11 dB at the bottom of the span.
+XMI1 fold_l vss pair_l pair_l sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ narrow for source-gate voltage at ff
+XMI2 fold_r vss pair_r pair_r sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to XMI1
 
 * folding sinks, 19 units a side
 * Large total gate area and 0.13 V of degeneration lower their flicker noise at the output.
