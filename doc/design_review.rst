@@ -3,7 +3,8 @@ Design review
 
 The channel plan was reviewed against the specification before any circuit was drawn, by readers
 who had no part in it and who worked concrete cases through it. A second reading of the plan
-added cases R1 and R2. Each finding below names its failing case, its severity, the fix that the
+added cases R1 and R2. A reading of the first cut's netlists, benches and waveforms at tt and
+ss_cold added cases R3 to R8. Each finding below names its failing case, its severity, the fix that the
 design carries, and the bench or run that covers it. The figures in the failing cases are hand
 calculations from the plan, not simulations. The covering rows are judged by ``make test``, and
 the README gives their figures with the run that made them. A cover marked *not built yet* waits for the
@@ -102,7 +103,7 @@ part named, and the matching item stands in ``signoff/pending``.
      - Settling a trial within 50 us needs about 28 uS of input gm at the slow corners.
      - minor
      - Stated as a budget line for the OTA.
-     - ``startup`` and ``cal_gain`` rows at ss_cold.
+     - ``startup`` and ``cal_gain`` rows at ss_cold. The budget line itself is missed, see R7.
    * - DR14
      - The plan's prose overused one sentence pattern.
      - minor
@@ -124,3 +125,55 @@ part named, and the matching item stands in ``signoff/pending``.
      - ``channel`` and ``calgain`` keep the switch closed through calibration. The noise bench
        weights the same spectrum over the 43 us from caz release to cclk, project row
        ``decision_noise`` (3.6 mV, 3 sigma).
+   * - R3
+     - The trim bench sampled each step 23.5 us after inj. At ss_cold the code-31 step was then
+       0.721 V against 0.803 V settled, so the printed upper range (20.17%) sat 13.6 points under
+       the settled 33.8%, and the lower range 1.3 points over its settled value. An overstated
+       lower range is the dangerous direction once Cx grows.
+     - serious
+     - Each step is injected 60 us after the reset release and held 130 us. The measurement
+       (``measure/trim_steps.py``) reads each step against the leakage ramp of the 10 us before it,
+       because junction leakage ramps the output by up to 61 mV/ms at ss_hot and would otherwise
+       move a 130 us step by about 1.7%. It prints each step's settling, the change over the last
+       10 us before the sample less that ramp, in % of the step.
+     - Project row ``trim_settling`` (at most 0.1%) at every corner, with the trim range rows.
+       ``tests/test_trim_steps.py``.
+   * - R4
+     - The comparator bench kept its own bench levels (vcm 0.45 V, ref_lo 0.5 V, a 0.605 V step)
+       beside the shared ones, so vcm and the reference step could drift apart from the channel's.
+     - minor
+     - The bench instantiates the shared levels subcircuit, and the reference step is the
+       channel's 0.60536 V.
+     - ``comparator_offset`` row. ``signoff sim signoff/cinta.toml comparator --corner tt --samples
+       30`` on the schematic reads 6.96 mV (3 sigma), unchanged from the first cut.
+   * - R5
+     - Reset phase margin was 55.7 degrees at ff_cold on the schematic with estimated wire loads,
+       and the extracted fold, cascode and mirror nodes would lower it further.
+     - serious
+     - The degenerated top mirror puts a pole near 13 MHz against a 5 MHz crossover. The output
+       load grew from 30 to 45 MIM units behind a 57 kOhm series resistor, whose zero sits near
+       7 MHz. The schematic now holds at least 62.7 degrees at every corner.
+     - ``reset_phase_margin`` row on the extracted OTA.
+   * - R6
+     - Read noise was 33.8 e- at ss_hot against 35 e-, and a design note put the degenerated sinks'
+       share at about 2 e-. Drawn input wiring adds capacitance and noise.
+     - serious
+     - The noise bench prints its split by device group, classified by each device's nets in the
+       simulated netlist, and fails where the groups do not add up to the total. The note is
+       corrected (sinks with their resistors 14.6 e- thermal and 12.2 e- flicker). The larger
+       output load lowers the thermal part.
+     - ``read_noise`` row on the extracted OTA and divider. ``tests/test_noise_cds.py``. The
+       split before and after extraction is in the design notes.
+   * - R7
+     - The OTA input gm at the slow corners is below the 28 uS budget line of DR13.
+     - minor
+     - None in the circuit. The budget line is missed: the OTA bench reads 24.8 uS at ss_cold on
+       the schematic (``signoff sim signoff/cinta.toml ota --corner ss_cold``). The calibration
+       trials were lengthened to 64 cycles, and a trial's step settles before cclk.
+     - ``cal_gain`` and ``startup`` rows at every corner.
+   * - R8
+     - The OTA cell repeated one identical comment on each of its 30 tail, 38 sink and 30 load
+       units.
+     - minor
+     - One reason for each group, on its first device or above it.
+     - none
