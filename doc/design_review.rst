@@ -169,7 +169,7 @@ part named, and the matching item stands in ``signoff/pending``.
      - minor
      - None in the circuit. The budget line is missed: the OTA bench reads 24.8 uS at ss_cold on
        the schematic (``signoff sim signoff/cinta.toml ota --corner ss_cold``). The calibration
-       trials were lengthened to 64 cycles, and a trial's step settles before cclk.
+       trials were lengthened to 64 cycles, and cal_done comes at about 424 us.
      - ``cal_gain`` and ``startup`` rows at every corner.
    * - R8
      - The OTA cell repeated one identical comment on each of its 30 tail, 38 sink and 30 load
