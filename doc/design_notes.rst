@@ -55,9 +55,29 @@ DC gain
 
 Reset phase margin
    In reset the loop is widest and the sample switch is open, and the stability bench read about
-   52 degrees at ff_cold. Thirty MIM units (0.25 pF) on the output hold it at 57 degrees, at a cost of about
-   10% in settling time. With estimated wire loads on the folding, cascode and mirror nodes the
-   margin at ff_cold is 55.7 degrees, which leaves almost nothing for the extracted layout.
+   52 degrees at ff_cold. Thirty MIM units (0.25 pF) on the output held it at 57 degrees, and with
+   estimated wire loads on the folding, cascode and mirror nodes the margin at ff_cold was 55.7
+   degrees, which left almost nothing for the extracted layout. Scratch variants of the OTA in
+   the project's stability bench (ff_cold, schematic) located the pole: doubling the estimated
+   wire loads cost 1.3 degrees, a smaller top mirror gained 3.4 degrees, and wider NMOS cascodes
+   lost 3.6 degrees. The degenerated top mirror has an effective gm of about 4 uS, which puts its
+   pole near 13 MHz against a 5 MHz crossover. The output load is now 45 units behind a 57 kOhm
+   res_high_po (l=63), whose zero near 7 MHz faces that pole. The reset margin on the schematic
+   went from 55.7 to 64.6 degrees at ff_cold, and read noise at ss_hot from 33.8 to 33.2 e-.
+
+OTA gain at the fast crossings
+   The first crossing run (``make crossings``, schematic) found the OTA bench's DC gain at the
+   bottom of its span (out at 0.45 V) at 67.9 dB for ff at 1.7 V and 70 C, and 68.0 dB for ff
+   transistors with high resistors at 1.9 V and 0 C, against the 72 dB of DR12. High-gain INL at
+   the first of these read 0.994% against 1%. An operating-point copy of the OTA bench showed
+   the lvt input cascode in triode (V_SD 51 mV against V_DSAT 65 mV), because the low lvt threshold
+   left too little source-gate voltage to lift the pair drains above the fold node. The NMOS
+   cascode then saw a low fold impedance with only 0.14 V across it. The input cascodes were
+   narrowed from 20 to 10 um, and the cascode bias resistor shortened from 2925 to 2700 um (about
+   0.1 V of drain-source margin for the sinks). The gain at those two crossings rose to 69.9 and
+   75.0 dB, the INL at ff, 1.7 V and 70 C fell to 0.89%, and that case became the project row
+   ``hg_inl_fast_hot``. The reset margin at ff_cold fell from 64.6 to 62.7 degrees. Narrowing
+   the cascodes to 5 um as well cost 3 degrees more and 0.2 e- of noise for 0.03 points of INL.
 
 Width bins
    In a scratch DC deck at tt, the kit's width bins moved the current of one w=16 device 65% away
@@ -95,6 +115,21 @@ Model bins at the slow corner
    ngspice at the ss corner with a fatal BSIM
    parameter error ("Pclm is not positive"). The long weak stacks use l=8 (and l=18 in the
    comparator).
+
+Trim bench
+----------
+
+Unsettled trim steps
+   The first trim bench sampled each step 23.5 us after inj. At ss_cold the high-gain loop time
+   constant at code 31 is about 10 us, so the code-31 step read 0.721 V against 0.803 V settled
+   and the upper trim range read 20.2% against a settled 33.8%. The first fix held each step
+   130 us, and its settling figure then read 0.136% at ss_hot, where the baseline before the
+   step drifted as fast as the sample did: junction leakage into the integrating node ramps the
+   output by 61 mV/ms at ss_hot and by 184 mV/ms at ff, 1.7 V and 70 C. The pedestal was also
+   still moving 11.5 us after the reset release. The bench now injects 60 us after the release,
+   and the measurement reads each step against the ramp of the 10 us before it. The settling
+   figure fell to 0.006% at ss_hot (``signoff sim signoff/cinta.toml trim --corner ss_hot``,
+   schematic).
 
 Calibration
 -----------
