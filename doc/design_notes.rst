@@ -76,8 +76,9 @@ OTA gain at the fast crossings
    narrowed from 20 to 10 um, and the cascode bias resistor shortened from 2925 to 2700 um (about
    0.1 V of drain-source margin for the sinks). The gain at those two crossings rose to 69.9 and
    75.0 dB, the INL at ff, 1.7 V and 70 C fell to 0.89%, and that case became the project row
-   ``hg_inl_fast_hot``. The reset margin at ff_cold fell from 64.6 to 62.7 degrees. Narrowing
-   the cascodes to 5 um as well cost 3 degrees more and 0.2 e- of noise for 0.03 points of INL.
+   ``hg_inl_fast_hot``. The reset margin at ff_cold fell from 64.6 to 62.7 degrees, and read
+   noise at ss_hot is 33.3 e-. A 5 um cascode with a 2600 um resistor gave 0.86% INL, at 61.8
+   degrees and 33.5 e-.
 
 Width bins
    In a scratch DC deck at tt, the kit's width bins moved the current of one w=16 device 65% away
