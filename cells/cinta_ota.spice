@@ -191,13 +191,4 @@ XCO43 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 XCO44 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 XCO45 load vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 
-* estimated wire loads, dropped once the OTA is drawn
-CWFOLDL fold_l vss 4f
-CWFOLDR fold_r vss 4f
-CWCASCL casc_l vss 2f
-CWCASCR casc_r vss 2f
-CWPAIRL pair_l vss 2f
-CWPAIRR pair_r vss 2f
-CWMIRROR mirror vss 3f
-CWTAIL tail vss 3f
 .ends cinta_ota
