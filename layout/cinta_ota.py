@@ -41,9 +41,15 @@ def pair_order():
 
 
 def sink_order():
-    """Folding sink units left to right: L and R interleave in pairs, a dummy at each end."""
-    units = ["L"] + ["R", "R", "L", "L"] * 9 + ["R"]
-    return ["dummy"] + ["XMSL" if unit == "L" else "XMSR" for unit in units] + ["dummy"]
+    """Folding sink units in two rows, L and R interleaved in pairs with a dummy at each row end.
+
+    The upper row is the lower one with L and R exchanged, so the two sides share one centroid
+    across the rows.
+    """
+    lower = ["L"] + ["R", "R", "L", "L"] * 4 + ["R", "R"]
+    upper = [{"L": "R", "R": "L"}[unit] for unit in lower]
+    name = {"L": "XMSL", "R": "XMSR"}
+    return [["dummy"] + [name[unit] for unit in row] + ["dummy"] for row in (lower, upper)]
 
 
 def mirror_order():
@@ -92,19 +98,29 @@ def input_cascode_islands(side):
     return [{"w": 10, "l": 0.5, "sd": [drain, source, drain], "gates": [(name, "vss"), (name, "vss")]}]
 
 
-def sink_islands():
-    order = sink_order()[1:-1]
+def sink_islands(row):
+    """One sink row: units sharing a drain in pairs, dummies tied to their sources."""
+    order = sink_order()[row][1:-1]
     nets = {"XMSL": ("fold_l", "sink_l"), "XMSR": ("fold_r", "sink_r")}
     unit = {"w": 2, "l": 2}
-    drain, source = nets[order[0]]
-    islands = [dict(unit, sd=[source, source, drain], gates=[("dummy", source), (order[0], "nsink")])]
-    for index in range(1, len(order) - 1, 2):
-        drain, source = nets[order[index]]
-        islands.append(dict(unit, sd=[source, drain, source],
-                            gates=[(order[index], "nsink"), (order[index + 1], "nsink")]))
-    drain, source = nets[order[-1]]
-    islands.append(dict(unit, sd=[drain, source, source], gates=[(order[-1], "nsink"), ("dummy", source)]))
-    islands.append(dict(unit, sd=["nsink_src", "nsink"], gates=[("XMSD", "nsink")]))
+    runs = []
+    for device in order:
+        if runs and runs[-1][0] == device and len(runs[-1]) < 2:
+            runs[-1].append(device)
+        else:
+            runs.append([device])
+    islands = []
+    for index, run in enumerate(runs):
+        drain, source = nets[run[0]]
+        sd = [source, drain, source] if len(run) == 2 else ([source, drain] if index == 0 else [drain, source])
+        gates = [(device, "nsink") for device in run]
+        if index == 0:
+            sd, gates = [source] + sd, [("dummy", source)] + gates
+        if index == len(runs) - 1:
+            sd, gates = sd + [source], gates + [("dummy", source)]
+        islands.append(dict(unit, sd=sd, gates=gates))
+    if row == 0:
+        islands.append(dict(unit, sd=["nsink_src", "nsink"], gates=[("XMSD", "nsink")]))
     return islands
 
 
@@ -204,8 +220,9 @@ class Drawing:
         self.box("met4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
     # channels: horizontal met2 tracks, one for each net, packed in levels
-    def channel(self, name, base, direction, depth):
-        self.channels[name] = {"base": base, "direction": direction, "depth": depth, "pins": []}
+    def channel(self, name, base, direction, depth, order=()):
+        """A channel of depth tracks from base; nets in order take the first tracks in turn."""
+        self.channels[name] = {"base": base, "direction": direction, "depth": depth, "pins": [], "order": list(order)}
 
     def top_of(self, name):
         channel = self.channels[name]
@@ -230,7 +247,9 @@ class Drawing:
                 spans[net] = (min(lo, x), max(hi, x))
             levels = []
             ys = {}
-            for net, (lo, hi) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+            first = channel["order"]
+            rank = lambda item: (first.index(item[0]) if item[0] in first else len(first), item[1][0], item[0])
+            for net, (lo, hi) in sorted(spans.items(), key=rank):
                 for level, taken in enumerate(levels):
                     if all(hi + TRACK_MARGIN < other_lo or lo - TRACK_MARGIN > other_hi for other_lo, other_hi in taken):
                         taken.append((lo, hi))
@@ -571,20 +590,27 @@ def draw(path):
     f1_x = d.resistor_field(0.0, 0.0, segments, joins, terminals, "f1.up", "f1.down")
 
     # nmos rows
-    # The sinks' fold_l drains meet their track above the row and fold_r below it, because the
-    # two tracks side by side over the 100 um row coupled 11 fF between the fold nodes.
+    # The two sink rows face each other across the fold tracks, with a vss track between
+    # fold_l and fold_r. One row of 38 units put 100 um of each fold track side by side.
     y_sink = d.top_of("f1.up") + 0.6 + 1.3 + 5 * TRACK_PITCH + 1.3
     d.channel("sink.down", y_sink - 1.3, -1, 6)
-    d.channel("sink.up", y_sink + 2 + 1.3, 1, 4)
+    d.channel("sink.mid", y_sink + 2 + 1.3, 1, 3, order=["fold_l", "vss", "fold_r"])
+    y_sink2 = d.top_of("sink.mid") + 1.3
+    d.channel("sink.up", y_sink2 + 2 + 1.3, 1, 7)
     y_n = d.top_of("sink.up") + 1.3
     d.channel("ncasc.down", y_n + 1 + 1.3, 1, 10)
     d.channel("mid", y_n + 10 + 1.3, 1, 8)
     y_p = d.top_of("mid") + 1.3
 
     sink_x0 = 0.0
-    sink_end = d.mos_row("sink", sink_x0, y_sink, sink_islands(), "n",
-                         {"fold_l": "up", "fold_r": "down", "sink_l": "down", "sink_r": "down",
-                          "nsink_src": "down", "nsink": "down", "vss": "up"}, "up", "sink.up", "sink.down")
+    sink_end = d.mos_row("sink1", sink_x0, y_sink, sink_islands(0), "n",
+                         {"fold_l": "up", "fold_r": "up", "sink_l": "down", "sink_r": "down",
+                          "nsink_src": "down", "nsink": "down"}, "up", "sink.mid", "sink.down")
+    # The upper row is offset by half a finger pitch so that its strips pass between those of
+    # the lower row. This moves the two sides' centroids apart by 1.17/19 um.
+    sink2_end = d.mos_row("sink2", sink_x0 + 1.17, y_sink2, sink_islands(1), "n",
+                          {"fold_l": "down", "fold_r": "down", "sink_l": "up", "sink_r": "up", "nsink": "up"},
+                          "down", "sink.up", "sink.mid")
 
     centre_b = 46.0
     ncasc = cascode_islands(("XMNR", "XMNL"), ("fold_r", "out", "fold_l", "mirror"), "ncasc", {"w": 1, "l": 3})
@@ -654,7 +680,7 @@ def draw(path):
     # rings
     p_left, p_right = tail_x0 - 0.9, pcasc_end + 0.9
     p_ring = d.ring(p_left, y_p - 1.1, p_right, p_top + 0.3, "n")
-    n_left, n_right = sink_x0 - 0.9, max(sink_end, ncasc_end) + 0.9
+    n_left, n_right = sink_x0 - 0.9, max(sink_end, sink2_end, ncasc_end) + 0.9
     n_ring = d.ring(n_left, y_sink - 5.055, n_right, y_n + 11.45, "p")
 
     # top mirror resistors beside the mirror, outside the well
@@ -693,6 +719,8 @@ def draw(path):
     for channel in ("pcasc.up", "mirror.up"):
         d.pin(channel, "vdd", p_ring["right"], "ring")
     d.pin("sink.up", "vss", n_ring["left"], "ring")
+    d.pin("sink.mid", "vss", n_ring["left"], "ring")
+    d.pin("sink.mid", "vss", n_ring["right"], "ring")
     d.pin("sink.down", "vss", n_ring["right"], "ring")
     d.pin("ncasc.down", "vss", n_ring["right"], "ring")
     for side in ("l", "r"):
@@ -712,8 +740,12 @@ def draw(path):
     d.riser("tail", tail_x0 + 15.0, ["pair.up", tail_channels[1], tail_channels[3], tail_channels[5]])
     d.riser("mirror", centre_b, ["mid", "pcasc.up"])
     d.riser("pcasc", centre_b + 4.0, ["ncasc.down", "mid"])
-    d.riser("fold_l", centre_b - 1.5, ["ncasc.down", "sink.up"])
-    d.riser("fold_r", ncasc_x0 + 1.0, ["ncasc.down", "sink.up", "sink.down"])
+    d.riser("fold_l", centre_b - 1.5, ["ncasc.down", "sink.mid"])
+    d.riser("fold_r", ncasc_x0 + 1.0, ["ncasc.down", "sink.mid"])
+    d.riser("fold_l", xmi_x["l"] - 0.4, ["sink.up", "sink.mid"])
+    d.riser("fold_r", xmi_x["r"] + 2.46, ["sink.up", "sink.mid"])
+    for index, net in enumerate(("sink_l", "sink_r", "nsink")):
+        d.riser(net, sink2_end - 1.0 - index * 0.8, ["sink.up", "sink.down"])
 
     # risers on the right
     right = [("pcasc_src", ["mid", "f1.up"]), ("out", ["mid", "f1.up"]),

@@ -37,15 +37,27 @@ def test_pair_is_common_centroid_with_end_dummies(layout):
 
 
 def test_sinks_interleave_with_end_dummies(layout, schematic):
-    order = layout.sink_order()
-    assert order[0] == order[-1] == "dummy"
-    units = order[1:-1]
-    assert "dummy" not in units
+    rows = layout.sink_order()
+    units = []
+    for row in rows:
+        assert row[0] == row[-1] == "dummy"
+        assert "dummy" not in row[1:-1]
+        runs = re.findall(r"L+|R+", "".join(unit[-1] for unit in row[1:-1]))
+        assert max(len(run) for run in runs) <= 2
+        units += row[1:-1]
     assert units.count("XMSL") == sum(name.startswith("XMSL") for name in schematic) == 19
     assert units.count("XMSR") == sum(name.startswith("XMSR") for name in schematic) == 19
-    runs = re.findall(r"L+|R+", "".join(unit[-1] for unit in units))
-    assert max(len(run) for run in runs) <= 2
-    assert abs(centroid(order, "XMSL") - centroid(order, "XMSR")) <= 0.5
+
+    # the upper row is drawn half a unit to the right
+    places = {"XMSL": [], "XMSR": []}
+    for y, row in enumerate(rows):
+        for x, unit in enumerate(row):
+            if unit != "dummy":
+                places[unit].append((x + 0.5 * y, y))
+    for axis in (0, 1):
+        left = sum(place[axis] for place in places["XMSL"]) / 19
+        right = sum(place[axis] for place in places["XMSR"]) / 19
+        assert abs(left - right) <= 0.5
 
 
 def test_mirror_has_dummies_on_both_sides(layout):
@@ -72,7 +84,7 @@ def test_every_tail_unit_has_two_neighbours(layout, schematic):
 
 
 def test_dummies_are_tied_to_their_own_diffusion(layout):
-    islands = (layout.pair_islands() + layout.sink_islands() + layout.mirror_islands()
+    islands = (layout.pair_islands() + layout.sink_islands(0) + layout.sink_islands(1) + layout.mirror_islands()
                + layout.bias_p_islands() + layout.tail_islands(layout.tail_order()[0])
                + layout.cascode_islands(("XMNR", "XMNL"), ("fold_r", "out", "fold_l", "mirror"), "ncasc",
                                         {"w": 1, "l": 3}))
