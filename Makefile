@@ -8,9 +8,9 @@ CORNER ?= tt
 CROSSING_CORNERS := ss_cold ff_hot_low ss_rc_low ff_rc_high
 CROSSING_BENCHES := bias ota comparator trim stability noise
 
-.PHONY: all rtl bench test pytest signoff crossings clean
+.PHONY: all rtl gds bench test pytest signoff crossings clean
 
-all: rtl
+all: rtl gds
 	$(SIGNOFF) sim signoff/cinta.toml channel --corner tt
 
 rtl: build/rtl/cinta_cal.vvp build/rtl/cal_three.vvp
@@ -23,7 +23,12 @@ build/rtl/cal_three.vvp: benches/lib/cal_three.sv rtl/cinta_cal.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s cal_three -o $@ $^
 
-bench: rtl
+gds: build/gds/cinta_ota.gds
+
+build/gds/cinta_ota.gds: layout/cinta_ota.py
+	$(PYTHON) layout/cinta_ota.py $@
+
+bench: rtl gds
 	$(SIGNOFF) sim signoff/cinta.toml $(BENCH) --corner $(CORNER)
 
 test: rtl pytest signoff
@@ -31,7 +36,7 @@ test: rtl pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl gds
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -42,7 +47,7 @@ signoff: rtl
 	exit $$status
 
 # Each block's shortest bench at the crossings, once, outside CI
-crossings: rtl
+crossings: rtl gds
 	@mkdir -p build/crossings
 	@for corner in $(CROSSING_CORNERS); do \
 	  for bench in $(CROSSING_BENCHES); do \
