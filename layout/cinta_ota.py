@@ -92,10 +92,13 @@ def pair_islands():
     return [{"w": 10, "l": 0.5, "sd": sd, "gates": [(device, gates[device]) for device in order], "contacts": 2.0}]
 
 
+CASCODE_FINGER = 5
+
+
 def input_cascode_islands(side):
     drain, source = {"l": ("fold_l", "pair_l"), "r": ("fold_r", "pair_r")}[side]
     name = {"l": "XMI1", "r": "XMI2"}[side]
-    return [{"w": 10, "l": 0.5, "sd": [drain, source, drain], "gates": [(name, "vss"), (name, "vss")]}]
+    return [{"w": CASCODE_FINGER, "l": 0.5, "sd": [drain, source, drain], "gates": [(name, "vss"), (name, "vss")]}]
 
 
 def sink_islands(row):
@@ -577,7 +580,7 @@ def draw(path):
     bias = [("XRBP", 1170, 14, "vdd", "pbias_src"), ("XRSP", 1170, 14, "vdd", "nsink_psrc"),
             ("XRCP", 1170, 14, "vdd", "ncasc_psrc"), ("XRT", 39, 2, "vdd", "tail_src"),
             ("XRVP", 1872, 24, "vdd", "pcasc_src"), ("XRSD", 1521, 18, "nsink_src", "vss"),
-            ("XRCD", 2925, 36, "ncasc_src", "vss"), ("XRZ", 63, 2, "out", "load")]
+            ("XRCD", 2700, 34, "ncasc_src", "vss"), ("XRZ", 63, 2, "out", "load")]
     segments, joins, terminals = [], [], []
     for name, length, count, first, last in bias:
         more_joins, more_terminals = chain(len(segments), count, first, last)
@@ -631,7 +634,7 @@ def draw(path):
         net = "pair_" + side
         d.mos_row("xmi" + side, xmi_x[side], y_n, input_cascode_islands(side), "p",
                   {"fold_" + side: "down", net: "up", "vss": "down"}, "down", "mid", "sink.up", lvt=True)
-        xmi_rings[side] = d.ring(xmi_x[side] - 0.6, y_n - 1.05, xmi_x[side] + 2.06 + 0.6, y_n + 10.5, "n")
+        xmi_rings[side] = d.ring(xmi_x[side] - 0.6, y_n - 1.05, xmi_x[side] + 2.06 + 0.6, y_n + CASCODE_FINGER + 0.5, "n")
 
     # pmos column A: input pair, tail rows, bias copies
     d.channel("pair.up", y_p + 10 + 1.3, 1, 3)

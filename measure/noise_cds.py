@@ -122,18 +122,20 @@ def ota_groups(instances):
             else:
                 groups[name] = "OTA bias legs"
         elif "fet" in model and len(nets) == 4:
-            drain, gate, source, _ = nets
+            # Extraction lists drain and source in either order
+            first, gate, second, _ = nets
+            channel = {first, second}
             if gate in ("inp", "inn"):
                 groups[name] = "OTA input pair"
-            elif gate == "vss" and {drain, source} & {"pair_l", "pair_r"}:
+            elif gate == "vss" and channel & {"pair_l", "pair_r"}:
                 groups[name] = "OTA input cascodes"
-            elif gate == "nsink" and drain in ("fold_l", "fold_r"):
+            elif gate == "nsink" and channel & {"fold_l", "fold_r"}:
                 groups[name] = "OTA folding sinks"
             elif gate == "mirror":
                 groups[name] = "OTA top mirror"
-            elif gate in ("ncasc", "pcasc") and drain != gate:
+            elif gate in ("ncasc", "pcasc") and gate not in channel:
                 groups[name] = "OTA cascodes"
-            elif gate == "pbias" and drain == "tail":
+            elif gate == "pbias" and "tail" in channel:
                 groups[name] = "OTA tail"
             else:
                 groups[name] = "OTA bias legs"

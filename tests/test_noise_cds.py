@@ -111,6 +111,10 @@ XM2 pair_r inn tail vdd sky130_fd_pr__pfet_01v8_lvt
 + w=80 l=0.5
 XMI1 fold_l vss pair_l pair_l sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5
 XMS1 fold_l nsink sink_l vss sky130_fd_pr__nfet_01v8 w=2 l=2
+XMS2 sink_r nsink fold_r vss sky130_fd_pr__nfet_01v8 w=2 l=2
+XMT1 vdd pbias tail vdd sky130_fd_pr__pfet_01v8 w=1 l=4
+XMN1 fold_l ncasc mirror vss sky130_fd_pr__nfet_01v8 w=1 l=3
+XMCD ncasc ncasc ncasc_src vss sky130_fd_pr__nfet_01v8 w=1 l=3
 XR1 sink_l mid vss sky130_fd_pr__res_high_po w=0.35 l=40
 XR2 mid vss vss sky130_fd_pr__res_high_po w=0.35 l=40
 XMML casc_l mirror top_l vdd sky130_fd_pr__pfet_01v8 w=2 l=1
@@ -129,7 +133,10 @@ def test_ota_groups_follow_the_nets():
     groups = ota_groups(read_subcircuit(OTA_NETLIST, "cinta_ota"))
     assert groups["xm1"] == groups["xm2"] == "OTA input pair"
     assert groups["xmi1"] == "OTA input cascodes"
-    assert groups["xms1"] == "OTA folding sinks"
+    assert groups["xms1"] == groups["xms2"] == "OTA folding sinks"
+    assert groups["xmt1"] == "OTA tail"
+    assert groups["xmn1"] == "OTA cascodes"
+    assert groups["xmcd"] == "OTA bias legs"
     assert groups["xr1"] == groups["xr2"] == "OTA folding sinks"
     assert groups["xmml"] == groups["xrml"] == "OTA top mirror"
     assert groups["xmsd"] == groups["xrsd"] == "OTA bias legs"
