@@ -6,9 +6,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= channel
 CORNER ?= tt
 
-.PHONY: all rtl bench test pytest signoff clean
+.PHONY: all rtl gds bench test pytest signoff clean
 
-all: rtl
+all: rtl gds
 	$(SIGNOFF) sim signoff/cinta.toml channel --corner tt
 
 rtl: build/rtl/cinta_cal.vvp build/rtl/cal_three.vvp
@@ -21,7 +21,13 @@ build/rtl/cal_three.vvp: benches/lib/cal_three.sv rtl/cinta_cal.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s cal_three -o $@ $^
 
-bench: rtl
+gds: build/gds/cinta_divider.gds
+
+build/gds/cinta_divider.gds: layout/cinta_divider.py
+	@mkdir -p $(@D)
+	$(PYTHON) layout/cinta_divider.py $@
+
+bench: rtl gds
 	$(SIGNOFF) sim signoff/cinta.toml $(BENCH) --corner $(CORNER)
 
 test: rtl pytest signoff
@@ -29,7 +35,7 @@ test: rtl pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl gds
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

@@ -143,9 +143,4 @@ XT0I2P trim0_t trim0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=
 XT0S x trim0_t p0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XT0D p0 trim0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCT0_1 p0 vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
-* estimated wire loads, dropped once the divider is drawn
-CWX x vss 3f
-CWIN in vss 2f
-CWOUT out vss 5f
-CWIO in out 0.05f
 .ends cinta_divider
