@@ -99,3 +99,54 @@ Trial settling at the slow corner
    search chose too high a code, and the calibrated gain came out 5.2% high with the reference
    shifted by +9 mV. The trials are now 64 cycles long with cclk at cycle 59, which leaves 42 us,
    and cal_done comes at about 424 us. The calgain bench's worst error at ss_cold fell to 1.7%.
+
+Divider layout
+--------------
+
+The figures in this section come from the extracted layout of the divider: ``signoff extract
+signoff/cinta_divider.toml cinta_divider`` with ``python3 -m measure.parasitics`` on its netlist,
+or ``signoff run signoff/cinta_divider.toml``. Where a note names a scratch extraction, Magic
+extracted a part of the layout alone with the same capacitance rules, and that part was not kept.
+
+Capacitance on x
+   The first layout gave Cx = 24.3 fF against the 10 fF row. Magic's SKY130 rules keep the MIM
+   layers out of the order of the metal planes, so a met4 pad on a top plate is extracted as
+   coupling to that unit's own bottom plate, as if the capm plate were not there. In scratch
+   extractions one via3 pad on a top plate cost 0.106 fF, and two neighbouring units joined across
+   a 1.5 um gap cost 0.37 fF. The 42 units on x need 41 such links, so the array alone holds
+   15.5 fF (scratch extraction of the array with no devices) before any wire reaches the switches.
+   Three layouts were extracted:
+
+   * 24.3 fF: uniform vss sheet under every gap, x on the top track of the channel.
+   * 22.2 fF: no sheet under the gaps that links cross between rows, and the channel row next to
+     x left empty along it.
+   * 19.8 fF: x kept out of the channel. Its device contacts meet on a met1 bar between the NMOS
+     row and the vss rail, the PMOS gain switch sits in an n-well pocket in the NMOS row, and the
+     long-gate trim switches have minimum contact ends.
+
+   Two more cuts gave 21.3 fF (sheet also removed beside the islands) and 19.7 fF (sheet removed
+   under the x exit), and both left metal3 pieces that Magic's met3.3c refuses. The row stays in
+   ``signoff/pending`` with the best layout's figure.
+
+Capacitance from in to out
+   The first layout gave C_io = 0.116 fF, from the in and out contacts of the reset switches and
+   the metal1 bars beside them. The in contacts of the reset switch and its dummies are now joined
+   on li alone, which brought C_io to 0.081 fF. An AC run of the extracted divider with x held at
+   AC ground gives the same 0.081 fF at every corner.
+
+Shapes that meet at a corner
+   One island of C1 bottom plates came out unconnected in LVS, though KLayout merged its met2.
+   Two segments of its route met only at a corner, because each box had been widened on the
+   assumption that its points ran left to right. Magic does not join shapes that touch at a
+   corner. Every route now goes through one path helper that widens each segment on all sides.
+
+Implants and small pads
+   Implant boxes drawn per device, with devices of different widths side by side, left notches
+   that the KLayout deck refuses (nsdm.1, psdm.1). Each transistor row now has one implant band.
+   The metal3 landing pads of the via stacks were under the 0.24 um2 minimum (m3.6), and are now
+   0.5 um squares.
+
+Via2 beside a MIM plate
+   Via2 at exactly 0.1 um from capm passes the KLayout deck but fails Magic's capm.8. The tabs
+   that take each island's bottom plate down to met2 put via2 0.15 um from capm, and the columns
+   are 3.67 um apart, so that a tab stays 1.34 um from the next unit's capm.

@@ -59,6 +59,11 @@ class Drawing:
     def square(self, layer, x, y, half):
         self.box(layer, x - half, y - half, x + half, y + half)
 
+    def path(self, layer, points, half):
+        """Straight segments through the points, each widened by half on every side."""
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            self.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
     def label(self, layer, text, x, y):
         self.cell.shapes(self.layout.layer(*LAYERS[layer + "_label"])).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
@@ -94,10 +99,15 @@ def top_pad(drawing, row, column, side):
     return x, y
 
 
+def open_gap(drawing, row, column):
+    """Take the vss sheet out of the gap above a unit, under the link that crosses it."""
+    x, y = corner(row, column)
+    drawing.gaps.insert(db.DBox(x - 0.14, y + UNIT + 0.14, x + UNIT + 0.14, y + PITCH_Y - 0.14).to_itype(0.001))
+
+
 def link(drawing, first, second):
     """Top plates of two neighbouring units joined across their gap; a gap between rows loses its sheet."""
     (row_a, column_a), (row_b, column_b) = sorted([first, second])
-    x, y = corner(row_a, column_a)
     if row_a == row_b:
         xa, ya = top_pad(drawing, row_a, column_a, "right")
         xb, yb = top_pad(drawing, row_b, column_b, "left")
@@ -106,8 +116,7 @@ def link(drawing, first, second):
         xa, ya = top_pad(drawing, row_a, column_a, "top")
         xb, yb = top_pad(drawing, row_b, column_b, "bottom")
         drawing.box("met4", xa - 0.15, ya, xb + 0.15, yb)
-        gap = db.DBox(x - 0.14, y + UNIT + 0.14, x + UNIT + 0.14, corner(row_b, column_b)[1] - 0.14)
-        drawing.gaps.insert(gap.to_itype(0.001))
+        open_gap(drawing, row_a, column_a)
 
 
 def chain(drawing, column, rows):
@@ -266,12 +275,14 @@ def route_tops(drawing, grid):
 # ---- transistors -------------------------------------------------------------------------
 
 SD = 0.47
-N_TOP = -3.5
-P_TOP = -12.4
+N_TOP = -4.3
+X_BAR = -3.55
+P_TOP = -13.6
 VSS_RAIL = (-2.95, -2.45)
-VDD_RAIL = (-15.6, -15.1)
-CHANNEL_TOP = -5.4
+VDD_RAIL = (-16.8, -16.3)
+CHANNEL_TOP = -7.0
 TRACK_PITCH = 0.5
+POCKET = {"XSGP"}
 
 # columns left to right: (width, n device, p device); a device is (name, w, l, left, gate, right)
 def inverter(name, a, y, w_n=0.42, w_p=0.84):
@@ -289,7 +300,7 @@ def columns():
     out.append(((f"XT1S", 0.42, 1.0, "x", "trim1_t", "p1"), None))
     out.append(((f"XT0S", 0.42, 1.0, "p0", "trim0_t", "x"), None))
     out.append((("XSGN", 0.84, 0.15, "x", "gsw_t", "out"), None))
-    out.append((None, ("XSGP", 1.68, 0.15, "x", "gsw_b", "out")))
+    out.append((("XSGP", 1.68, 0.15, "x", "gsw_b", "out"), None))
     for bit in (2, 1, 0):
         out.append(((f"XT{bit}D", 0.42, 0.15, f"p{bit}", f"trim{bit}_b", "vss"), None))
         out += [inverter(f"XT{bit}I1", f"trim{bit}", f"trim{bit}_b"), inverter(f"XT{bit}I2", f"trim{bit}_b", f"trim{bit}_t")]
@@ -305,15 +316,17 @@ def columns():
 def mos(drawing, x0, device, kind):
     """One transistor with its gate contact on the channel side. Terminals [(net, x, y, pad side)]."""
     name, w, l, left, gate, right = device
-    length = 2 * SD + l
-    if kind == "n":
+    # Long gates leave room between the three contacts, so their ends are the minimum.
+    sd = SD if l < 0.5 else 0.29
+    length = 2 * sd + l
+    if kind in ("n", "pocket"):
         y1, y2 = N_TOP - w, N_TOP
         gate_y = y1 - 0.335
     else:
         y1, y2 = P_TOP - w, P_TOP
         gate_y = y2 + 0.335
     drawing.box("diff", x0, y1, x0 + length, y2)
-    gx = x0 + SD + l / 2
+    gx = x0 + sd + l / 2
     drawing.box("poly", gx - l / 2, min(y1 - 0.13, gate_y - 0.165), gx + l / 2, max(y2 + 0.13, gate_y + 0.165))
     drawing.box("poly", gx - max(l / 2, 0.165), gate_y - 0.165, gx + max(l / 2, 0.165), gate_y + 0.165)
     drawing.square("npc", gx, gate_y, 0.185)
@@ -329,15 +342,36 @@ def mos(drawing, x0, device, kind):
     return terminals, length
 
 
+def pocket(drawing, x0, device):
+    """N-well of a PMOS drawn in the NMOS row, with its tap and a vdd strap down to the rail."""
+    length = 2 * SD + device[2]
+    tap_x = x0 + length + 0.505
+    drawing.box("nwell", x0 - 0.18, N_TOP - device[1] - 0.18, tap_x + 0.385, N_TOP + 0.18)
+    drawing.box("psdm", x0 - 0.125, N_TOP - device[1] - 0.125, x0 + length + 0.125, N_TOP + 0.125)
+    tap_y = N_TOP - device[1] / 2
+    drawing.box("tap", tap_x - 0.205, tap_y - 0.205, tap_x + 0.205, tap_y + 0.205)
+    drawing.box("nsdm", tap_x - 0.33, tap_y - 0.33, tap_x + 0.33, tap_y + 0.33)
+    drawing.square("licon", tap_x, tap_y, 0.085)
+    drawing.box("li", tap_x - 0.085, tap_y - 0.165, tap_x + 0.085, tap_y + 0.165)
+    drawing.square("mcon", tap_x, tap_y, 0.085)
+    drawing.box("met1", tap_x - 0.115, tap_y + 0.145, tap_x + 0.115, VDD_RAIL[1] - 0.1)
+    return tap_x + 0.385 + 0.34 - x0 - length
+
+
 def draw_transistors(drawing, x_start):
     """Devices, rails and taps. Channel pins: {net: [(x, y, 'n' or 'p')]}; also the right end."""
-    pins = {}
+    pins, pockets = {}, []
     x = x_start
     for n_device, p_device in columns():
-        width = 0
+        width, spacing = 0, 0.31
         for device, kind in ((n_device, "n"), (p_device, "p")):
             if device is None:
                 continue
+            if device[0] in POCKET:
+                kind = "pocket"
+                x += 0.21
+                spacing = pocket(drawing, x, device)
+                pockets.append((x, x + 2 * SD + device[2], device[1]))
             terminals, length = mos(drawing, x, device, kind)
             width = max(width, length)
             for net, tx, ty in terminals:
@@ -346,13 +380,17 @@ def draw_transistors(drawing, x_start):
                 elif net == "vdd":
                     drawing.box("met1", tx - 0.115, ty, tx + 0.115, VDD_RAIL[1] - 0.1)
                 else:
-                    pins.setdefault(net, []).append((tx, ty, kind))
-        x += width + 0.31
+                    pins.setdefault(net, []).append((tx, ty, "n" if kind == "pocket" else kind))
+        x += width + spacing
     right = x
 
     # implants, rails, taps and wells
-    widest = {kind: max(device[1] for pair in columns() for device, each in zip(pair, "np") if device and each == kind) for kind in "np"}
-    drawing.box("nsdm", x_start - 0.125, N_TOP - widest["n"] - 0.125, right - 0.185, N_TOP + 0.125)
+    widest = {kind: max(device[1] for pair in columns() for device, each in zip(pair, "np")
+                        if device and each == kind and device[0] not in POCKET) for kind in "np"}
+    band = db.Region(db.DBox(x_start - 0.125, N_TOP - widest["n"] - 0.125, right - 0.185, N_TOP + 0.125).to_itype(0.001))
+    for left, end, w in pockets:
+        band -= db.Region(db.DBox(left - 0.125, N_TOP - w - 0.125, end + 0.125, N_TOP + 0.125).to_itype(0.001))
+    drawing.regions["nsdm"].insert(band)
     drawing.box("psdm", x_start - 0.125, P_TOP - widest["p"] - 0.125, right - 0.185, P_TOP + 0.125)
     drawing.box("met1", x_start - 0.5, VSS_RAIL[0], right + 0.5, VSS_RAIL[1])
     drawing.box("met1", x_start - 0.5, VDD_RAIL[0], right + 0.5, VDD_RAIL[1])
@@ -385,12 +423,9 @@ def via_stack(drawing, x, y, lower, upper):
 # ---- wiring between the array and the devices ----------------------------------------------
 
 def track_rows(spans):
-    """Channel row of each net, packed by left end. x has the top row and the row under it
-    to itself along its span, and out takes the bottom row."""
-    start, end = spans["x"]
-    taken = [[(-1e9, 1e9)], [(start - 0.8, end + 0.8)]]
-    rows = {"x": 0}
-    for net in sorted(set(spans) - {"x", "out"}, key=lambda net: spans[net][0]):
+    """Channel row of each net, packed by left end; out takes the bottom row."""
+    taken, rows = [], {}
+    for net in sorted(set(spans) - {"out"}, key=lambda net: spans[net][0]):
         low, high = spans[net]
         row = next((row for row, used in enumerate(taken) if all(high + 0.8 < a or b + 0.8 < low for a, b in used)), len(taken))
         if row == len(taken):
@@ -399,6 +434,17 @@ def track_rows(spans):
         rows[net] = row
     rows["out"] = len(taken)
     return rows
+
+
+def draw_x(drawing, pins, exit_point):
+    """x stays out of the channel: its device contacts meet on a bar between the NMOS row and the vss rail."""
+    xs = [x for x, _, _ in pins] + [exit_point[0]]
+    drawing.box("met1", min(xs) - 0.115, X_BAR - 0.15, max(xs) + 0.115, X_BAR + 0.15)
+    for x, y, _ in pins:
+        drawing.box("met1", x - 0.115, y, x + 0.115, X_BAR)
+    x, top = exit_point
+    drawing.box("met4", x - 0.15, X_BAR, x + 0.15, top)
+    via_stack(drawing, x, X_BAR, "met1", "met4")
 
 
 def draw_channel(drawing, pins, exits, drops):
@@ -430,27 +476,23 @@ def draw_channel(drawing, pins, exits, drops):
     return track_y
 
 
-def draw_bottom_nets(drawing, tabs, track_y, right):
+def draw_bottom_nets(drawing, tabs, track_y, right, drop_x):
     """in and out from their islands, under the vss sheet, to the devices; the sheet to the vss rail."""
     size = len(placement())
     (left_x, left_y), (right_x, right_y) = sorted(tabs["out"])
     top_y = centre(size - 2, 0)[1]
-    for points in ([(left_x, left_y), (left_x, top_y), (right_x, top_y), (right_x, right_y)],
-                   [(left_x, left_y), (left_x, -1.8)]):
-        for (x1, y1), (x2, y2) in zip(points, points[1:]):
-            drawing.box("met2", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
-    drawing.square("via2", left_x, -1.8, 0.1)
-    drawing.square("met2", left_x, -1.8, 0.185)
-    drawing.box("met3", left_x - 0.19, -1.61, left_x + 0.19, track_y["out"])
-    via_stack(drawing, left_x, track_y["out"], "met2", "met3")
+    drawing.path("met2", [(right_x, right_y), (right_x, top_y), (left_x, top_y), (left_x, -1.8), (drop_x, -1.8)], 0.1)
+    drawing.square("via2", drop_x, -1.8, 0.1)
+    drawing.square("met2", drop_x, -1.8, 0.185)
+    drawing.box("met3", drop_x - 0.19, -1.61, drop_x + 0.19, track_y["out"])
+    via_stack(drawing, drop_x, track_y["out"], "met2", "met3")
 
     (first_x, in_y), (second_x, _) = sorted(tabs["in"])
     down_x = corner(0, size // 2)[0] + 0.4
     ring_y = centre(0, 0)[1]
     spine_x = right + 0.4
-    for (x1, y1), (x2, y2) in (((first_x, in_y), (second_x, in_y)), ((down_x, in_y), (down_x, ring_y)),
-                               ((down_x, ring_y), (spine_x, ring_y)), ((spine_x, ring_y), (spine_x, P_TOP - 1.3))):
-        drawing.box("met2", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+    drawing.path("met2", [(first_x, in_y), (second_x, in_y)], 0.1)
+    drawing.path("met2", [(down_x, in_y), (down_x, ring_y), (spine_x, ring_y), (spine_x, P_TOP - 1.3)], 0.1)
     drawing.label("met2", "in", spine_x, VSS_RAIL[0] - 1.0)
 
     # vss sheet down to the rail
@@ -482,13 +524,17 @@ def main(path):
     tabs = draw_array(drawing, grid)
     pins, right = draw_transistors(drawing, -1.5)
     in_pins = {"in": pins.pop("in")}
-    track_y = draw_channel(drawing, pins, exits, {"out": [min(tabs["out"])[0]]})
-    spine_x = draw_bottom_nets(drawing, tabs, track_y, right)
+    x_pins = pins.pop("x")
+    draw_x(drawing, x_pins, exits.pop("x")[0])
+    # out drops to the channel left of the x bar, which it would otherwise cross
+    drop_x = min(x for x, _, _ in x_pins) - 1.6
+    track_y = draw_channel(drawing, pins, exits, {"out": [drop_x]})
+    spine_x = draw_bottom_nets(drawing, tabs, track_y, right, drop_x)
     draw_in_bars(drawing, in_pins, spine_x)
 
     # port labels
-    for net in ("x", "out"):
-        drawing.label("met2", net, pins[net][0][0], track_y[net])
+    drawing.label("met1", "x", x_pins[0][0], X_BAR)
+    drawing.label("met2", "out", pins["out"][0][0], track_y["out"])
     for net in ("rst", "gsw", "trim4", "trim3", "trim2", "trim1", "trim0"):
         x, y, _ = pins[net][0]
         drawing.label("met1", net, x, y)

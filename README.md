@@ -26,7 +26,7 @@ the failures met on the way are in `doc/design_notes.rst`.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), made by `make test` on
+Every figure below is from the schematic (made before any block was drawn), made by `make test` on
 commit 4260075, run by `.ci/run` in a clean clone with an empty HOME; its `signoff run` ended
 in SIGNOFF OPEN. Worst means the worst of the four CI
 corners (tt, ss_hot, ss_cold, ff_cold) unless the row names its corners. Read noise is an estimate
@@ -57,8 +57,21 @@ from .noise, because ngspice transients carry no device noise.
 | Decision noise in a calibration trial, 3 sigma | at most 3.6 mV | 2.52 mV | ff_cold | met |
 | Model agreement, logic bench and reset test, logic flow | see `signoff/pending` | not built | | open |
 
-The OTA and the divider are not drawn yet, so no figure comes from an extracted layout. The
-open items, each with its reason, are listed in `signoff/pending`, which `make test` prints.
+The divider is drawn by `layout/cinta_divider.py` (`make gds`), and the models configuration
+now simulates its extracted netlist; the table above was not rerun on it. Its own configuration,
+`signoff/cinta_divider.toml`, gives these figures on the extracted layout:
+
+| Figure | Limit | Value | Status |
+|---|---|---|---|
+| Capacitance on x (Cx) | at most 10 fF | 19.8 fF | open |
+| Capacitance from in to out, extracted | at most 0.1 fF | 0.081 fF | met |
+| Capacitance from in to out, AC simulation | at most 0.1 fF | 0.081 fF | met at every corner |
+| Area | | 2498 um2 | |
+
+DRC in both decks and LVS are clean, and the planted island fault is caught. On the extracted
+divider, `signoff sim signoff/cinta.toml trim --corner tt` gave a trim range of 25.1% above and
+26.7% below 30 uV/e-; no other corner was run. The OTA is not drawn yet. The open items, each
+with its reason, are listed in `signoff/pending`, which `make test` prints.
 
 ## Commands
 
