@@ -182,7 +182,7 @@ def draw_array(drawing, grid):
         x, y = corner(rows[0], column)
         top_y = corner(rows[-1], column)[1] + UNIT
         plate = db.Region(db.DBox(x - 0.14, y - 0.14, x + UNIT + 0.14, top_y + 0.14).to_itype(0.001))
-        # Via2 must stay 0.1 clear of capm, so each island has a tab on the side of its gap.
+        # Via2 cannot sit under capm, and Magic wants it more than 0.1 away, so each island has a tab.
         tab_row = rows[len(rows) // 2] if net == "in" else rows[0]
         side = 1 if column < size // 2 else -1
         tab_y = centre(tab_row, column)[1]
@@ -196,7 +196,8 @@ def draw_array(drawing, grid):
         drawing.square("met2", tab_x, tab_y, 0.185)
         tabs.setdefault(net, []).append((tab_x, tab_y))
     # Links see no sheet under their gaps, since the met4 over met3 fringe is most of x's load.
-    # Gaps beside an island keep it, because their units would lose their last tie to vss.
+    # Gaps near an island keep it: the metal3 left between them and the island's hole is too
+    # narrow for Magic's met3.3c.
     slots = drawing.gaps.not_interacting(holes.sized(300))
     drawing.regions["met3"].insert(sheet - holes - slots)
     return tabs
@@ -284,21 +285,21 @@ CHANNEL_TOP = -7.0
 TRACK_PITCH = 0.5
 POCKET = {"XSGP"}
 
-# columns left to right: (width, n device, p device); a device is (name, w, l, left, gate, right)
-def inverter(name, a, y, w_n=0.42, w_p=0.84):
-    return (f"{name}N", w_n, 0.15, "vss", a, y), (f"{name}P", w_p, 0.15, "vdd", a, y)
+def inverter(name, source, target, w_n=0.42, w_p=0.84):
+    return (f"{name}N", w_n, 0.15, "vss", source, target), (f"{name}P", w_p, 0.15, "vdd", source, target)
 
 
 def columns():
+    """Device columns left to right as (NMOS, PMOS); a device is (name, w, l, left net, gate net, right net)."""
     out = []
     for bit in (4, 3):
         out += [inverter(f"XT{bit}I1", f"trim{bit}", f"trim{bit}_b"), inverter(f"XT{bit}I2", f"trim{bit}_b", f"trim{bit}_t")]
         out.append(((f"XT{bit}D", 0.42, 0.15, "vss", f"trim{bit}_b", f"p{bit}"), None))
-    out.append(((f"XT4S", 0.42, 1.0, "p4", "trim4_t", "x"), None))
-    out.append(((f"XT3S", 0.42, 1.0, "x", "trim3_t", "p3"), None))
-    out.append(((f"XT2S", 0.42, 1.0, "p2", "trim2_t", "x"), None))
-    out.append(((f"XT1S", 0.42, 1.0, "x", "trim1_t", "p1"), None))
-    out.append(((f"XT0S", 0.42, 1.0, "p0", "trim0_t", "x"), None))
+    out.append((("XT4S", 0.42, 1.0, "p4", "trim4_t", "x"), None))
+    out.append((("XT3S", 0.42, 1.0, "x", "trim3_t", "p3"), None))
+    out.append((("XT2S", 0.42, 1.0, "p2", "trim2_t", "x"), None))
+    out.append((("XT1S", 0.42, 1.0, "x", "trim1_t", "p1"), None))
+    out.append((("XT0S", 0.42, 1.0, "p0", "trim0_t", "x"), None))
     out.append((("XSGN", 0.84, 0.15, "x", "gsw_t", "out"), None))
     out.append((("XSGP", 1.68, 0.15, "x", "gsw_b", "out"), None))
     for bit in (2, 1, 0):
@@ -314,7 +315,7 @@ def columns():
 
 
 def mos(drawing, x0, device, kind):
-    """One transistor with its gate contact on the channel side. Terminals [(net, x, y, pad side)]."""
+    """One transistor with its gate contact on the channel side: [(net, x, y)] of its contacts, and its length."""
     name, w, l, left, gate, right = device
     # Long gates leave room between the three contacts, so their ends are the minimum.
     sd = SD if l < 0.5 else 0.29
@@ -368,6 +369,7 @@ def draw_transistors(drawing, x_start):
             if device is None:
                 continue
             if device[0] in POCKET:
+                # The pocket's well must stay 0.34 from the NMOS diffusion beside it.
                 kind = "pocket"
                 x += 0.21
                 spacing = pocket(drawing, x, device)
@@ -394,7 +396,7 @@ def draw_transistors(drawing, x_start):
     drawing.box("psdm", x_start - 0.125, P_TOP - widest["p"] - 0.125, right - 0.185, P_TOP + 0.125)
     drawing.box("met1", x_start - 0.5, VSS_RAIL[0], right + 0.5, VSS_RAIL[1])
     drawing.box("met1", x_start - 0.5, VDD_RAIL[0], right + 0.5, VDD_RAIL[1])
-    for rail, layer, implant in ((VSS_RAIL, "tap", "psdm"), (VDD_RAIL, "tap", "nsdm")):
+    for rail, implant in ((VSS_RAIL, "psdm"), (VDD_RAIL, "nsdm")):
         y = sum(rail) / 2
         drawing.box("tap", x_start - 0.3, y - 0.205, right + 0.3, y + 0.205)
         drawing.box(implant, x_start - 0.425, y - 0.33, right + 0.425, y + 0.33)

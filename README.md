@@ -69,8 +69,8 @@ now simulates its extracted netlist; the table above was not rerun on it. Its ow
 | Area | | 2498 um2 | |
 
 DRC in both decks and LVS are clean, and the planted island fault is caught. On the extracted
-divider, `signoff sim signoff/cinta.toml trim --corner tt` gave a trim range of 25.1% above and
-26.7% below 30 uV/e-; no other corner was run. The OTA is not drawn yet. The open items, each
+divider, `signoff sim signoff/cinta.toml trim` gave a trim range of 25.1% above and 26.7% below
+30 uV/e- at tt, and 28.7% above and 26.8% below at ff_cold; no other corner or bench was run on it. The OTA is not drawn yet. The open items, each
 with its reason, are listed in `signoff/pending`, which `make test` prints.
 
 ## Commands
