@@ -125,14 +125,27 @@ Capacitance on x
      long-gate trim switches have minimum contact ends.
 
    Two more cuts gave 21.3 fF (sheet also removed beside the islands) and 19.7 fF (sheet removed
-   under the x exit), and both left metal3 pieces that Magic's met3.3c refuses. The row stays in
-   ``signoff/pending`` with the best layout's figure.
+   under the x exit), and both left metal3 pieces that Magic's met3.3c refuses. The layout kept
+   gives 20.8 fF, because the trim switches then moved under the array's exits (next note), which
+   lengthens the x bar. The row stays in ``signoff/pending`` with that figure.
+
+Wiring on the trim plates
+   A set trim bit adds its plate's wiring to C2 along with its units. In the 19.8 fF layout the
+   pull-downs sat in their bits' driver slices, far from the switches, and the plates carried
+   10.3, 9.9, 10.3, 16.1 and 19.1 fF (p0 to p4). Counting each plate's capacitance to everything
+   but x as part of its bit, the 32 codes then fell back by up to 2.05 units at seven steps
+   (code 16 below code 15, code 8 below code 7, code 4 below code 3 and their repeats). This is
+   an estimate from the extracted netlist; no calibration bench was run on it. Each bit's switch
+   and pull-down now share one diffusion (x, switch gate, plate, pull-down gate, vss), placed under
+   the exits of p2, p0 and p1, and the plates carry 5.7, 6.1, 7.5, 16.7 and 18.0 fF. One step is
+   left, code 16 at 0.9 units below code 15. Most of p3's and p4's wiring joins their left and
+   right halves, which the point-symmetric pattern places on opposite sides of the array.
 
 Capacitance from in to out
    The first layout gave C_io = 0.116 fF, from the in and out contacts of the reset switches and
    the metal1 bars beside them. The in contacts of the reset switch and its dummies are now joined
-   on li alone, which brought C_io to 0.081 fF. An AC run of the extracted divider with x held at
-   AC ground gives the same 0.081 fF at every corner.
+   on li alone, which brought C_io to 0.081 fF (0.082 fF in the layout kept). An AC run of the
+   extracted divider with x held at AC ground gives 0.082 fF at every corner.
 
 Shapes that meet at a corner
    One island of C1 bottom plates came out unconnected in LVS, though KLayout merged its met2.

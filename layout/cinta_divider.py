@@ -284,27 +284,23 @@ VDD_RAIL = (-16.8, -16.3)
 CHANNEL_TOP = -7.0
 TRACK_PITCH = 0.5
 POCKET = {"XSGP"}
+TRIM_LENGTH = 2.2
+TRIM_ORDER = (4, 3, 2, 0, 1)
 
 def inverter(name, source, target, w_n=0.42, w_p=0.84):
     return (f"{name}N", w_n, 0.15, "vss", source, target), (f"{name}P", w_p, 0.15, "vdd", source, target)
 
 
 def columns():
-    """Device columns left to right as (NMOS, PMOS); a device is (name, w, l, left net, gate net, right net)."""
+    """Device columns left to right as (NMOS, PMOS); a device is (name, w, l, left net, gate net, right net).
+    None stands for the trim switches, which sit under the array's exits."""
     out = []
-    for bit in (4, 3):
+    for bit in (4, 3, 2, 1):
         out += [inverter(f"XT{bit}I1", f"trim{bit}", f"trim{bit}_b"), inverter(f"XT{bit}I2", f"trim{bit}_b", f"trim{bit}_t")]
-        out.append(((f"XT{bit}D", 0.42, 0.15, "vss", f"trim{bit}_b", f"p{bit}"), None))
-    out.append((("XT4S", 0.42, 1.0, "p4", "trim4_t", "x"), None))
-    out.append((("XT3S", 0.42, 1.0, "x", "trim3_t", "p3"), None))
-    out.append((("XT2S", 0.42, 1.0, "p2", "trim2_t", "x"), None))
-    out.append((("XT1S", 0.42, 1.0, "x", "trim1_t", "p1"), None))
-    out.append((("XT0S", 0.42, 1.0, "p0", "trim0_t", "x"), None))
+    out.append(None)
     out.append((("XSGN", 0.84, 0.15, "x", "gsw_t", "out"), None))
     out.append((("XSGP", 1.68, 0.15, "x", "gsw_b", "out"), None))
-    for bit in (2, 1, 0):
-        out.append(((f"XT{bit}D", 0.42, 0.15, f"p{bit}", f"trim{bit}_b", "vss"), None))
-        out += [inverter(f"XT{bit}I1", f"trim{bit}", f"trim{bit}_b"), inverter(f"XT{bit}I2", f"trim{bit}_b", f"trim{bit}_t")]
+    out += [inverter("XT0I1", "trim0", "trim0_b"), inverter("XT0I2", "trim0_b", "trim0_t")]
     out += [inverter("XGI1", "gsw", "gsw_b"), inverter("XGI2", "gsw_b", "gsw_t")]
     out += [inverter("XRI1", "rst", "rst_b"), inverter("XRI2", "rst_b", "rst_t")]
     out.append((("XSRN", 0.84, 0.15, "out", "rst_t", "in"), None))
@@ -312,6 +308,31 @@ def columns():
     out.append((None, ("XSRP", 0.84, 0.15, "out", "rst_b", "in")))
     out.append((None, ("XDRP", 0.42, 0.15, "in", "rst_t", "in")))
     return out
+
+
+def trim_switch(drawing, x0, bit):
+    """XTkD and XTkS on one diffusion: vss, pull-down gate, plate, switch gate, x. Pins [(net, x, y)]."""
+    y1, y2 = N_TOP - 0.42, N_TOP
+    middle, gate_y = (y1 + y2) / 2, y1 - 0.335
+    drawing.box("diff", x0, y1, x0 + TRIM_LENGTH, y2)
+    pins = []
+    for net, x, l in ((f"trim{bit}_b", x0 + 0.365, 0.15), (f"trim{bit}_t", x0 + 1.41, 1.0)):
+        drawing.box("poly", x - l / 2, gate_y - 0.165, x + l / 2, y2 + 0.13)
+        drawing.box("poly", x - max(l / 2, 0.165), gate_y - 0.165, x + max(l / 2, 0.165), gate_y + 0.165)
+        drawing.square("npc", x, gate_y, 0.185)
+        pins.append((net, x, gate_y))
+    pins += [(f"p{bit}", x0 + 0.765, middle), ("x", x0 + TRIM_LENGTH - 0.145, middle)]
+    for _, x, y in pins:
+        drawing.square("licon", x, y, 0.085)
+        drawing.box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+        drawing.square("mcon", x, y, 0.085)
+        drawing.box("met1", x - 0.115, y - 0.145, x + 0.115, y + 0.145)
+
+    # The source reaches the tap on li, under the x bar.
+    x = x0 + 0.145
+    drawing.square("licon", x, middle, 0.085)
+    drawing.box("li", x - 0.085, middle - 0.165, x + 0.085, sum(VSS_RAIL) / 2)
+    return pins
 
 
 def mos(drawing, x0, device, kind):
@@ -363,7 +384,16 @@ def draw_transistors(drawing, x_start):
     """Devices, rails and taps. Channel pins: {net: [(x, y, 'n' or 'p')]}; also the right end."""
     pins, pockets = {}, []
     x = x_start
-    for n_device, p_device in columns():
+    for column in columns():
+        if column is None:
+            # bit 2's plate contact under the exit of p2, and bits 0 and 1 beside it
+            x = max(x, gap_x(4) - 2 * (TRIM_LENGTH + 0.31) - 0.765)
+            for bit in TRIM_ORDER:
+                for net, tx, ty in trim_switch(drawing, x, bit):
+                    pins.setdefault(net, []).append((tx, ty, "n"))
+                x += TRIM_LENGTH + 0.31
+            continue
+        n_device, p_device = column
         width, spacing = 0, 0.31
         for device, kind in ((n_device, "n"), (p_device, "p")):
             if device is None:
@@ -387,7 +417,7 @@ def draw_transistors(drawing, x_start):
     right = x
 
     # implants, rails, taps and wells
-    widest = {kind: max(device[1] for pair in columns() for device, each in zip(pair, "np")
+    widest = {kind: max(device[1] for pair in columns() if pair for device, each in zip(pair, "np")
                         if device and each == kind and device[0] not in POCKET) for kind in "np"}
     band = db.Region(db.DBox(x_start - 0.125, N_TOP - widest["n"] - 0.125, right - 0.185, N_TOP + 0.125).to_itype(0.001))
     for left, end, w in pockets:
@@ -527,9 +557,10 @@ def main(path):
     pins, right = draw_transistors(drawing, -1.5)
     in_pins = {"in": pins.pop("in")}
     x_pins = pins.pop("x")
-    draw_x(drawing, x_pins, exits.pop("x")[0])
-    # out drops to the channel left of the x bar, which it would otherwise cross
-    drop_x = min(x for x, _, _ in x_pins) - 1.6
+    x_exit = exits.pop("x")[0]
+    draw_x(drawing, x_pins, x_exit)
+    # out drops to the channel left of the x bar and its via stack
+    drop_x = min([x for x, _, _ in x_pins] + [x_exit[0]]) - 1.6
     track_y = draw_channel(drawing, pins, exits, {"out": [drop_x]})
     spine_x = draw_bottom_nets(drawing, tabs, track_y, right, drop_x)
     draw_in_bars(drawing, in_pins, spine_x)

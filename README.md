@@ -63,14 +63,14 @@ now simulates its extracted netlist; the table above was not rerun on it. Its ow
 
 | Figure | Limit | Value | Status |
 |---|---|---|---|
-| Capacitance on x (Cx) | at most 10 fF | 19.8 fF | open |
-| Capacitance from in to out, extracted | at most 0.1 fF | 0.081 fF | met |
-| Capacitance from in to out, AC simulation | at most 0.1 fF | 0.081 fF | met at every corner |
-| Area | | 2498 um2 | |
+| Capacitance on x (Cx) | at most 10 fF | 20.8 fF | open |
+| Capacitance from in to out, extracted | at most 0.1 fF | 0.082 fF | met |
+| Capacitance from in to out, AC simulation | at most 0.1 fF | 0.082 fF | met at every corner |
+| Area | | 2395 um2 | |
 
 DRC in both decks and LVS are clean, and the planted island fault is caught. On the extracted
-divider, `signoff sim signoff/cinta.toml trim` gave a trim range of 25.1% above and 26.7% below
-30 uV/e- at tt, and 28.7% above and 26.8% below at ff_cold; no other corner or bench was run on it. The OTA is not drawn yet. The open items, each
+divider, `signoff sim signoff/cinta.toml trim` gave a trim range of 25.1% above and 26.5% below
+30 uV/e- at tt, and 28.5% above and 26.7% below at ff_cold; no other corner or bench was run on it. The OTA is not drawn yet. The open items, each
 with its reason, are listed in `signoff/pending`, which `make test` prints.
 
 ## Commands
