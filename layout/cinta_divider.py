@@ -523,8 +523,8 @@ def draw_bottom_nets(drawing, tabs, track_y, right, drop_x):
     down_x = corner(0, size // 2)[0] + 0.4
     ring_y = centre(0, 0)[1]
     spine_x = right + 0.4
-    drawing.path("met2", [(first_x, in_y), (second_x, in_y)], 0.1)
-    drawing.path("met2", [(down_x, in_y), (down_x, ring_y), (spine_x, ring_y), (spine_x, P_TOP - 1.3)], 0.1)
+    drawing.path("met2", [(first_x, in_y), (second_x, in_y)], 0.07)
+    drawing.path("met2", [(down_x, in_y), (down_x, ring_y), (spine_x, ring_y), (spine_x, P_TOP - 1.3)], 0.07)
     drawing.label("met2", "in", spine_x, VSS_RAIL[0] - 1.0)
 
     # vss sheet down to the rail
