@@ -147,6 +147,15 @@ Capacitance from in to out
    on li alone, which brought C_io to 0.081 fF (0.082 fF in the layout kept). An AC run of the
    extracted divider with x held at AC ground gives 0.082 fF at every corner.
 
+Capacitance on in
+   The extracted in net carries 14.6 fF, against the 2 fF that the schematic estimated. About
+   4.7 fF sits on the Cf islands (scratch extraction of the array alone), and most of the rest on
+   the met2 route that runs under the vss sheet from the middle of the array to the reset
+   switches at the right end of the device rows. With it, the project's noise bench at ss_hot read
+   34.6 e- rms on the extracted divider against the 35 e- row, where the schematic read 33.8 e-.
+   Drawing the route at minimum width saved 0.3 fF. Bringing in down on met3 beside the gain
+   switch instead saved nothing, because the met3 line gained as much on the channel it crosses.
+
 Shapes that meet at a corner
    One island of C1 bottom plates came out unconnected in LVS, though KLayout merged its met2.
    Two segments of its route met only at a corner, because each box had been widened on the

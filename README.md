@@ -69,8 +69,10 @@ now simulates its extracted netlist; the table above was not rerun on it. Its ow
 | Area | | 2395 um2 | |
 
 DRC in both decks and LVS are clean, and the planted island fault is caught. On the extracted
-divider, `signoff sim signoff/cinta.toml trim` gave a trim range of 25.1% above and 26.5% below
-30 uV/e- at tt, and 28.5% above and 26.7% below at ff_cold; no other corner or bench was run on it. The OTA is not drawn yet. The open items, each
+divider, `signoff sim signoff/cinta.toml trim` gave a trim range of 25.0% above and 26.5% below
+30 uV/e- at tt, and 28.5% above and 26.7% below at ff_cold. `signoff sim signoff/cinta.toml noise
+--corner ss_hot` read 34.6 e- rms against 35 (33.8 e- on the schematic). No other bench or corner
+was run on the extracted divider. The OTA is not drawn yet. The open items, each
 with its reason, are listed in `signoff/pending`, which `make test` prints.
 
 ## Commands
