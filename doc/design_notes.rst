@@ -149,10 +149,12 @@ Capacitance from in to out
 
 Capacitance on in
    The extracted in net carries 14.6 fF, against the 2 fF that the schematic estimated. About
-   4.7 fF sits on the Cf islands (scratch extraction of the array alone), and most of the rest on
-   the met2 route that runs under the vss sheet from the middle of the array to the reset
-   switches at the right end of the device rows. With it, the project's noise bench at ss_hot read
-   34.6 e- rms on the extracted divider against the 35 e- row, where the schematic read 33.8 e-.
+   4.7 fF sits on the Cf islands (scratch extraction of the array alone). The rest is on the met2
+   route that runs under the vss sheet from the middle of the array to the reset switches at the
+   right end of the device rows, on the spine and on the switch contacts, which were not extracted
+   apart. On the extracted divider the project's noise bench at ss_hot read 34.6 e- rms against
+   the 35 e- row, where the schematic read 33.8 e-; how much of the rise comes from in was not
+   separated.
    Drawing the route at minimum width saved 0.3 fF. Bringing in down on met3 beside the gain
    switch instead saved nothing, because the met3 line gained as much on the channel it crosses.
 
