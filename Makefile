@@ -23,10 +23,15 @@ build/rtl/cal_three.vvp: benches/lib/cal_three.sv rtl/cinta_cal.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s cal_three -o $@ $^
 
-gds: build/gds/cinta_ota.gds
+gds: build/gds/cinta_ota.gds build/gds/cinta_divider.gds
 
 build/gds/cinta_ota.gds: layout/cinta_ota.py
+	@mkdir -p $(@D)
 	$(PYTHON) layout/cinta_ota.py $@
+
+build/gds/cinta_divider.gds: layout/cinta_divider.py
+	@mkdir -p $(@D)
+	$(PYTHON) layout/cinta_divider.py $@
 
 bench: rtl gds
 	$(SIGNOFF) sim signoff/cinta.toml $(BENCH) --corner $(CORNER)

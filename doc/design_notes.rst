@@ -142,3 +142,78 @@ Trial settling at the slow corner
    search chose too high a code, and the calibrated gain came out 5.2% high with the reference
    shifted by +9 mV. The trials are now 64 cycles long with cclk at cycle 59, which leaves 42 us,
    and cal_done comes at about 424 us. The calgain bench's worst error at ss_cold fell to 1.7%.
+
+Divider layout
+--------------
+
+The figures in this section come from the extracted layout of the divider: ``signoff extract
+signoff/cinta_divider.toml cinta_divider`` with ``python3 -m measure.parasitics`` on its netlist,
+or ``signoff run signoff/cinta_divider.toml``. Where a note names a scratch extraction, Magic
+extracted a part of the layout alone with the same capacitance rules, and that part was not kept.
+
+Capacitance on x
+   The first layout gave Cx = 24.3 fF against the 10 fF row. Magic's SKY130 rules keep the MIM
+   layers out of the order of the metal planes, so a met4 pad on a top plate is extracted as
+   coupling to that unit's own bottom plate, as if the capm plate were not there. In scratch
+   extractions one via3 pad on a top plate cost 0.106 fF, and two neighbouring units joined across
+   a 1.5 um gap cost 0.37 fF. The 42 units on x need 41 such links, so the array alone holds
+   15.5 fF (scratch extraction of the array with no devices) before any wire reaches the switches.
+   Three layouts were extracted:
+
+   * 24.3 fF: uniform vss sheet under every gap, x on the top track of the channel.
+   * 22.2 fF: no sheet under the gaps that links cross between rows, and the channel row next to
+     x left empty along it.
+   * 19.8 fF: x kept out of the channel. Its device contacts meet on a met1 bar between the NMOS
+     row and the vss rail, the PMOS gain switch sits in an n-well pocket in the NMOS row, and the
+     long-gate trim switches have minimum contact ends.
+
+   Two more cuts gave 21.3 fF (sheet also removed beside the islands) and 19.7 fF (sheet removed
+   under the x exit), and both left metal3 pieces that Magic's met3.3c refuses. The layout kept
+   gives 20.8 fF, because the trim switches then moved under the array's exits (next note), which
+   lengthens the x bar. The row stays in ``signoff/pending`` with that figure.
+
+Wiring on the trim plates
+   A set trim bit adds its plate's wiring to C2 along with its units. In the 19.8 fF layout the
+   pull-downs sat in their bits' driver slices, far from the switches, and the plates carried
+   10.3, 9.9, 10.3, 16.1 and 19.1 fF (p0 to p4). Counting each plate's capacitance to everything
+   but x as part of its bit, the 32 codes then fell back by up to 2.05 units at seven steps
+   (code 16 below code 15, code 8 below code 7, code 4 below code 3 and their repeats). This is
+   an estimate from the extracted netlist; no calibration bench was run on it. Each bit's switch
+   and pull-down now share one diffusion (x, switch gate, plate, pull-down gate, vss), placed under
+   the exits of p2, p0 and p1, and the plates carry 5.7, 6.1, 7.5, 16.7 and 18.0 fF. One step is
+   left, code 16 at 0.9 units below code 15. Most of p3's and p4's wiring joins their left and
+   right halves, which the point-symmetric pattern places on opposite sides of the array.
+
+Capacitance from in to out
+   The first layout gave C_io = 0.116 fF, from the in and out contacts of the reset switches and
+   the metal1 bars beside them. The in contacts of the reset switch and its dummies are now joined
+   on li alone, which brought C_io to 0.081 fF (0.082 fF in the layout kept). An AC run of the
+   extracted divider with x held at AC ground gives 0.082 fF at every corner.
+
+Capacitance on in
+   The extracted in net carries 14.6 fF, against the 2 fF that the schematic estimated. About
+   4.7 fF sits on the Cf islands (scratch extraction of the array alone). The rest is on the met2
+   route that runs under the vss sheet from the middle of the array to the reset switches at the
+   right end of the device rows, on the spine and on the switch contacts, which were not extracted
+   apart. On the extracted divider the project's noise bench at ss_hot read 34.6 e- rms against
+   the 35 e- row, where the schematic read 33.8 e-; how much of the rise comes from in was not
+   separated.
+   Drawing the route at minimum width saved 0.3 fF. Bringing in down on met3 beside the gain
+   switch instead saved nothing, because the met3 line gained as much on the channel it crosses.
+
+Shapes that meet at a corner
+   One island of C1 bottom plates came out unconnected in LVS, though KLayout merged its met2.
+   Two segments of its route met only at a corner, because each box had been widened on the
+   assumption that its points ran left to right. Magic does not join shapes that touch at a
+   corner. Every route now goes through one path helper that widens each segment on all sides.
+
+Implants and small pads
+   Implant boxes drawn per device, with devices of different widths side by side, left notches
+   that the KLayout deck refuses (nsdm.1, psdm.1). Each transistor row now has one implant band.
+   The metal3 landing pads of the via stacks were under the 0.24 um2 minimum (m3.6), and are now
+   0.5 um squares.
+
+Via2 beside a MIM plate
+   Via2 at exactly 0.1 um from capm passes the KLayout deck but fails Magic's capm.8. The tabs
+   that take each island's bottom plate down to met2 put via2 0.15 um from capm, and the columns
+   are 3.67 um apart, so that a tab stays 1.34 um from the next unit's capm.
