@@ -18,9 +18,10 @@ def picture(gds, png, width=640):
     view.load_layout(gds, False)
     view.load_layer_props(os.path.expandvars(LAYER_PROPERTIES))
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
-    height = max(160, int(width * box.height() / box.width())) if box.width() > 0 else width
+    box = view.cellview(0).layout().top_cell().dbbox()
+    if box.empty() or box.width() <= 0:
+        raise SystemExit(f"layout: {gds} holds nothing to draw")
+    height = max(160, round(width * box.height() / box.width()))
     view.save_image(png, width, height)
     print(f"layout: wrote {png} ({width} x {height})")
 
