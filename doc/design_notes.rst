@@ -2,9 +2,10 @@ Design notes
 ============
 
 Each design failure met while building the channel is kept here with its cause and its fix.
-Every figure here comes from a schematic simulation, never from an extracted layout. Each note
-names its run: a project bench under ``signoff sim`` at the corner given, or a scratch deck that
-held one block alone on the same corner models and was not kept.
+Figures come from schematic simulations unless a note says that they come from an extracted
+layout. Each note names its run: a project bench under ``signoff sim`` at the corner given, a
+scratch deck that held one block alone on the same corner models and was not kept, or an
+extraction by ``signoff extract``.
 
 Simulation set-up
 -----------------
@@ -142,6 +143,54 @@ Trial settling at the slow corner
    search chose too high a code, and the calibrated gain came out 5.2% high with the reference
    shifted by +9 mV. The trials are now 64 cycles long with cclk at cycle 59, which leaves 42 us,
    and cal_done comes at about 424 us. The calgain bench's worst error at ss_cold fell to 1.7%.
+
+OTA layout
+----------
+
+The figures in this section come from the extracted OTA (``signoff extract signoff/cinta_ota.toml
+cinta_ota``), simulated in the channel's benches with the divider still on its schematic, unless a
+note says otherwise.
+
+Dummies kept by LVS
+   Dummy transistors with their gate on a rail and drain and source on the neighbouring device's
+   net were not dropped, because LVS drops only devices whose gate, drain and source are one net.
+   Each dummy's gate is tied in li to its own outer diffusion.
+
+Shorts of vss to the bias nets
+   The met2 pad where the vss riser met the substrate ring sat on the first routing track below
+   the sinks, and shorted vss to nsink, ncasc, nsink_src and ncasc_src. The ring's lower side now
+   lies below the tracks, and the riser lies inside the ring.
+
+Resistor lengths
+   The long bias resistors are straight segments of about 80 um in series. Segments shortened to
+   cancel their extra contact heads made the drawn length 1.1% short, and LVS refused it. The
+   drawn length now equals the schematic's, and each chain simulates 1.1% to 2.4% above its
+   schematic device at tt (scratch deck). The sink degeneration pair uses two segments a side, so
+   that it tracks the sink bias resistor within 0.1%.
+
+Capacitance on the integrating node
+   Full-length contacts on the 10 um input-pair fingers put 9.5 fF on inn, 6.4 fF of it to tail
+   and pair_r, and the noise bench read 34.6 e- at ss_hot. Contacts on 2 um of each finger next to
+   its track leave 5.5 fF, and the bench read 33.6 e-. Diffusion resistance along the rest of each
+   finger is not simulated, because extraction is capacitance only.
+
+Coupling between the fold nodes
+   With the 38 sink units in one row, the fold_l and fold_r tracks ran side by side for 100 um and
+   coupled 10.9 fF. The sinks are now two facing rows with a vss track between the fold tracks,
+   which leaves 3.4 fF, and the reset margin at ff_cold rose from 61.1 to 62.3 degrees. The fold
+   nodes carry 26 and 33 fF, against the 4 fF that the schematic had estimated, most of it
+   device fringe and tracks to the substrate. Deleting one net's capacitance at a time from a copy
+   of the extracted netlist (stability bench, ff_cold) showed mirror costing 1.5 degrees, fold_l
+   1.6 and fold_r 2.3 before the two-row change.
+
+Smaller faults
+   The script's own check of touching metal of different nets stopped the build several times
+   (contact ends near gates, the mirror row, the nbias source and the upper sink row were moved).
+   The KLayout deck found li spacing at ring corners (li.3), two vias of one net too close on a
+   track (via.2) and implant and contact spacing at small substrate taps (psdm.1, licon.7). Magic
+   found p-diffusion more than 15 um from an n-tap in the middle tail rows (LU.3), now mended with
+   n-tap strips between those rows. LVS found the sink pattern drawn with 11 units a side instead
+   of 19, and input-pair dummy gates left floating by a short li link.
 
 Divider layout
 --------------
