@@ -149,7 +149,7 @@ OTA layout
 
 The figures in this section come from the extracted OTA (``signoff extract signoff/cinta_ota.toml
 cinta_ota``), simulated in the channel's benches with the divider still on its schematic, unless a
-note says otherwise.
+note says otherwise. They were made while the input cascodes were still 20 um wide.
 
 Dummies kept by LVS
    Dummy transistors with their gate on a rail and drain and source on the neighbouring device's
