@@ -24,6 +24,8 @@ T4 T4 C2 C2 D  C2 C2 D  T3
 """
 
 BOTTOM_NET = {"CF": "in", "C1": "out"}
+# in leaves the array below this row. One row higher passes nearer a C1 island and gave C_io = 0.092 fF.
+IN_EXIT_ROW = 2
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -167,6 +169,38 @@ def islands(grid):
     return groups
 
 
+def row_gap_y(row):
+    """Middle of the gap below a row."""
+    return corner(row, 0)[1] - (PITCH_Y - UNIT) / 2
+
+
+def in_exit(grid):
+    """Tab on the right edge of the rightmost Cf island, where in leaves for the reset switches."""
+    column, rows = max((column, rows) for net, column, rows in islands(grid) if net == "in")
+    return column, rows[0]
+
+
+def in_route(grid):
+    """in from its exit tab down a column gap, then along a row gap out of the array's right edge."""
+    column, row = in_exit(grid)
+    tab_x, tab_y = corner(row, column)[0] + UNIT + 0.25, centre(row, column)[1]
+    down_x = gap_x(column)
+    exit_y = row_gap_y(IN_EXIT_ROW)
+    return [(tab_x, tab_y), (down_x, tab_y), (down_x, exit_y), (corner(0, len(grid))[0], exit_y)]
+
+
+def in_slots(grid):
+    """The sheet is taken out over in's route, leaving 0.14 around every unit."""
+    column, row = in_exit(grid)
+    left = corner(0, column)[0] + UNIT + 0.14
+    right = corner(0, column + 1)[0] - 0.14
+    low, high = corner(IN_EXIT_ROW - 1, 0)[1] + UNIT + 0.14, corner(IN_EXIT_ROW, 0)[1] - 0.14
+    slots = db.Region()
+    slots.insert(db.DBox(left, low, right, centre(row, column)[1]).to_itype(0.001))
+    slots.insert(db.DBox(left, low, corner(0, len(grid))[0], high).to_itype(0.001))
+    return slots
+
+
 def draw_array(drawing, grid):
     size = len(grid)
     for row in range(size):
@@ -195,11 +229,20 @@ def draw_array(drawing, grid):
         drawing.square("via2", tab_x, tab_y, 0.1)
         drawing.square("met2", tab_x, tab_y, 0.185)
         tabs.setdefault(net, []).append((tab_x, tab_y))
+
+    # exit tab for in
+    column, row = in_exit(grid)
+    edge, tab_y = corner(row, column)[0] + UNIT, centre(row, column)[1]
+    tab = db.Region(db.DBox(edge - 0.14, tab_y - 0.185, edge + 0.42, tab_y + 0.185).to_itype(0.001))
+    holes += tab.sized(400)
+    drawing.regions["met3"].insert(tab)
+    drawing.square("via2", edge + 0.25, tab_y, 0.1)
+    drawing.square("met2", edge + 0.25, tab_y, 0.185)
     # Links see no sheet under their gaps, since the met4 over met3 fringe is most of x's load.
     # Gaps near an island keep it: the metal3 left between them and the island's hole is too
     # narrow for Magic's met3.3c.
     slots = drawing.gaps.not_interacting(holes.sized(300))
-    drawing.regions["met3"].insert(sheet - holes - slots)
+    drawing.regions["met3"].insert(sheet - holes - slots - in_slots(grid))
     return tabs
 
 
@@ -509,7 +552,7 @@ def draw_channel(drawing, pins, exits, drops):
 
 
 def draw_bottom_nets(drawing, tabs, track_y, right, drop_x):
-    """in and out from their islands, under the vss sheet, to the devices; the sheet to the vss rail."""
+    """in and out from their islands to the devices; the sheet to the vss rail."""
     size = len(placement())
     (left_x, left_y), (right_x, right_y) = sorted(tabs["out"])
     top_y = centre(size - 2, 0)[1]
@@ -519,12 +562,12 @@ def draw_bottom_nets(drawing, tabs, track_y, right, drop_x):
     drawing.box("met3", drop_x - 0.19, -1.61, drop_x + 0.19, track_y["out"])
     via_stack(drawing, drop_x, track_y["out"], "met2", "met3")
 
-    (first_x, in_y), (second_x, _) = sorted(tabs["in"])
-    down_x = corner(0, size // 2)[0] + 0.4
-    ring_y = centre(0, 0)[1]
     spine_x = right + 0.4
+    (first_x, in_y), (second_x, _) = sorted(tabs["in"])
     drawing.path("met2", [(first_x, in_y), (second_x, in_y)], 0.07)
-    drawing.path("met2", [(down_x, in_y), (down_x, ring_y), (spine_x, ring_y), (spine_x, P_TOP - 1.3)], 0.07)
+    route = in_route(placement())
+    exit_y = route[-1][1]
+    drawing.path("met2", route[:-1] + [(spine_x, exit_y), (spine_x, P_TOP - 1.3)], 0.07)
     drawing.label("met2", "in", spine_x, VSS_RAIL[0] - 1.0)
 
     # vss sheet down to the rail
