@@ -196,6 +196,14 @@ def in_slots(grid):
     right = corner(0, column + 1)[0] - 0.14
     low, high = corner(IN_EXIT_ROW - 1, 0)[1] + UNIT + 0.14, corner(IN_EXIT_ROW, 0)[1] - 0.14
     slots = db.Region()
+
+    # link between the islands, in the gap below their middle row
+    (first, rows), (last, _) = sorted((column, rows) for net, column, rows in islands(grid) if net == "in")
+    middle = rows[len(rows) // 2]
+    slots.insert(db.DBox(corner(0, first)[0] + UNIT, corner(middle - 1, 0)[1] + UNIT + 0.14,
+                         corner(0, last)[0], corner(middle, 0)[1] - 0.14).to_itype(0.001))
+
+    # exit
     slots.insert(db.DBox(left, low, right, centre(row, column)[1]).to_itype(0.001))
     slots.insert(db.DBox(left, low, corner(0, len(grid))[0], high).to_itype(0.001))
     return slots
@@ -219,7 +227,7 @@ def draw_array(drawing, grid):
         # Via2 cannot sit under capm, and Magic wants it more than 0.1 away, so each island has a tab.
         tab_row = rows[len(rows) // 2] if net == "in" else rows[0]
         side = 1 if column < size // 2 else -1
-        tab_y = centre(tab_row, column)[1]
+        tab_y = row_gap_y(tab_row) if net == "in" else centre(tab_row, column)[1]
         edge = x + UNIT if side > 0 else x
         tab_x = edge + side * 0.25
         tab = db.Region(db.DBox(edge, tab_y - 0.185, edge + side * 0.42, tab_y + 0.185).to_itype(0.001))
