@@ -170,7 +170,11 @@ Capacitance on x
    Two more cuts gave 21.3 fF (sheet also removed beside the islands) and 19.7 fF (sheet removed
    under the x exit), and both left metal3 pieces that Magic's met3.3c refuses. The layout kept
    gives 20.8 fF, because the trim switches then moved under the array's exits (next note), which
-   lengthens the x bar. The row stays in ``signoff/pending`` with that figure.
+   lengthens the x bar. Taking the sheet out over the new route of in (see Capacitance on in)
+   brought Cx to 20.6 fF (``signoff run signoff/cinta_divider.toml``), 14.2 fF of it to vss,
+   1.8 fF to out, 1.6 fF to in and 2.6 fF to the trim plates. The link slots of the C2 column
+   beside that route must be kept as they are. When they were dropped for being near the new
+   slots, Cx rose to 21.1 fF. The row stays in ``signoff/pending`` with the 20.6 fF figure.
 
 Wiring on the trim plates
    A set trim bit adds its plate's wiring to C2 along with its units. In the 19.8 fF layout the
@@ -191,15 +195,38 @@ Capacitance from in to out
    extracted divider with x held at AC ground gives 0.082 fF at every corner.
 
 Capacitance on in
-   The extracted in net carries 14.6 fF, against the 2 fF that the schematic estimated. About
-   4.7 fF sits on the Cf islands (scratch extraction of the array alone). The rest is on the met2
-   route that runs under the vss sheet from the middle of the array to the reset switches at the
+   The first route gave 14.6 fF on the extracted in net, against the 2 fF that the schematic
+   estimated. About 4.7 fF sits on the Cf islands (scratch extraction of the array alone). The
+   rest was on the met2 route that ran under the vss sheet from the middle of the array to the reset switches at the
    right end of the device rows, on the spine and on the switch contacts, which were not extracted
    apart. On the extracted divider the project's noise bench at ss_hot read 34.6 e- rms against
    the 35 e- row, where the schematic read 33.8 e-; how much of the rise comes from in was not
    separated.
    Drawing the route at minimum width saved 0.3 fF. Bringing in down on met3 beside the gain
    switch instead saved nothing, because the met3 line gained as much on the channel it crosses.
+
+   In a scratch extraction with the route cut into named pieces, the islands and the link between
+   them held 5.9 fF, the drop down the middle column 2.9 fF, the run along the bottom dummy row
+   3.5 fF, and the spine with the switch contacts 2.3 fF. Extracted minimum-width met2 costs about
+   0.165 fF/um under the vss sheet, 0.13 fF/um in a gap whose sheet is taken out, and 0.08 fF/um
+   over bare substrate (scratch extractions of both layouts), where Magic's fringe to substrate sets
+   the floor. Length therefore counts for more than the distance to vss metal.
+
+   The layout kept takes in from a second tab on the right Cf island down the column gap beside
+   it and along the gap below row 2 (counting the bottom dummy row as row 0) to the array's right
+   edge, and then down the spine to the reset switches. The sheet is taken out over both gaps,
+   leaving 0.14 um around every unit, and over the row gap where the two islands are linked. The
+   in net now carries 11.5 fF, 8.8 fF of it to vss, 1.6 fF to x, 0.5 fF to the p1 and p2
+   plates and 0.3 fF to vdd (``signoff extract signoff/cinta_divider.toml cinta_divider``).
+   C_io is 0.085 fF, and the AC run gives the same. With both blocks extracted, the project's
+   noise bench at ss_hot reads 34.26 e- rms, where the layout before read 34.42 e-, and the trim
+   bench at tt gives 31.7% up and 26.3% down (31.9% and 26.2% before). Leaving along the gap
+   below row 3 gave 11.6 fF but C_io = 0.092 fF, because that route passes nearer the right C1
+   island.
+
+   The spine still reaches the PMOS reset switch and its dummy at the bottom of the device rows,
+   which is about 11 um of met2 and the 0.3 fF to vdd. Putting them in an n-well pocket in the
+   NMOS row, as is done for the gain switch, was not tried.
 
 Shapes that meet at a corner
    One island of C1 bottom plates came out unconnected in LVS, though KLayout merged its met2.
