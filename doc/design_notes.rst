@@ -197,9 +197,9 @@ Capacitance from in to out
 Capacitance on in
    The first route gave 14.6 fF on the extracted in net, against the 2 fF that the schematic
    estimated. About 4.7 fF sits on the Cf islands (scratch extraction of the array alone). The
-   rest was on the met2 route that ran under the vss sheet from the middle of the array to the reset switches at the
-   right end of the device rows, on the spine and on the switch contacts, which were not extracted
-   apart. On the extracted divider the project's noise bench at ss_hot read 34.6 e- rms against
+   rest was on the met2 route that ran under the vss sheet from the middle of the array to the
+   reset switches at the right end of the device rows, on the spine and on the switch contacts
+   (split below). On the extracted divider the project's noise bench at ss_hot read 34.6 e- rms against
    the 35 e- row, where the schematic read 33.8 e-; how much of the rise comes from in was not
    separated.
    Drawing the route at minimum width saved 0.3 fF. Bringing in down on met3 beside the gain
