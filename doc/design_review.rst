@@ -40,17 +40,20 @@ part named, and the matching item stands in ``signoff/pending``.
        the lower trim range below 20% at cap low.
      - serious
      - Each bit's series switch sits on the x side, and a second switch holds an open bit's plate
-       at vss. The schematic carries 3 fF of estimated wire load on x.
-     - ``trim`` rows at ff_cold on the schematic. The extracted Cx is *not built yet* (divider
-       layout).
+       at vss. The drawn divider keeps x's wiring in the array and a short bar to the switches.
+     - ``trim`` rows at every corner on the extracted divider (lower range at least 26% in the
+       models run). The extracted Cx is 20.6 fF against the 10 fF budget, a row of
+       ``signoff/cinta_divider.toml`` that stays open in ``signoff/pending``: the design notes
+       (Divider layout) record the layouts tried.
    * - DR4
      - Capacitance from in to out adds to the 5.34 fF effective feedback, and each 0.1 fF costs
        1.8% of gain.
      - serious
-     - The schematic carries 0.05 fF of estimated in-to-out coupling. Shielding of in and the
-       array order belong to the layout.
-     - ``trim`` rows on the schematic. The extracted C_io and the model's C_io term are
-       *not built yet* (divider layout, channel model).
+     - Cf and C1 units never touch in the array (C2 units or dummies lie between them), in leaves
+       the array away from out, and the reset switch's in contacts are joined on li alone.
+     - Rows ``c_io`` (extracted capacitors) and ``c_io_simulated`` (AC run of the extracted
+       divider) of ``signoff/cinta_divider.toml``, both 0.085 fF against 0.1 fF. The model's C_io
+       term is *not built yet* (channel model).
    * - DR5
      - A bench that shifts the reference by a budget figure cannot see a comparator whose real
        offset is larger.
@@ -75,8 +78,9 @@ part named, and the matching item stands in ``signoff/pending``.
      - Cinj drawn inside the divider's array gives the drawn divider one device more than its
        schematic, so LVS fails.
      - serious
-     - Cinj stays in ``cinta_injector`` and will be drawn with the same unit beside the array.
-     - LVS of the drawn divider, *not built yet*.
+     - Cinj stays in ``cinta_injector``, outside the divider's array of 73 units.
+     - LVS of the drawn divider matches its schematic (``signoff run
+       signoff/cinta_divider.toml``). The injector stays a schematic.
    * - DR9
      - Only low-gain phase margin was benched, though reset has the widest loop.
      - minor
@@ -153,7 +157,8 @@ part named, and the matching item stands in ``signoff/pending``.
      - The degenerated top mirror puts a pole near 13 MHz against a 5 MHz crossover. The output
        load grew from 30 to 45 MIM units behind a 57 kOhm series resistor, whose zero sits near
        7 MHz. The schematic now holds at least 62.7 degrees at every corner.
-     - ``reset_phase_margin`` row on the extracted OTA.
+     - ``reset_phase_margin`` row on the extracted OTA and divider: 62.1 degrees at ff_cold in
+       the models run.
    * - R6
      - Read noise was 33.8 e- at ss_hot against 35 e-, and a design note put the degenerated sinks'
        share at about 2 e-. Drawn input wiring adds capacitance and noise.
@@ -162,8 +167,9 @@ part named, and the matching item stands in ``signoff/pending``.
        simulated netlist, and fails where the groups do not add up to the total. The note is
        corrected (sinks with their resistors 14.6 e- thermal and 12.2 e- flicker). The larger
        output load lowers the thermal part.
-     - ``read_noise`` row on the extracted OTA and divider. ``tests/test_noise_cds.py``. The
-       split before and after extraction is in the design notes.
+     - ``read_noise`` row on the extracted OTA and divider (34.3 e- at ss_hot).
+       ``tests/test_noise_cds.py``. The split before and after extraction is in the design
+       notes.
    * - R7
      - The OTA input gm at the slow corners is below the 28 uS budget line of DR13.
      - minor
