@@ -81,6 +81,48 @@ OTA gain at the fast crossings
    noise at ss_hot is 33.3 e-. A 5 um cascode with a 2600 um resistor gave 0.86% INL, at 61.8
    degrees and 33.5 e-.
 
+Read noise before and after extraction
+   The noise bench prints read noise at ss_hot by device group. On the schematic (``signoff sim
+   signoff/cinta.toml noise --corner ss_hot --schematic``, commit 1e48375, no estimated wire
+   loads) it reads 33.2 e-, and with the extracted OTA and divider of the same commit's
+   successor fd310fb it reads 34.3 e- against the 35 e- row. Most of the rise is flicker noise of
+   the input pair, which grows with the capacitance that the drawn in net and inn add to the
+   integrating node (11.5 fF on in and 5.5 fF on inn).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Group
+        - Schematic, thermal / flicker (e-)
+        - Extracted, thermal / flicker (e-)
+      * - OTA input pair
+        - 17.2 / 17.1
+        - 17.5 / 17.8
+      * - OTA folding sinks with their resistors
+        - 14.2 / 12.0
+        - 14.3 / 12.4
+      * - OTA top mirror with its resistors
+        - 7.2 / 8.3
+        - 7.3 / 8.6
+      * - OTA bias legs
+        - 2.4 / 3.4
+        - 2.8 / 4.1
+      * - bias block
+        - 2.9 / 3.1
+        - 3.4 / 3.8
+      * - OTA input cascodes
+        - 1.0 / 2.3
+        - 0.9 / 2.2
+      * - OTA cascodes
+        - 1.2 / 1.5
+        - 1.3 / 1.6
+      * - divider switches
+        - 1.5 / 1.1
+        - 1.4 / 1.0
+      * - everything else
+        - under 1 each
+        - under 1 each
+
 Width bins
    In a scratch DC deck at tt, the kit's width bins moved the current of one w=16 device 65% away
    from sixteen w=1 units, so
