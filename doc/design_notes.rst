@@ -83,9 +83,9 @@ OTA gain at the fast crossings
 
 Read noise before and after extraction
    The noise bench prints read noise at ss_hot by device group. On the schematic (``signoff sim
-   signoff/cinta.toml noise --corner ss_hot --schematic``, commit 1e48375, no estimated wire
-   loads) it reads 33.2 e-, and with the extracted OTA and divider of the same commit's
-   successor fd310fb it reads 34.3 e- against the 35 e- row. Most of the rise is flicker noise of
+   signoff/cinta.toml noise --corner ss_hot --schematic``, commit fd310fb, no estimated wire
+   loads) it reads 33.2 e-, and with the extracted OTA and divider (the same command without
+   ``--schematic``) it reads 34.3 e- against the 35 e- row. Most of the rise is flicker noise of
    the input pair, which grows with the capacitance that the drawn in net and inn add to the
    integrating node (11.5 fF on in and 5.5 fF on inn).
 
