@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= channel
 CORNER ?= tt
 CROSSING_CORNERS := ss_cold ff_hot_low ss_rc_low ff_rc_high
-CROSSING_BENCHES := bias ota comparator trim stability noise
+CROSSING_BENCHES := bias ota comparator trim stability noise linearity
 
 .PHONY: all rtl gds plots bench test pytest signoff crossings clean
 

@@ -99,6 +99,45 @@ Two rules hold until cal_done is asserted:
   drives about 0.2 pF, and the decision noise of a trial grows about threefold (by calculation,
   as the square root of the load ratio).
 
+Layout
+------
+
+The OTA and the divider are drawn. Each has a layout script (``layout/cinta_ota.py``,
+``layout/cinta_divider.py``) that ``make gds`` runs, and its own sign-off configuration
+(``signoff/cinta_ota.toml``, ``signoff/cinta_divider.toml``) with DRC in the KLayout and Magic
+decks, LVS and a row on the block alone. The channel's benches simulate their extracted netlists.
+The injector, comparator and bias are simulated from their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+     - Matching
+   * - ``cinta_ota``
+     - 112.5 x 194.6 um
+     - OTA_AREA um2
+     - Input pair in 10 um fingers (XM1 XM1 XM2 XM2 XM2 XM2 XM1 XM1, twice) with dummies at both
+       ends. Folding sinks in two facing rows of interleaved left and right units. Matched
+       resistor pairs side by side with dummy segments. Guard rings.
+   * - ``cinta_divider``
+     - 44.9 x 53.4 um
+     - DIVIDER_AREA um2
+     - 73 MIM units in one point-symmetric common-centroid array inside a ring of dummy units.
+       Cf and C1 units never touch. Trim switches on the x side.
+
+The areas are signoff's figures from the drawn layouts (CI run of commit COMMIT). About half of
+the OTA is its field of bias resistors.
+
+.. image:: plots/cinta_ota_layout.png
+   :width: 40%
+
+.. image:: plots/cinta_divider_layout.png
+   :width: 45%
+
+The pictures are made from the GDS by ``make plots`` (``doc/plots/layout.py``).
+
 Results
 -------
 

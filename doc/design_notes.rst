@@ -175,6 +175,88 @@ Unsettled trim steps
    figure fell to 0.006% at ss_hot (``signoff sim signoff/cinta.toml trim --corner ss_hot``,
    schematic).
 
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench, and the linearity bench, at the crossings
+that the specification's ranges allow beyond the CI corners. The figures below come from the
+extracted OTA and divider of commit fd310fb, with the injector, comparator and bias on their
+schematics. Every row of the channel's configuration held at every crossing, stretch rows apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold (ss, 1.7 V, 0 C)
+     - ff_hot_low (ff, 1.7 V, 70 C, passives low)
+     - ss_rc_low (ss, 1.7 V, 70 C, passives low)
+     - ff_rc_high (ff, 1.9 V, 0 C, passives high)
+   * - bias_ok after a 100 us ramp
+     - 93.0 us
+     - 80.6 us
+     - 83.0 us
+     - 81.1 us
+   * - OTA DC gain, worst over 0.45 to 1.25 V
+     - 81.9 dB
+     - 69.3 dB
+     - 73.9 dB
+     - 73.4 dB
+   * - OTA input gm
+     - 24.3 uS
+     - 23.1 uS
+     - 21.0 uS
+     - 27.8 uS
+   * - comparator trip point, no mismatch
+     - -0.5 mV
+     - 0.5 mV
+     - -0.5 mV
+     - 0.5 mV
+   * - trim range above and below 30 uV/e-
+     - 31.3%, 26.1%
+     - 29.8%, 27.3%
+     - 31.8%, 26.5%
+     - 31.2%, 26.2%
+   * - leakage ramp of the output at code 0
+     - -0.4 mV/ms
+     - 189 mV/ms
+     - 102 mV/ms
+     - -11 mV/ms
+   * - phase margin, low gain, high gain, reset
+     - 88.1, 90.2, 67.3 deg
+     - 88.6, 92.9, 64.2 deg
+     - 87.9, 90.5, 58.0 deg
+     - 88.5, 90.2, 71.8 deg
+   * - read noise
+     - 31.6 e-
+     - 30.9 e-
+     - 29.1 e-
+     - 30.5 e-
+   * - high-gain swing and INL
+     - 1.08 V, 0.57%
+     - 0.935 V, 0.75%
+     - 1.005 V, 0.58%
+     - 1.215 V, 0.38%
+
+The first crossing run, on the schematic, found the OTA gain at the fast crossings and the trim
+bench's leakage readings (see the notes above). On the final design two figures still fall short
+of a budget line without failing a row. The OTA's DC gain at ff, 1.7 V and 70 C is 69.3 dB
+against the 72 dB of its own row, which is judged at the CI corners only. The high-gain INL that
+the line protects is 0.75% there, and the project row ``hg_inl_fast_hot`` keeps that case in CI.
+The case stands in ``signoff/pending`` with its figure. The reset phase margin at ss, 1.7 V and
+70 C with low passives is 58.0 degrees, under the 60 degrees aimed for on the schematic and over
+the 55 degrees of the row. The likely cause is the zero of the series resistor and the load
+units, which moves up by about a third when both passives are low. That was not run apart.
+
+Leakage at the hot corners
+   The leakage ramp at ff, 1.7 V and 70 C is 189 mV/ms at code 0. If all of it enters in, that is
+   about 1.4 pA on the 7.35 fF effective feedback, beside the bench photodiode's dark current of
+   41 fA at 70 C.
+   Over a 1 ms integration it takes about a quarter of the 0.8 V span. The linearity bench's
+   5 pA ramp sees it as an offset current that changes with the output level, and the INL at that
+   crossing moved from 0.94% to 0.75% between two divider layouts that differ in the route of in
+   and in a few x links (models runs of commits 1e48375 and fd310fb). Which junctions and switches
+   carry the leakage was not separated.
+
 Calibration
 -----------
 

@@ -26,60 +26,68 @@ the failures met on the way are in `doc/design_notes.rst`.
 
 ## Results
 
-Every figure below is from the schematic (made before any block was drawn), made by `make test` on
-commit 4260075, run by `.ci/run` in a clean clone with an empty HOME; its `signoff run` ended
-in SIGNOFF OPEN. Worst means the worst of the four CI
-corners (tt, ss_hot, ss_cold, ff_cold) unless the row names its corners. Read noise is an estimate
-from .noise, because ngspice transients carry no device noise.
+Every figure below was made by `make test` on commit fd310fb, run by `.ci/run` in a clean clone
+with an empty HOME. The OTA and the divider are drawn, and every channel row simulates their
+extracted netlists (Magic, capacitance only) with the injector, comparator and bias on their
+schematics. The models configuration ended in SIGNOFF OPEN, the OTA's in SIGNOFF PASS and the
+divider's in SIGNOFF OPEN. Worst means the worst of the four CI corners (tt, ss_hot, ss_cold,
+ff_cold) unless the row names its corners. Read noise is an estimate from .noise, because ngspice
+transients carry no device noise.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Gain against photodiode charge, whole channel from power-up | 28.8 to 31.2 uV/e- | 29.55 uV/e- | tt | met |
-| Gain against the test charge, whole channel from power-up | 28.8 to 31.2 uV/e- | 29.54 to 30.24 uV/e- | all | met |
+| Gain against the test charge, whole channel from power-up | 28.8 to 31.2 uV/e- | 29.52 to 30.38 uV/e- | all | met |
 | Bias start-up and latched trim code after the ramp's start | at most 500 us | 423.5 us | all | met |
-| Power during integration | at most 11 uW | 7.65 uW | tt | met |
-| Calibrated gain error, reference shifted by -9, 0, +9 mV | at most 4% | 1.76% | ss_cold | met |
-| Comparator offset as an output step, 3 sigma of 30 | at most 9 mV | 6.96 mV | tt | met |
-| Trim range above 30 uV/e- (code 31) | at least 20% | 20.17% | ss_cold | met |
-| Trim range below 30 uV/e- (code 0) | at least 20% | 24.72% | ff_cold | met |
-| Gain FPN before trim, sigma/mean of 30 | at most 1.5% (stretch 0.7%) | 0.21% | tt | met |
-| Read noise with CDS over 1 ms | at most 35 e- (stretch 22 e-) | 33.8 e- | ss_hot | met, stretch missed |
-| High-gain linear swing, INL within 1% | at least 0.8 V | 1.035 V | ss_hot | met |
-| High-gain INL over 0.8 V | at most 1% FS | 0.50% | ff_cold | met |
+| Power during integration | at most 11 uW | 7.63 uW | tt | met |
+| Calibrated gain error, reference shifted by -9, 0, +9 mV | at most 4% | 2.69% | ss_hot | met |
+| Comparator offset as an output step, 3 sigma of 30 (comparator on its schematic) | at most 9 mV | 6.96 mV | tt | met |
+| Trim range above 30 uV/e- (code 31) | at least 20% | 31.27% | ss_hot | met |
+| Trim range below 30 uV/e- (code 0) | at least 20% | 26.10% | ss_hot | met |
+| Settling of each trim step, less the leakage ramp | at most 0.1% | 0.0094% | ss_cold | met |
+| Gain FPN before trim, sigma/mean of 30 | at most 1.5% (stretch 0.7%) | 0.29% | tt | met, stretch met |
+| Read noise with CDS over 1 ms | at most 35 e- (stretch 22 e-) | 34.26 e- | ss_hot | met, stretch missed |
+| High-gain linear swing, INL within 1% | at least 0.8 V | 1.03 V | ss_hot | met |
+| High-gain INL over 0.8 V | at most 1% FS | 0.57% | ss_cold | met |
+| High-gain INL over 0.8 V at ff, 1.7 V and 70 C | at most 1% FS | 0.75% | ff_cold at 1.7 V, 70 C | met |
 | Low-gain linear swing, INL within 1% | at least 0.8 V | 1.115 V | ss_hot | met |
-| Low-gain INL over 0.8 V | at most 1% FS | 0.10% | ss_cold | met |
-| Phase margin, low gain | at least 55 deg | 88.2 deg | ss_cold | met |
-| Phase margin, high gain | at least 55 deg | 90.1 deg | ss_cold | met |
-| Phase margin, reset with the sample switch open | at least 55 deg | 55.7 deg | ff_cold | met |
+| Low-gain INL over 0.8 V | at most 1% FS | 0.11% | ss_cold | met |
+| Phase margin, low gain | at least 55 deg | 88.1 deg | ff_cold | met |
+| Phase margin, high gain | at least 55 deg | 90.2 deg | ss_cold | met |
+| Phase margin, reset with the sample switch open | at least 55 deg | 62.1 deg | ff_cold | met |
 | Bias start-up, 100 us ramp | at most 150 us | 93.0 us | ss_cold | met |
 | Bias start-up, 10 ms ramp | at most 10050 us | 9135 us | ss_cold | met |
-| High-gain reset pedestal | within 30 mV | 13.3 mV | ff_cold | met |
-| Decision noise in a calibration trial, 3 sigma | at most 3.6 mV | 2.52 mV | ff_cold | met |
+| High-gain reset pedestal | within 30 mV | 20.2 mV | ff_cold | met |
+| Decision noise in a calibration trial, 3 sigma | at most 3.6 mV | 2.55 mV | ff_cold | met |
 | Model agreement, logic bench and reset test, logic flow | see `signoff/pending` | not built | | open |
 
-The divider is drawn by `layout/cinta_divider.py` (`make gds`), and the models configuration
-now simulates its extracted netlist; the table above was not rerun on it. Its own configuration,
-`signoff/cinta_divider.toml`, gives these figures on the extracted layout:
+The drawn blocks have configurations of their own, judged on their extracted layouts in the
+same run. DRC is clean in the KLayout and Magic decks and LVS matches for both.
 
-| Figure | Limit | Value | Status |
+| Block and row | Limit | Figure | Status |
 |---|---|---|---|
-| Capacitance on x (Cx) | at most 10 fF | 20.8 fF | open |
-| Capacitance from in to out, extracted | at most 0.1 fF | 0.082 fF | met |
-| Capacitance from in to out, AC simulation | at most 0.1 fF | 0.082 fF | met at every corner |
-| Area | | 2395 um2 | |
+| OTA open-loop DC gain over 0.45 to 1.25 V | at least 72 dB | 76.8 dB (ss_hot) | met |
+| Divider capacitance on x (Cx) | at most 10 fF | 20.65 fF | missed, in `signoff/pending` |
+| Divider capacitance from in to out, extracted | at most 0.1 fF | 0.085 fF | met |
+| Divider capacitance from in to out, AC run | at most 0.1 fF | 0.085 fF (all corners) | met |
+| Planted layout fault (`tests/faults/divider_island_short.patch`) | caught by LVS | caught | met |
+| Area of the OTA, of the divider | | 21893 um2, 2395 um2 | |
 
-DRC in both decks and LVS are clean, and the planted island fault is caught. On the extracted
-divider, `signoff sim signoff/cinta.toml trim` gave a trim range of 25.0% above and 26.5% below
-30 uV/e- at tt, and 28.5% above and 26.7% below at ff_cold. `signoff sim signoff/cinta.toml noise
---corner ss_hot` read 34.6 e- rms against 35 (33.8 e- on the schematic). No other bench or corner
-was run on the extracted divider. The OTA is not drawn yet. The open items, each
-with its reason, are listed in `signoff/pending`, which `make test` prints.
+Cx misses its budget because Magic extracts each met4 link between the top plates of x's 42
+units at about 0.37 fF. The trim rows that the budget protects are met with at least 26.1% below
+and 31.3% above 30 uV/e-. The layouts tried are in `doc/design_notes.rst`.
+
+The crossings outside CI (`make crossings`) were run once on the circuits and layouts of the
+same commit, and their figures are in `doc/design_notes.rst`. The open items, each with its reason, are listed in
+`signoff/pending`, which `make test` prints.
 
 ## Commands
 
 ```
-make          # compile the calibration logic and run the channel bench at tt
-make test     # pytest, then signoff run on every configuration in signoff/
+make            # compile the calibration logic, draw the layouts, run the channel bench at tt
+make test       # pytest, then signoff run on every configuration in signoff/
+make crossings  # each block's shortest bench at the crossing corners, outside CI
+make plots      # the layout pictures of the datasheet
 ```
 
 `make bench BENCH=noise CORNER=ss_hot` runs one bench at one corner while you work.
@@ -90,7 +98,11 @@ make test     # pytest, then signoff run on every configuration in signoff/
   SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 - ngspice 45 with XSPICE and its d_cosim bridge to Icarus Verilog (`ivlng`).
 - Icarus Verilog 13 (`iverilog -g2012`).
-- The SKY130 PDK under `$PDK_ROOT` (sky130A, combined ngspice models).
-- Python 3.11 with numpy and pytest (`requirements.txt`).
+- The SKY130 PDK under `$PDK_ROOT` (sky130A, combined ngspice models, Magic and KLayout
+  technology files).
+- Magic and Netgen, which `signoff` runs for extraction, DRC and LVS, and KLayout for the second
+  DRC deck.
+- Python 3.11 with numpy, pytest and the klayout module, which draws the layouts
+  (`requirements.txt`).
 
 `.ci/run` installs the Python packages and runs `make test`.
