@@ -117,17 +117,17 @@ The injector, comparator and bias are simulated from their schematics.
      - Matching
    * - ``cinta_ota``
      - 112.5 x 194.6 um
-     - OTA_AREA um2
+     - 21893 um2
      - Input pair in 10 um fingers (XM1 XM1 XM2 XM2 XM2 XM2 XM1 XM1, twice) with dummies at both
        ends. Folding sinks in two facing rows of interleaved left and right units. Matched
        resistor pairs side by side with dummy segments. Guard rings.
    * - ``cinta_divider``
      - 44.9 x 53.4 um
-     - DIVIDER_AREA um2
+     - 2395 um2
      - 73 MIM units in one point-symmetric common-centroid array inside a ring of dummy units.
        Cf and C1 units never touch. Trim switches on the x side.
 
-The areas are signoff's figures from the drawn layouts (CI run of commit COMMIT). About half of
+The areas are signoff's figures from the drawn layouts (CI run of commit fd310fb). About half of
 the OTA is its field of bias resistors.
 
 .. image:: plots/cinta_ota_layout.png

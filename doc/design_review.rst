@@ -41,8 +41,8 @@ part named, and the matching item stands in ``signoff/pending``.
      - serious
      - Each bit's series switch sits on the x side, and a second switch holds an open bit's plate
        at vss. The drawn divider keeps x's wiring in the array and a short bar to the switches.
-     - ``trim`` rows at every corner on the extracted divider (lower range at least 26% in the
-       models run). The extracted Cx is 20.6 fF against the 10 fF budget, a row of
+     - ``trim`` rows at every corner on the extracted divider (lower range at least 26.1% in the
+       CI run of commit fd310fb). The extracted Cx is 20.6 fF against the 10 fF budget, a row of
        ``signoff/cinta_divider.toml`` that stays open in ``signoff/pending``: the design notes
        (Divider layout) record the layouts tried.
    * - DR4
@@ -158,7 +158,7 @@ part named, and the matching item stands in ``signoff/pending``.
        load grew from 30 to 45 MIM units behind a 57 kOhm series resistor, whose zero sits near
        7 MHz. The schematic now holds at least 62.7 degrees at every corner.
      - ``reset_phase_margin`` row on the extracted OTA and divider: 62.1 degrees at ff_cold in
-       the models run.
+       the CI run of commit fd310fb.
    * - R6
      - Read noise was 33.8 e- at ss_hot against 35 e-, and a design note put the degenerated sinks'
        share at about 2 e-. Drawn input wiring adds capacitance and noise.
@@ -167,7 +167,8 @@ part named, and the matching item stands in ``signoff/pending``.
        simulated netlist, and fails where the groups do not add up to the total. The note is
        corrected (sinks with their resistors 14.6 e- thermal and 12.2 e- flicker). The larger
        output load lowers the thermal part.
-     - ``read_noise`` row on the extracted OTA and divider (34.3 e- at ss_hot).
+     - ``read_noise`` row on the extracted OTA and divider (34.3 e- at ss_hot, CI run of commit
+       fd310fb).
        ``tests/test_noise_cds.py``. The split before and after extraction is in the design
        notes.
    * - R7
