@@ -65,6 +65,8 @@ Reset phase margin
    pole near 13 MHz against a 5 MHz crossover. The output load is now 45 units behind a 57 kOhm
    res_high_po (l=63), whose zero near 7 MHz faces that pole. The reset margin on the schematic
    went from 55.7 to 64.6 degrees at ff_cold, and read noise at ss_hot from 33.8 to 33.2 e-.
+   After the input cascodes were narrowed (next note) and both blocks were drawn, the extracted
+   OTA and divider hold 62.1 degrees at ff_cold (CI run of commit fd310fb).
 
 OTA gain at the fast crossings
    The first crossing run (``make crossings``, schematic) found the OTA bench's DC gain at the
