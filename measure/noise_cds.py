@@ -188,7 +188,8 @@ def main(folder):
     volts_per_electron = conversion_gain(gain["frequency"].real, gain["v(col)"])
     print(f"noise: CDS over {CDS_INTERVAL * 1e3:g} ms, gain {volts_per_electron * 1e6:.3f} uV/e-")
 
-    total_e = np.sqrt(cds_variance(frequency, total, CDS_INTERVAL)) / volts_per_electron
+    total_variance = cds_variance(frequency, total, CDS_INTERVAL)
+    total_e = np.sqrt(total_variance) / volts_per_electron
     flicker_e = np.sqrt(cds_variance(frequency, flicker, CDS_INTERVAL)) / volts_per_electron
     thermal_e = np.sqrt(max(total_e**2 - flicker_e**2, 0.0))
     print(f"read_noise_e = {total_e:.4g}")
@@ -201,9 +202,12 @@ def main(folder):
         groups = ota_groups(read_subcircuit(handle.read(), "cinta_ota"))
     densities = group_densities(noise, groups)
     split = {key: cds_variance(frequency, density, CDS_INTERVAL) for key, density in densities.items()}
-    if abs(sum(split.values()) / cds_variance(frequency, total, CDS_INTERVAL) - 1) > 0.01:
+    if abs(sum(split.values()) / total_variance - 1) > 0.01:
         raise ValueError("noise groups do not add up to the total")
-    for group in sorted({group for group, _ in split}, key=lambda name: -split.get((name, "thermal"), 0) - split.get((name, "flicker"), 0)):
+    by_group = {}
+    for (group, _), variance in split.items():
+        by_group[group] = by_group.get(group, 0.0) + variance
+    for group in sorted(by_group, key=by_group.get, reverse=True):
         thermal = np.sqrt(split.get((group, "thermal"), 0.0)) / volts_per_electron
         flicker = np.sqrt(split.get((group, "flicker"), 0.0)) / volts_per_electron
         print(f"split: {group:<22} thermal {thermal:6.2f} e-   flicker {flicker:6.2f} e-")
