@@ -1,0 +1,279 @@
+"""CINTA channel model"""
+
+import csv
+import math
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+ELECTRON = 1.602176634e-19
+BOLTZMANN = 1.380649e-23
+
+# capacitor array in units
+CF_UNITS = 6
+C1_UNITS = 6
+C2_FIXED_UNITS = 30
+TRIM_UNITS = (1, 2, 4, 8, 16)
+CODES = range(32)
+
+# bench levels of the test charge and the reference
+CINJ_DESIGN = 8.3232e-15
+INJECT_STEP_V = 0.385
+TEST_CHARGE = CINJ_DESIGN * INJECT_STEP_V
+TARGET_UV_E = 30.0
+REF_STEP_V = 0.60536
+CDS_INTERVAL = 1e-3
+
+# The kit's MIM mismatch is sw_mm_cmim / sqrt(area) with sw_mm_cmim = 4.7e-3 um, and its
+# edge growth sw_cap_mim_dw is 0.15 um at typical: about 0.23% for the 1.89 um unit.
+MIM_MISMATCH_UM = 4.7e-3
+MIM_EDGE_UM = 0.15
+UNIT_SIDE_UM = 1.89
+
+
+def unit_mismatch():
+    """Relative sigma of one unit capacitor."""
+    return MIM_MISMATCH_UM / (UNIT_SIDE_UM + MIM_EDGE_UM)
+
+
+def trim_units(code):
+    """Trim units switched in at a code."""
+    if code not in CODES:
+        raise ValueError(f"trim code {code} outside 0 to 31")
+    return sum(units for bit, units in enumerate(TRIM_UNITS) if code >> bit & 1)
+
+
+@dataclass(frozen=True)
+class Channel:
+    """One channel at one corner, capacitances in F, gains in V/V."""
+
+    unit: float
+    cx: float
+    cio: float
+    a_dc: float
+    ctot: float
+    cl: float
+    xi: float
+    flicker: float
+    gm: float
+    cin: float = 0.0
+    temp_c: float = 27.0
+    ctot_code: int = 14
+    cinj: float | None = None
+    cf: float | None = None
+    c1: float | None = None
+    c2_fixed: float | None = None
+    c2_bits: tuple | None = None
+
+    def __post_init__(self):
+        for name in ("unit", "a_dc", "ctot", "cl", "gm"):
+            if not getattr(self, name) > 0:
+                raise ValueError(f"{name} must be positive")
+        for name in ("cx", "cio", "xi", "flicker", "cin"):
+            if getattr(self, name) < 0:
+                raise ValueError(f"{name} must not be negative")
+
+        # fill the groups from the unit where no draw is given
+        nominal = {
+            "cinj": self.unit,
+            "cf": CF_UNITS * self.unit,
+            "c1": C1_UNITS * self.unit,
+            "c2_fixed": C2_FIXED_UNITS * self.unit,
+            "c2_bits": tuple(units * self.unit for units in TRIM_UNITS),
+        }
+        for name, value in nominal.items():
+            if getattr(self, name) is None:
+                object.__setattr__(self, name, value)
+
+    # capacitances
+
+    def c2(self, code):
+        """C2 with the trim bits of a code."""
+        trim_units(code)
+        return self.c2_fixed + sum(c for bit, c in enumerate(self.c2_bits) if code >> bit & 1)
+
+    def cf_eff(self, code, high_gain=True):
+        """Effective feedback capacitance: Cf·C1/(C1+C2+Cf+Cx) + C_io, or Cf + C_io in low gain."""
+        if not high_gain:
+            return self.cf + self.cio
+        return self.cf * self.c1 / (self.c1 + self.c2(code) + self.cf + self.cx) + self.cio
+
+    def feedback_path(self, code, high_gain=True):
+        """Capacitance that the divider puts on the input with the output at AC ground."""
+        if not high_gain:
+            return self.cf + self.cio
+        shunt = self.c1 + self.c2(code) + self.cx
+        return self.cf * shunt / (self.cf + shunt) + self.cio
+
+    def input_capacitance(self, code, high_gain=True):
+        """Ctot at the input: the measured total moved from its own code to this one."""
+        rest = self.ctot - self.feedback_path(self.ctot_code)
+        return rest + self.feedback_path(code, high_gain)
+
+    def beta(self, code, high_gain=True):
+        """Feedback factor Cf_eff/Ctot."""
+        return self.cf_eff(code, high_gain) / self.input_capacitance(code, high_gain)
+
+    # conversion gain
+
+    def loop_factor(self, code, high_gain=True):
+        """Closed-loop gain against the ideal: 1/(1 + 1/(A·beta))."""
+        return 1.0 / (1.0 + 1.0 / (self.a_dc * self.beta(code, high_gain)))
+
+    def step_v(self, code, charge=None, high_gain=True):
+        """Output step for a charge drawn from the input, by default the test charge."""
+        if charge is None:
+            charge = self.cinj * INJECT_STEP_V
+        return charge / self.cf_eff(code, high_gain) * self.loop_factor(code, high_gain)
+
+    def gain_uv_e(self, code, high_gain=True):
+        """Photodiode conversion gain in uV per electron."""
+        return self.step_v(code, ELECTRON, high_gain) * 1e6
+
+    def test_gain_uv_e(self, code):
+        """High-gain gain against the design test charge, Cinj at its design value."""
+        return self.step_v(code) / (TEST_CHARGE / ELECTRON) * 1e6
+
+    # trim law
+
+    def trim_law(self):
+        """High-gain test gain at every code."""
+        return [self.test_gain_uv_e(code) for code in CODES]
+
+    def lsb_pct(self, code):
+        """Gain step from a code to the next, in % of the gain at the code."""
+        if code >= 31:
+            raise ValueError("code 31 has no next code")
+        return (self.test_gain_uv_e(code + 1) / self.test_gain_uv_e(code) - 1.0) * 100
+
+    def search(self, reference_v=REF_STEP_V, offset_v=0.0, extra_v=0.0):
+        """Code after the 5-bit search: a bit stays while step + extra is below reference + offset."""
+        code = 0
+        for bit in reversed(range(len(TRIM_UNITS))):
+            trial = code | 1 << bit
+            if self.step_v(trial) + extra_v <= reference_v + offset_v:
+                code = trial
+        return code
+
+    def gain_error_pct(self, code):
+        """Test gain at a code against the 30 uV/e- target, in %."""
+        return (self.test_gain_uv_e(code) / TARGET_UV_E - 1.0) * 100
+
+    def residual_pct(self, offset_v=0.0):
+        """Gain error left after the search."""
+        return self.gain_error_pct(self.search(offset_v=offset_v))
+
+    # read noise
+
+    def bandwidth_hz(self, code, high_gain=True):
+        """Closed-loop bandwidth gm·beta/(2 pi CL)."""
+        return self.gm * self.beta(code, high_gain) / (2 * math.pi * self.cl)
+
+    def thermal_noise_e(self, code, high_gain=True):
+        """Thermal read noise with CDS: xi·kT·Cf_eff·Ctot/CL, twice in power."""
+        kt = BOLTZMANN * (self.temp_c + 273.15)
+        charge_sq = self.xi * kt * self.cf_eff(code, high_gain) * self.input_capacitance(code, high_gain) / self.cl
+        return math.sqrt(2 * charge_sq) / ELECTRON
+
+    def flicker_noise_e(self, code, high_gain=True, interval=CDS_INTERVAL):
+        """Flicker read noise with CDS: K/f at the input, noise gain Ctot, weighted 4 sin^2(pi f T)."""
+        corner = self.bandwidth_hz(code, high_gain)
+        frequency = np.logspace(-2, math.log10(corner) + 3, 4000)
+        weight = 4 * np.sin(np.pi * frequency * interval) ** 2
+        lowpass = 1 / (1 + (frequency / corner) ** 2)
+        variance = np.trapezoid(self.flicker / frequency * weight * lowpass, frequency)
+        return math.sqrt(variance) * self.input_capacitance(code, high_gain) / ELECTRON
+
+    def read_noise_e(self, code, high_gain=True):
+        """Read noise with CDS, thermal and flicker in power."""
+        return math.hypot(self.thermal_noise_e(code, high_gain), self.flicker_noise_e(code, high_gain))
+
+    def dark_shot_e(self, dark_a, interval=CDS_INTERVAL):
+        """Shot noise of the dark current over the integration, reported apart."""
+        return math.sqrt(dark_a * interval / ELECTRON)
+
+    # spread
+
+    def with_mismatch(self, rng, sigma_unit=None, a_dc_sigma=0.0):
+        """A channel drawn with each capacitor group's MIM mismatch and a relative OTA gain spread."""
+        sigma = unit_mismatch() if sigma_unit is None else sigma_unit
+
+        def draw(value, units):
+            return value * (1 + rng.normal(0.0, sigma / math.sqrt(units)))
+
+        return replace(
+            self,
+            cinj=draw(self.cinj, 1),
+            cf=draw(self.cf, CF_UNITS),
+            c1=draw(self.c1, C1_UNITS),
+            c2_fixed=draw(self.c2_fixed, C2_FIXED_UNITS),
+            c2_bits=tuple(draw(c, units) for c, units in zip(self.c2_bits, TRIM_UNITS)),
+            a_dc=self.a_dc * (1 + rng.normal(0.0, a_dc_sigma)),
+        )
+
+
+# FPN under uniform capacitor spread
+# Each capacitor is C0·(1 + a) with a uniform in [-r, r], independent of the others.
+
+def _inverse_mean(r):
+    """E[1/(1+a)]."""
+    return 1.0 if r == 0 else math.log((1 + r) / (1 - r)) / (2 * r)
+
+
+def _inverse_square_mean(r):
+    """E[1/(1+a)^2]."""
+    return 1.0 / (1 - r * r)
+
+
+def ctia_fpn(range_cf):
+    """Gain sigma/mean of a plain CTIA, gain 1/Cf."""
+    mean = _inverse_mean(range_cf)
+    return math.sqrt(_inverse_square_mean(range_cf) / mean**2 - 1)
+
+
+def divider_fpn(range_cf, range_c1, range_c2, cf=CF_UNITS, c1=C1_UNITS, c2=C2_FIXED_UNITS + 14, cx=0.0):
+    """Gain sigma/mean of the divider, gain 1/C1 + 1/Cf + (C2+Cx)/(C1·Cf)."""
+    inv_f, inv_f2 = _inverse_mean(range_cf) / cf, _inverse_square_mean(range_cf) / cf**2
+    inv_1, inv_12 = _inverse_mean(range_c1) / c1, _inverse_square_mean(range_c1) / c1**2
+    shunt = c2 + cx
+    shunt_sq = c2**2 * (1 + range_c2**2 / 3) + 2 * c2 * cx + cx**2
+
+    mean = inv_1 + inv_f + shunt * inv_1 * inv_f
+    square = (
+        inv_12
+        + inv_f2
+        + shunt_sq * inv_12 * inv_f2
+        + 2 * inv_1 * inv_f
+        + 2 * shunt * inv_12 * inv_f
+        + 2 * shunt * inv_1 * inv_f2
+    )
+    return math.sqrt(square / mean**2 - 1)
+
+
+# parameters from block runs
+
+PARAMETER_FIELDS = ("unit", "cx", "cio", "a_dc", "ctot", "cl", "xi", "flicker", "gm", "cin", "temp_c", "ctot_code")
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    channel: Channel = field(repr=False)
+
+
+def load_corners(path):
+    """Channels at each corner from a CSV of block-run parameters, one row a corner."""
+    corners = {}
+    with open(path, newline="") as handle:
+        rows = [line for line in handle if not line.startswith("#")]
+    for row in csv.DictReader(rows):
+        missing = [name for name in ("corner", "vdd", *PARAMETER_FIELDS) if not row.get(name)]
+        if missing:
+            raise ValueError(f"{path}: corner {row.get('corner')!r} lacks {', '.join(missing)}")
+        values = {name: float(row[name]) for name in PARAMETER_FIELDS}
+        values["ctot_code"] = int(values["ctot_code"])
+        corners[row["corner"]] = Corner(row["corner"], float(row["vdd"]), Channel(**values))
+    if not corners:
+        raise ValueError(f"{path}: no corners")
+    return corners

@@ -1,0 +1,194 @@
+"""Channel model equations"""
+
+import math
+
+import numpy as np
+import pytest
+
+from model.cinta import (
+    BOLTZMANN,
+    CDS_INTERVAL,
+    ELECTRON,
+    REF_STEP_V,
+    Channel,
+    ctia_fpn,
+    divider_fpn,
+    load_corners,
+    trim_units,
+    unit_mismatch,
+)
+
+UNIT = 8.3232e-15
+
+
+def channel(**changes):
+    values = dict(unit=UNIT, cx=0.0, cio=0.0, a_dc=1e12, ctot=230e-15, cl=2.4e-12, xi=1.0, flicker=0.0, gm=30e-6)
+    values.update(changes)
+    return Channel(**values)
+
+
+# conversion gain
+
+def test_divider_gain_known_answer():
+    ideal = channel()
+    # code 14 puts 44 units in C2: Cf_eff = 36/56 of a unit
+    assert trim_units(14) == 14
+    assert ideal.cf_eff(14) == pytest.approx(UNIT * 36 / 56)
+    assert ideal.gain_uv_e(14) == pytest.approx(ELECTRON / (UNIT * 36 / 56) * 1e6)
+    assert ideal.gain_uv_e(14) == pytest.approx(29.94, abs=0.01)
+    assert ideal.gain_uv_e(0, high_gain=False) == pytest.approx(3.208, abs=0.001)
+
+
+def test_gain_rises_with_code_and_parasitics():
+    ideal = channel()
+    law = ideal.trim_law()
+    assert all(later > earlier for earlier, later in zip(law, law[1:]))
+    assert channel(cx=10e-15).gain_uv_e(14) > ideal.gain_uv_e(14)
+    assert channel(cio=0.1e-15).gain_uv_e(14) < ideal.gain_uv_e(14)
+
+
+def test_cio_costs_about_two_percent_a_tenth_femtofarad():
+    loss = 1 - channel(cio=0.1e-15).gain_uv_e(14) / channel().gain_uv_e(14)
+    assert loss == pytest.approx(0.1 / (5.35 + 0.1), rel=0.01)
+
+
+def test_finite_gain_loses_one_over_a_beta():
+    ideal, finite = channel(), channel(a_dc=4000)
+    beta = finite.beta(14)
+    assert beta == pytest.approx(UNIT * 36 / 56 / 230e-15)
+    assert finite.gain_uv_e(14) / ideal.gain_uv_e(14) == pytest.approx(1 / (1 + 1 / (4000 * beta)))
+
+
+def test_input_capacitance_follows_code():
+    model = channel(ctot=230e-15, ctot_code=14)
+    assert model.input_capacitance(14) == pytest.approx(230e-15)
+    assert model.input_capacitance(31) > model.input_capacitance(14) > model.input_capacitance(0)
+
+
+def test_test_gain_scales_with_injector():
+    ideal = channel()
+    assert ideal.test_gain_uv_e(14) == pytest.approx(ideal.gain_uv_e(14))
+    assert channel(cinj=1.05 * UNIT).test_gain_uv_e(14) == pytest.approx(1.05 * ideal.gain_uv_e(14))
+
+
+def test_bad_parameters_fail():
+    with pytest.raises(ValueError):
+        channel(unit=0.0)
+    with pytest.raises(ValueError):
+        channel(cx=-1e-15)
+    with pytest.raises(ValueError):
+        channel().cf_eff(32)
+
+
+# trim law and search
+
+def test_search_lands_below_the_reference():
+    model = channel(cx=5e-15)
+    for offset in (-0.009, 0.0, 0.009):
+        code = model.search(offset_v=offset)
+        assert model.step_v(code) <= REF_STEP_V + offset < model.step_v(code + 1)
+
+
+def test_search_follows_offset_sign():
+    model = channel(cx=5e-15)
+    assert model.search(offset_v=0.03) > model.search() > model.search(offset_v=-0.03)
+
+
+def test_lsb_near_two_percent_at_code_zero():
+    assert channel().lsb_pct(0) == pytest.approx(100 / 42, rel=0.01)
+    with pytest.raises(ValueError):
+        channel().lsb_pct(31)
+
+
+# read noise
+
+def test_thermal_noise_known_answer():
+    model = channel(xi=2.0, temp_c=70.0)
+    charge_sq = 2.0 * BOLTZMANN * 343.15 * model.cf_eff(14) * 230e-15 / 2.4e-12
+    assert model.thermal_noise_e(14) == pytest.approx(math.sqrt(2 * charge_sq) / ELECTRON)
+
+
+def test_flicker_noise_known_answer():
+    # 4 sin^2 weighting over a one-pole band integrates to 2 (ln(wc T) + Euler's gamma)
+    model = channel(flicker=1e-12, xi=0.0)
+    corner = model.bandwidth_hz(14)
+    expected = 1e-12 * 2 * (math.log(2 * math.pi * corner * CDS_INTERVAL) + 0.5772157)
+    assert model.flicker_noise_e(14) == pytest.approx(math.sqrt(expected) * 230e-15 / ELECTRON, rel=0.01)
+
+
+def test_noise_adds_in_power():
+    model = channel(flicker=1e-12, xi=2.0)
+    assert model.read_noise_e(14) == pytest.approx(math.hypot(model.thermal_noise_e(14), model.flicker_noise_e(14)))
+
+
+# FPN closed forms against direct integration
+
+def integrate(gain, ranges, points=24):
+    """Mean and sigma of gain(a_f, a_1, a_2) with each a uniform in its range, by Gauss-Legendre."""
+    nodes, weights = np.polynomial.legendre.leggauss(points)
+    grids = [nodes * r for r in ranges]
+    af, a1, a2 = np.meshgrid(*grids, indexing="ij")
+    weight = np.einsum("i,j,k->ijk", weights, weights, weights) / 8
+    values = gain(af, a1, a2)
+    mean = np.sum(weight * values)
+    return math.sqrt(np.sum(weight * values**2) - mean**2) / mean
+
+
+def test_ctia_fpn_matches_integration():
+    for r in (0.01, 0.1, 0.3):
+        numeric = integrate(lambda af, a1, a2: 1 / (1 + af), (r, 0.0, 0.0))
+        assert ctia_fpn(r) == pytest.approx(numeric, rel=1e-6)
+    assert ctia_fpn(0.01) == pytest.approx(0.01 / math.sqrt(3), rel=0.01)
+
+
+@pytest.mark.parametrize("ranges", [(0.02, 0.05, 0.1), (0.1, 0.05, 0.02), (0.2, 0.0, 0.3), (0.0, 0.2, 0.0)])
+def test_divider_fpn_matches_integration(ranges):
+    cf, c1, c2, cx = 6.0, 6.0, 44.0, 2.5
+
+    def gain(af, a1, a2):
+        return (c1 * (1 + a1) + c2 * (1 + a2) + cf * (1 + af) + cx) / (c1 * (1 + a1) * cf * (1 + af))
+
+    numeric = integrate(gain, ranges)
+    assert divider_fpn(*ranges, cx=cx) == pytest.approx(numeric, rel=1e-6)
+
+
+def test_divider_spreads_weigh_differently():
+    # C2 enters both numerator terms, so its spread counts less than Cf's
+    assert divider_fpn(0.1, 0.0, 0.0) > divider_fpn(0.0, 0.0, 0.1)
+
+
+def test_unit_mismatch_from_the_kit():
+    assert unit_mismatch() == pytest.approx(0.0023, abs=0.0001)
+
+
+# parameters file
+
+HEADER = "corner,vdd,unit,cx,cio,a_dc,ctot,cl,xi,flicker,gm,cin,temp_c,ctot_code\n"
+
+
+def test_corners_load(tmp_path):
+    path = tmp_path / "corners.csv"
+    path.write_text("# generated\n" + HEADER + "tt,1.8,8.3e-15,2e-14,8e-17,5000,2.3e-13,2.4e-12,2.5,1e-12,3e-05,5e-15,27,14\n")
+    corners = load_corners(path)
+    assert corners["tt"].vdd == 1.8
+    assert corners["tt"].channel.unit == pytest.approx(8.3e-15)
+    assert corners["tt"].channel.ctot_code == 14
+
+
+def test_corner_with_a_missing_value_fails(tmp_path):
+    path = tmp_path / "corners.csv"
+    path.write_text(HEADER + "tt,1.8,8.3e-15,,8e-17,5000,2.3e-13,2.4e-12,2.5,1e-12,3e-05,5e-15,27,14\n")
+    with pytest.raises(ValueError):
+        load_corners(path)
+
+
+def test_garbled_or_missing_corners_fail(tmp_path):
+    path = tmp_path / "corners.csv"
+    path.write_text(HEADER + "tt,1.8,junk,2e-14,8e-17,5000,2.3e-13,2.4e-12,2.5,1e-12,3e-05,5e-15,27,14\n")
+    with pytest.raises(ValueError):
+        load_corners(path)
+    with pytest.raises(FileNotFoundError):
+        load_corners(tmp_path / "none.csv")
+    (tmp_path / "empty.csv").write_text(HEADER)
+    with pytest.raises(ValueError):
+        load_corners(tmp_path / "empty.csv")
