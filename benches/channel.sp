@@ -67,8 +67,10 @@ Ccal_done cal_done 0 5f
 
 .control
 set num_threads=1
+set filetype=ascii
 save v(out) v(col) v(cal_done) i(vsup) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 tran 20n 645u
+write channel.raw v(out) v(col) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 * calibration
 meas tran cal_done_s when v(cal_done)=vhalf rise=1
