@@ -8,7 +8,10 @@ CORNER ?= tt
 CROSSING_CORNERS := ss_cold ff_hot_low ss_rc_low ff_rc_high
 CROSSING_BENCHES := bias ota comparator trim stability noise linearity
 
-.PHONY: all rtl gds plots bench test pytest signoff crossings clean
+LOGIC_DIR ?= build/logic
+CORNER_PARAMS ?= model/corner_params.csv
+
+.PHONY: all rtl gds plots bench test pytest signoff crossings logic logic-build clean
 
 all: rtl gds
 	$(SIGNOFF) sim signoff/cinta.toml channel --corner tt
@@ -22,6 +25,24 @@ build/rtl/cinta_cal.vvp: rtl/cinta_cal.sv
 build/rtl/cal_three.vvp: benches/lib/cal_three.sv rtl/cinta_cal.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s cal_three -o $@ $^
+
+# Calibration logic testbench and reset test
+logic:
+	$(PYTHON) -m measure.logic --corners $(CORNER_PARAMS) --out $(LOGIC_DIR)
+
+logic-build: $(LOGIC_DIR)/cases.txt $(LOGIC_DIR)/cal_bench.vvp $(LOGIC_DIR)/reset_test.vvp
+
+$(LOGIC_DIR)/cases.txt: model/logic_table.py model/cinta.py $(CORNER_PARAMS)
+	@mkdir -p $(@D)
+	$(PYTHON) -m model.logic_table $(CORNER_PARAMS) $@
+
+$(LOGIC_DIR)/cal_bench.vvp: benches/logic/cal_bench.sv rtl/cinta_cal.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s cal_bench -o $@ $^
+
+$(LOGIC_DIR)/reset_test.vvp: benches/logic/reset_test.sv rtl/cinta_cal.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s reset_test -o $@ $^
 
 gds: build/gds/cinta_ota.gds build/gds/cinta_divider.gds
 
