@@ -60,6 +60,14 @@ module reset_test;
     count("cal_done", $isunknown(cal_done), $sformatf("%b", cal_done));
   endtask
 
+  task automatic next_cycle();
+    #(CHECK_AT - DRIVE_AT);
+    check_outputs();
+    @(posedge clk);
+    cycles = cycles + 1;
+    #(DRIVE_AT);
+  endtask
+
   initial begin
     // power-up: every register and input unknown
     {rst_n, bias_ok, cmp, host_rst, host_gsw, host_inj} = 'x;
@@ -67,33 +75,17 @@ module reset_test;
     // assert rst_n with the other inputs still unknown
     #(DRIVE_AT);
     rst_n = 1'b0;
-    repeat (RESET_CYCLES) begin
-      #(CHECK_AT - DRIVE_AT);
-      check_outputs();
-      @(posedge clk);
-      cycles = cycles + 1;
-      #(DRIVE_AT);
-    end
+    repeat (RESET_CYCLES) next_cycle();
 
     // release rst_n and wait for bias_ok, host controls still unknown
     rst_n = 1'b1;
     bias_ok = 1'b0;
-    repeat (WAIT_CYCLES) begin
-      #(CHECK_AT - DRIVE_AT);
-      check_outputs();
-      @(posedge clk);
-      cycles = cycles + 1;
-      #(DRIVE_AT);
-    end
+    repeat (WAIT_CYCLES) next_cycle();
 
     // Run the search, then drive the host controls that cal_done hands over
     bias_ok = 1'b1;
     while (done_cycles < AFTER_DONE && cycles < CYCLE_LIMIT) begin
-      #(CHECK_AT - DRIVE_AT);
-      check_outputs();
-      @(posedge clk);
-      cycles = cycles + 1;
-      #(DRIVE_AT);
+      next_cycle();
       if (cal_done === 1'b1) begin
         done_cycles = done_cycles + 1;
         {host_rst, host_gsw, host_inj} = 3'(done_cycles);
