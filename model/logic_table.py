@@ -13,8 +13,8 @@ NANO = 1e9
 # caz is released at cycle 16 and cclk fires at cycle 59 of a trial
 CAZ_TO_CCLK_S = 43e-6
 OFFSET_LIMIT_UV = 9000
-DARK_AT_27C_A = 1e-15
-DARK_DOUBLING_C = 8.0
+# The photodiode must stay at or below 0.2 pA until cal_done, dark current included.
+DARK_LIMIT_A = 0.2e-12
 
 # cases per corner in each group
 PLAIN_CASES = 56
@@ -27,11 +27,6 @@ COLUMNS = (
     "id corner step_nv[0..31] reference_nv offset_nv drift_nv "
     "bias_delay reset_cycle host_seed expected_code"
 )
-
-
-def dark_limit_a(temp_c):
-    """Photodiode dark current at a temperature: 1 fA at 27 C, doubling every 8 C."""
-    return DARK_AT_27C_A * 2 ** ((temp_c - 27.0) / DARK_DOUBLING_C)
 
 
 def integer_search(steps_nv, reference_nv, offset_nv, drift_nv):
@@ -47,7 +42,7 @@ def integer_search(steps_nv, reference_nv, offset_nv, drift_nv):
 def make_case(case_id, corner_index, corner, rng, offset_uv, light, bias_delay, reset_cycle, target_code=None):
     """One mismatch draw at a corner with its search inputs and the model's code."""
     channel = corner.channel.with_mismatch(rng)
-    photocurrent = light * dark_limit_a(channel.temp_c)
+    photocurrent = light * DARK_LIMIT_A
     drift_v = photocurrent * CAZ_TO_CCLK_S / channel.cf_eff(channel.ctot_code)
 
     steps_nv = [round(channel.step_v(code) * NANO) for code in CODES]

@@ -8,7 +8,7 @@ from model.logic_table import (
     CAZ_TO_CCLK_S,
     COLUMNS,
     build_cases,
-    dark_limit_a,
+    DARK_LIMIT_A,
     integer_search,
     make_case,
     write_table,
@@ -113,13 +113,8 @@ def test_ranges(cases, corners):
     # Allow 1% for the mismatch draw of Cf_eff
     for case in cases:
         channel = channels[case[1]]
-        limit = dark_limit_a(channel.temp_c) * CAZ_TO_CCLK_S / (0.99 * channel.cf_eff(channel.ctot_code))
+        limit = DARK_LIMIT_A * CAZ_TO_CCLK_S / (0.99 * channel.cf_eff(channel.ctot_code))
         assert 0 <= fields(case)[3] <= limit * 1e9
-
-
-def test_dark_limit():
-    assert dark_limit_a(27) == pytest.approx(1e-15)
-    assert dark_limit_a(70) == pytest.approx(41.5e-15, rel=0.01)
 
 
 def test_fixed_seed(corners, cases):
