@@ -270,6 +270,64 @@ Trial settling at the slow corner
    shifted by +9 mV. The trials are now 64 cycles long with cclk at cycle 59, which leaves 42 us,
    and cal_done comes at about 424 us. The calgain bench's worst error at ss_cold fell to 1.7%.
 
+Search length against the power-up budget
+   The plan's power-up budget took five trials of at most 50 us. The trials are 64 cycles long
+   (see above), and cal_done comes 323 clock cycles after the first edge that samples bias_ok
+   high (logic bench, every case). The start-up row still holds because bias_ok comes by 93 us
+   at the slowest corner, which leaves cal_done at 424 us against 500 us. A bias that started
+   later than about 176 us after the ramp's start would break the row.
+
+Calibration logic bench
+-----------------------
+
+The logic bench runs ``rtl/cinta_cal.sv`` in Icarus inside a self-checking testbench,
+``benches/logic/cal_bench.sv``. A behavioural comparator decides every trial from the channel
+model. At the rising edge of cclk its output goes high when the test-charge step at the present
+trim code, plus the photocurrent drift, exceeds the reference step plus the comparator offset.
+The output becomes unknown when caz is asserted again, so that the search cannot use it outside
+its decision window.
+
+``model/logic_table.py`` writes the cases from the corner parameters with a fixed seed. Each case
+is its own mismatch draw of the channel at one corner, and there are 88 cases at each of tt,
+ss_hot, ss_cold and ff_cold.
+
+=============== ========== ==============================================================
+Group           Per corner What varies
+=============== ========== ==============================================================
+Offset ends     4          offset of -9 and +9 mV, with no photocurrent and at 0.2 pA
+Plain           56         offset within 9 mV either way, photocurrent up to 0.2 pA
+Late bias_ok    10         bias_ok 100 to 799 cycles after the release of rst_n
+Restart         10         rst_n low for 4 cycles at a random cycle of the search
+Reference sweep 8          reference step midway to the next code's step, so that the four
+                           corners reach every code from 0 to 31 once
+=============== ========== ==============================================================
+
+The 0.2 pA is the most that the datasheet allows on the photodiode until cal_done. The drift is
+that current over the 43 us from the release of caz to cclk, divided by Cf_eff at code 14. The
+host controls come from a 16-bit LFSR seeded for each case and change in every cycle before and
+after cal_done. The table holds each step in whole nanovolts, because rounding to microvolts
+flipped about one decision in three thousand against the model's own search. The generator
+refuses any case in which the rounding would flip a decision.
+
+In every cycle the testbench compares each output with the phase of the search. Before cal_done,
+trim must hold the trial code, and rst, gsw, inj, caz and cclk must follow the trial phases.
+cal_done must rise 323 clock edges after the first edge that samples bias_ok high, and not before.
+The final code must equal the model's search, and trim must then hold while rst, gsw and inj
+follow host_rst, host_gsw and host_inj. After a restart every output must return to its reset
+value and the search must begin again at code 10000. Without the reference sweep the cases reach
+codes 11 to 14 only, and bit 3 is never cleared, so a stuck bit 3 would pass.
+
+The reset test, ``benches/logic/reset_test.sv``, starts from the power-up X state and asserts
+rst_n while bias_ok, cmp and the host controls are unknown. It then waits 40 cycles with bias_ok
+low and runs one calibration, with cmp unknown outside its decision window and the host controls
+unknown until cal_done. In each cycle it counts the outputs that are X or Z, 435 cycles of 7
+outputs in all.
+
+The planted fault ``tests/faults/cal_keep_on_exceed.patch`` inverts the comparator's sense at the
+decision. On a patched copy, with development corner parameters in place of the block runs, the
+bench gave 704 failures, because every case missed its trial codes and its final code. The
+figures of the unchanged logic with the block-run parameters are in the README.
+
 OTA layout
 ----------
 

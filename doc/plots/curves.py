@@ -45,6 +45,7 @@ def transfer(folder, out, source):
         residual = (output[inside] - (slope * electrons[inside] + offset)) / INL_SPAN_V * 100
         lower.plot(output[inside] - output[0], residual, label=f"{label}, {slope * 1e6:.2f} uV/e-")
     upper.set_xscale("log")
+    upper.set_xlim(0.1, None)
     upper.set_xlabel("charge (ke-)")
     upper.set_ylabel("out (V)")
     upper.set_title(f"Transfer at tt ({source})")
@@ -71,7 +72,7 @@ def spectrum(folder, out, source):
     axes.loglog(frequency, weighted / volts_per_electron, label="after CDS weighting (1 ms)", linewidth=0.8)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("noise (e- rms / sqrt(Hz))")
-    axes.set_title(f"High-gain noise at ss_hot, code 14 ({source})")
+    axes.set_title(f"High-gain noise at ss_hot ({source})", fontsize=10)
     axes.legend(fontsize=8)
     save(figure, out, "noise_spectrum.png")
 
