@@ -8,7 +8,7 @@ CORNER ?= tt
 CROSSING_CORNERS := ss_cold ff_hot_low ss_rc_low ff_rc_high
 CROSSING_BENCHES := bias ota comparator trim stability noise linearity
 
-.PHONY: all rtl gds plots bench test pytest signoff crossings clean
+.PHONY: all rtl gds flow plots bench test pytest signoff crossings clean
 
 all: rtl gds
 	$(SIGNOFF) sim signoff/cinta.toml channel --corner tt
@@ -32,6 +32,10 @@ build/gds/cinta_ota.gds: layout/cinta_ota.py
 build/gds/cinta_divider.gds: layout/cinta_divider.py
 	@mkdir -p $(@D)
 	$(PYTHON) layout/cinta_divider.py $@
+
+# Calibration logic through OpenROAD, into build/flow
+flow:
+	flow/run.sh
 
 # Layout pictures for the datasheet, committed with this rule's script
 plots: gds
