@@ -11,7 +11,7 @@ CROSSING_BENCHES := bias ota comparator trim stability noise linearity
 LOGIC_DIR ?= build/logic
 CORNER_PARAMS ?= model/corner_params.csv
 
-.PHONY: all rtl gds plots bench test pytest signoff crossings logic logic-build clean
+.PHONY: all rtl gds plots bench test pytest signoff crossings logic logic-build flow clean
 
 all: rtl gds
 	$(SIGNOFF) sim signoff/cinta.toml channel --corner tt
@@ -53,6 +53,10 @@ build/gds/cinta_ota.gds: layout/cinta_ota.py
 build/gds/cinta_divider.gds: layout/cinta_divider.py
 	@mkdir -p $(@D)
 	$(PYTHON) layout/cinta_divider.py $@
+
+# Calibration logic through OpenROAD, into build/flow
+flow:
+	flow/run.sh
 
 # Layout pictures for the datasheet, committed with this rule's script
 plots: gds
