@@ -328,6 +328,45 @@ decision. On a patched copy, with development corner parameters in place of the 
 bench gave 704 failures, because every case missed its trial codes and its final code. The
 figures of the unchanged logic with the block-run parameters are in the README.
 
+Logic flow
+----------
+
+The calibration logic is placed and routed by the kit's stock OpenROAD-flow-scripts on sky130hd
+with ``make flow`` (``flow/run.sh``), which is also the ``flow`` bench of the models
+configuration. The figures below come from one run of ``flow/run.sh`` in a clean clone of commit
+b8ada0c. It took 115 s on 2 cores and printed the same figures in two earlier runs with the same
+seed. They are the flow's own figures for the routed layout, with parasitics from its OpenRCX
+extraction. Sign-off's own timing and layout checks were not run on this block.
+
+The floorplan is set by a core utilisation of 30% and a placement density of 0.6. The die is
+70.9 um square, and the core is 4444 um2. Synthesis gives 115 cells (1424 um2), of which 32 are
+flip-flops, because the state register is recoded to one-hot. After timing repair and the clock
+tree the block holds 198 cells and 1863 um2, 42% of the core. The 198 include 52 tap cells, 17
+port buffers, 9 hold buffers and 8 clock-tree cells. Fill cells are not counted.
+
+The SDC clocks ``clk`` at 1 MHz with 0.2 ns uncertainty, gives every input and output 100 ns
+(10% of the period) for the analog side, and derates every cell and net by 5% early and late.
+The flow repairs and times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
+corners in one session, with a hold margin of 0.1 ns.
+
+==========================  =========  ================================================
+Figure                      Value      Worst path
+==========================  =========  ================================================
+Setup slack                 798.43 ns  host_gsw to gsw at slow, 200 ns of port budget
+Hold slack                  0.094 ns   cclk register to itself at fast
+DRC, antenna, unrouted      0, 0, 0    detailed router, check_antennas, own count
+Standard-cell area          1863 um2   fill cells excluded
+==========================  =========  ================================================
+
+The flow's final report gives one setup slack over both corners and no hold slack, so a hook
+after it (``flow/corner_slack.tcl``) writes the worst setup and hold slack of each corner, and
+the number of unrouted nets, to ``6_finish_corners.rpt``. ``measure/flow_report.py`` takes the
+worst of both corners and adds the detailed router's final DRC count and the antenna count from
+the routing log. It fails when a report is missing or unreadable, or when detailed routing did
+not complete. The hold repair reached 0.1 ns with placement parasitics, and routing brought the
+fast corner back to 0.094 ns, which is still met with the 0.2 ns uncertainty included. The
+detailed router needed six passes to clear the 59 faults of its first pass.
+
 OTA layout
 ----------
 
