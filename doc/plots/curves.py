@@ -121,7 +121,7 @@ def calibration(folder, out, source):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--runs", required=True, help="folder of signoff's record runs (build/signoff)")
+    parser.add_argument("--runs", required=True, help="folder of the record runs (build/records)")
     parser.add_argument("--corners", required=True, help="block-run parameters of the model")
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
@@ -133,13 +133,13 @@ def main():
         return found[0]
 
     corners = load_corners(args.corners)
-    transfer(one("cinta_records.sim.linearity/spec/linearity/tt"), args.out, "extracted layout")
-    spectrum(one("cinta_records.sim.noise/spec/noise/ss_hot"), args.out, "extracted layout, .noise estimate")
-    exposures = glob.glob(os.path.join(args.runs, "cinta_records.sim.exposure/spec/exposure/tt_code_*"))
+    transfer(one("linearity/spec/linearity/tt"), args.out, "extracted layout")
+    spectrum(one("noise/spec/noise/ss_hot"), args.out, "extracted layout, .noise estimate")
+    exposures = glob.glob(os.path.join(args.runs, "exposure/spec/exposure/tt_code_*"))
     if len(exposures) != len(CODES):
         raise SystemExit(f"curves: expected {len(CODES)} exposure runs, found {len(exposures)}")
     trim_law(exposures, corners, args.out, "extracted layout")
-    calibration(one("cinta_records.sim.channel/spec/channel/tt"), args.out, "extracted layout")
+    calibration(one("channel/spec/channel/tt"), args.out, "extracted layout")
 
 
 if __name__ == "__main__":
