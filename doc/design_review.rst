@@ -4,7 +4,7 @@ Design review
 The channel plan was reviewed against the specification before any circuit was drawn, by readers
 who had no part in it and who worked concrete cases through it. A second reading of the plan
 added cases R1 and R2. A reading of the first cut's netlists, benches and waveforms at tt and
-ss_cold added cases R3 to R8. Each finding below names its failing case, its severity, the fix that the
+ss_cold added cases R3 to R8, and the logic bench added R9. Each finding below names its failing case, its severity, the fix that the
 design carries, and the bench or run that covers it. The figures in the failing cases are hand
 calculations from the plan, not simulations. The covering rows are judged by ``make test``, and
 the README gives their figures with the run that made them. A cover marked *not built yet* waits for the
@@ -26,7 +26,8 @@ part named, and the matching item stands in ``signoff/pending``.
      - A set trim bit adds its units. The search keeps a bit while the step is still below the
        reference, and the reference step is half an LSB above the target (``rtl/cinta_cal.sv``).
      - ``trim`` rows (code 0 low, code 31 high), ``calgain`` and ``channel`` at every corner.
-       The logic bench against the model is *not built yet*.
+       The logic bench checks every trial code and the final code against the model's search
+       at the four corners, and its planted fault inverts the decision.
    * - DR2
      - An injector plate rising from inj_lo to inj_hi pushes charge into the input, the output
        falls below the reset level and clips, and every bit is dropped.
@@ -184,3 +185,11 @@ part named, and the matching item stands in ``signoff/pending``.
      - minor
      - One reason for each group, on its first device or above it.
      - none
+   * - R9
+     - The plan's power-up budget took five trials of at most 50 us, but the trials are 64 cycles
+       long (R7), and cal_done comes 323 cycles after the first clock edge that samples bias_ok.
+       A bias_ok later than about 176 us after the ramp's start would break the 500 us row.
+     - minor
+     - None in the circuit. bias_ok comes by 93 us at the slowest corner (``bias_startup_fast``
+       row, at most 150 us), which leaves cal_done near 424 us.
+     - ``startup`` row at every corner, and the logic bench's cal_done check in every case.
