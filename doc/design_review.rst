@@ -7,8 +7,7 @@ added cases R1 and R2. A reading of the first cut's netlists, benches and wavefo
 ss_cold added cases R3 to R8, and the logic bench added R9. Each finding below names its failing case, its severity, the fix that the
 design carries, and the bench or run that covers it. The figures in the failing cases are hand
 calculations from the plan, not simulations. The covering rows are judged by ``make test``, and
-the README gives their figures with the run that made them. A cover marked *not built yet* waits for the
-part named, and the matching item stands in ``signoff/pending``.
+the README gives their figures with the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -53,8 +52,9 @@ part named, and the matching item stands in ``signoff/pending``.
      - Cf and C1 units never touch in the array (C2 units or dummies lie between them), in leaves
        the array away from out, and the reset switch's in contacts are joined on li alone.
      - Rows ``c_io`` (extracted capacitors) and ``c_io_simulated`` (AC run of the extracted
-       divider) of ``signoff/cinta_divider.toml``, both 0.085 fF against 0.1 fF. The model's C_io
-       term is *not built yet* (channel model).
+       divider) of ``signoff/cinta_divider.toml``, both 0.085 fF against 0.1 fF. The channel
+       model adds C_io to Cf_eff, and the model bench reads it from an AC run of the extracted
+       divider at each corner.
    * - DR5
      - A bench that shifts the reference by a budget figure cannot see a comparator whose real
        offset is larger.
