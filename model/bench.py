@@ -162,12 +162,9 @@ def netlist_subcircuit(path, name):
     raise ValueError(f"{path}: {name} has no .ends")
 
 
-def trim_sources(code, prefix="trim"):
-    lines = []
-    for bit in range(4, -1, -1):
-        level = "{vdd}" if code >> bit & 1 else "0"
-        lines.append(f"V{prefix}{bit} {prefix}{bit} 0 {level}")
-    return lines
+def trim_sources(code):
+    """Ideal trim levels for a block run."""
+    return [f"Vtrim{bit} trim{bit} 0 {'{vdd}' if code >> bit & 1 else '0'}" for bit in range(4, -1, -1)]
 
 
 def servo(name, out, inn, level, ac):
@@ -235,7 +232,7 @@ def ota_figures(run):
         lines += [f"Xota{index} vdd 0 inp inn{index} out{index} nbias cinta_ota"]
         lines += servo(str(index), f"out{index}", f"inn{index}", level, 1)
 
-    # transconductance into an AC short at the reset level
+    # measure gm into an AC short at the reset level
     lines += [f"Xota{short} vdd 0 inp inn{short} out{short} nbias cinta_ota"]
     lines += servo(str(short), f"out{short}", f"inn{short}", RESET_LEVEL, 1)
     lines += [f"Cshort out{short} sense 1", "Vsense sense 0 0", ""]
@@ -280,17 +277,17 @@ def ota_figures(run):
     if error > LEVEL_TOLERANCE:
         raise SystemExit(f"model: an OTA output sits {error * 1e3:.1f} mV from its level")
 
-    # gain at each level and gm
+    # read the gain at each level and gm
     names = [f"v(out{index})" for index in range(1, short + 1)] + [f"v(inn{index})" for index in range(1, short + 1)]
     gain = read_vectors(run.folder / "ota_gain.raw", names + ["i(vsense)"])
     gains = [abs(gain[f"v(out{index})"][0] / gain[f"v(inn{index})"][0]) for index in range(1, copies + 1)]
     gm = abs(gain["i(vsense)"][0] / gain[f"v(inn{short})"][0])
 
-    # input capacitance with the output shorted
+    # read the input capacitance with the output shorted
     cin = read_vectors(run.folder / "ota_cin.raw", [f"v(inn{short})", f"i(vac_{short})"])
     cin = driven_capacitance(cin[f"i(vac_{short})"][0], cin[f"v(inn{short})"][0], CAPACITANCE_FREQUENCY)
 
-    # input-referred noise fit
+    # fit the input-referred noise
     noise = read_vectors(run.folder / "ota_noise.raw", ["frequency", "inoise_spectrum"])
     white, flicker = fit_flicker(noise["frequency"].real, np.abs(noise["inoise_spectrum"]))
     return {
@@ -338,8 +335,9 @@ def divider_figures(run, code=CODE):
     run.simulate("divider", lines, ["divider.raw"])
     ac = {name: values[0] for name, values in read_vectors(run.folder / "divider.raw", vectors).items()}
 
-    # The model takes the lone unit, the very instance that Cinj is. C1/6 also holds the
-    # extracted wiring from x to out.
+
+    # The model takes the lone unit, the very instance that Cinj is. C1/6 reads higher
+    # because it also holds the extracted wiring from x to out.
     unit = driven_capacitance(ac["i(vlone)"], ac["v(lone)"], frequency)
     x_total = driven_capacitance(ac["i(vx_cx)"], ac["v(x_cx)"], frequency)
     x_in = held_capacitance(ac["i(vin_cx)"], ac["v(x_cx)"], frequency)
@@ -356,7 +354,7 @@ def divider_figures(run, code=CODE):
         "cio": held_capacitance(ac["i(vout_io)"], ac["v(in_io)"], frequency),
     }
 
-    # Cx and C_io of the extracted wiring alone
+    # read Cx and C_io of the extracted wiring alone
     text, extracted = netlist_subcircuit(run.netlist, "cinta_divider")
     if extracted:
         path = run.folder / "divider_extracted.spice"
@@ -408,11 +406,13 @@ def channel_figures(run, code=CODE):
     ]
     run.simulate("channel", lines, ["channel_op.raw", "channel.raw"])
 
+    # check the held levels
     held = read_vectors(run.folder / "channel_op.raw", ["v(out_t)", "v(out_l)"])
     error = worst_level_error((RESET_LEVEL, RESET_LEVEL), [held["v(out_t)"][0], held["v(out_l)"][0]])
     if error > LEVEL_TOLERANCE:
         raise SystemExit(f"model: a channel output sits {error * 1e3:.1f} mV from the reset level")
 
+    # read the capacitances
     ac = {name: values[0] for name, values in read_vectors(run.folder / "channel.raw", ["v(in_t)", "i(vac_t)", "v(out_l)"]).items()}
     return {
         "ctot": driven_capacitance(ac["i(vac_t)"], ac["v(in_t)"], frequency),
@@ -477,10 +477,11 @@ def transistor_figures(run, code=CODE):
     ]
     run.simulate("transistor", lines, ["transistor.raw", "exposures.txt"])
 
+    # read the step against the leakage ramp
     charge, exposures = read_exposures(run.folder / "exposures.txt")
     wave = read_vectors(run.folder / "transistor.raw", ["time", "v(out)"])
     (_, before, sample), = exposures
-    step, settled, ramp = read_step(wave["time"].real, wave["v(out)"].real, before, sample)
+    step, settled, _ = read_step(wave["time"].real, wave["v(out)"].real, before, sample)
     return {"step": step, "settling_pct": settled, "gain_uv_e": step * ELECTRON / charge * 1e6}
 
 
@@ -492,7 +493,9 @@ def main():
     channel = channel_figures(run)
     transistor = transistor_figures(run)
 
-    # parameters for the model, in SI units
+    # collect the parameters in SI units
+    # Cx goes to the model as the shunt that keeps the divider's measured ratio with six-unit
+    # Cf and C1, because the model's parameter file has no Cf or C1 of its own.
     params = {
         "unit": divider["unit"],
         "cx": divider["cx_model"],
@@ -531,7 +534,7 @@ def main():
     }
     (run.folder / "params.json").write_text(json.dumps(record, indent=2) + "\n")
 
-    # channel model
+    # run the channel model
     from model.cinta import Channel
 
     channel_model = Channel(**params)
@@ -543,7 +546,7 @@ def main():
             raise SystemExit(f"model: the channel model gives {value!r} for its {name}")
     agreement = agreement_pct(model_gain, transistor["gain_uv_e"])
 
-    # figures
+    # print the figures
     figures = [
         ("unit_ff", divider["unit"] * 1e15),
         ("unit_c1_ff", divider["unit_c1"] * 1e15),
