@@ -24,7 +24,8 @@ CAPACITANCE_FREQUENCY = 10e3
 NOISE_BAND = (100.0, 1e6)
 NOISE_POINTS = 10
 LEVEL_TOLERANCE = 5e-3
-FIXED_UNITS = 6 + 6 + 30
+FIXED_C2_UNITS = 30
+BIT_CODES = (1, 2, 4, 8, 16)
 HOLD = 5e12
 WAIT = 60e-6
 EXPOSURE = 130e-6
@@ -108,25 +109,35 @@ def worst_level_error(levels, outputs):
     return max(errors)
 
 
-def units_on(code):
-    """Units from x to in, out and vss with the code's trim bits closed."""
-    if not 0 <= code <= 31:
-        raise ValueError(f"trim code {code} is outside 0 to 31")
-    return FIXED_UNITS + code
+def divider_groups(x_total, x_in, x_out, unit):
+    """Model capacitances of the divider from x driven at code 0 and at each lone bit.
 
-
-def model_cx(x_total, x_in, x_out, unit, code):
-    """Cx that gives the divider's own Cf·C1/(sum at x) in a closed form with six-unit Cf and C1.
-
-    The wiring from x to in and to out acts in Cf and C1, not in Cx, so it scales Cx by the
-    ratio of the six-unit product to the measured one.
+    Each argument but the unit maps a code to the capacitance at x, from x to in, or from x to
+    out, with in and out held. Cf and C1 are the transcapacitances at code 0, wiring included.
+    A trim bit adds its units and plate wiring at x, and the coupling of its plate to in and to
+    out adds to Cf and C1. Cx is what stays at code 0 beyond Cf, C1 and the 30 fixed units.
     """
-    if min(x_total, x_in, x_out, unit) <= 0:
+    needed = [0, *BIT_CODES]
+    for name, values in (("at x", x_total), ("from x to in", x_in), ("from x to out", x_out)):
+        missing = [code for code in needed if code not in values]
+        if missing:
+            raise ValueError(f"no capacitance {name} for code {', '.join(map(str, missing))}")
+    if min(unit, *x_total.values(), *x_in.values(), *x_out.values()) <= 0:
         raise ValueError("divider capacitances must be positive")
-    cx = x_total * (6 * unit) ** 2 / (x_in * x_out) - units_on(code) * unit
-    if cx <= 0:
-        raise ValueError(f"closed-form Cx {cx:g} F is not positive")
-    return cx
+    groups = {"cf": x_in[0], "c1": x_out[0], "c2_fixed": FIXED_C2_UNITS * unit}
+    for bit, code in enumerate(BIT_CODES):
+        added = x_total[code] - x_total[0]
+        if added <= 0:
+            raise ValueError(f"trim bit {bit} adds {added:g} F at x")
+        groups[f"c2_bit{bit}"] = added
+    for bit, code in enumerate(BIT_CODES):
+        groups[f"cf_bit{bit}"] = x_in[code] - x_in[0]
+    for bit, code in enumerate(BIT_CODES):
+        groups[f"c1_bit{bit}"] = x_out[code] - x_out[0]
+    groups["cx"] = x_total[0] - x_in[0] - x_out[0] - groups["c2_fixed"]
+    if groups["cx"] < 0:
+        raise ValueError(f"Cx {groups['cx']:g} F is negative")
+    return groups
 
 
 def read_vectors(path, names):
@@ -162,9 +173,9 @@ def netlist_subcircuit(path, name):
     raise ValueError(f"{path}: {name} has no .ends")
 
 
-def trim_sources(code):
+def trim_sources(code, suffix=""):
     """Ideal trim levels for a block run."""
-    return [f"Vtrim{bit} trim{bit} 0 {'{vdd}' if code >> bit & 1 else '0'}" for bit in range(4, -1, -1)]
+    return [f"Vtrim{bit}{suffix} trim{bit}{suffix} 0 {'{vdd}' if code >> bit & 1 else '0'}" for bit in range(4, -1, -1)]
 
 
 def servo(name, out, inn, level, ac):
@@ -302,17 +313,19 @@ def ota_figures(run):
 
 
 def divider_figures(run, code=CODE):
-    """Unit, Cf_eff, Cx and C_io of the extracted divider in high gain at one code."""
+    """Unit, groups, Cf_eff and C_io of the extracted divider in high gain."""
     frequency = CAPACITANCE_FREQUENCY
-    lines = [f"CINTA model bench: extracted divider in high gain at code {code}", *run.includes(), ""]
-    lines += ["Vsup vdd 0 {vdd}", "Vrst rst 0 0", "Vgsw gsw 0 0", *trim_sources(code), ""]
-    ports = "rst gsw trim4 trim3 trim2 trim1 trim0 cinta_divider"
+    lines = ["CINTA model bench: extracted divider in high gain", *run.includes(), ""]
+    lines += ["Vsup vdd 0 {vdd}", "Vrst rst 0 0", "Vgsw gsw 0 0", ""]
 
-    # The first copy drives out with x and in held, the second drives out with x free,
-    # the third drives x with in and out held, the fourth drives in with x and out held.
-    drives = {"c1": "out", "cf": "out", "cx": "x", "io": "in"}
-    for name, driven in drives.items():
-        lines += [f"Xdivider_{name} vdd 0 in_{name} x_{name} out_{name} {ports}"]
+    # Cf_eff drives out with x free at the bench code, C_io drives in with x and out held, and
+    # one copy for code 0 and each lone bit drives x with in and out held.
+    copies = {"cf": (code, "out"), "io": (code, "in")}
+    copies.update({f"x{bit_code}": (bit_code, "x") for bit_code in (0, *BIT_CODES)})
+    for name, (copy_code, driven) in copies.items():
+        trims = " ".join(f"trim{bit}_{name}" for bit in range(4, -1, -1))
+        lines += [f"Xdivider_{name} vdd 0 in_{name} x_{name} out_{name} rst gsw {trims} cinta_divider"]
+        lines += trim_sources(copy_code, f"_{name}")
         for node in ("in", "x", "out"):
             if name == "cf" and node == "x":
                 lines += [f"Lhold_{name} out_{name} x_{name} {HOLD}"]
@@ -321,8 +334,9 @@ def divider_figures(run, code=CODE):
             lines += [f"V{node}_{name} {node}_{name} 0 dc {RESET_LEVEL}{ac}"]
     lines += ["", "* lone unit", f"Vlone lone 0 dc {RESET_LEVEL} ac 1", "Xlone lone 0 sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89", ""]
 
-    vectors = ["v(out_c1)", "i(vx_c1)", "v(out_cf)", "i(vin_cf)", "v(x_cx)", "i(vx_cx)", "i(vin_cx)", "i(vout_cx)"]
-    vectors += ["v(in_io)", "i(vout_io)", "v(lone)", "i(vlone)"]
+    vectors = ["v(out_cf)", "i(vin_cf)", "v(in_io)", "i(vout_io)", "v(lone)", "i(vlone)"]
+    for bit_code in (0, *BIT_CODES):
+        vectors += [f"v(x_x{bit_code})", f"i(vx_x{bit_code})", f"i(vin_x{bit_code})", f"i(vout_x{bit_code})"]
     lines += [
         ".control",
         "set num_threads=1",
@@ -335,22 +349,18 @@ def divider_figures(run, code=CODE):
     run.simulate("divider", lines, ["divider.raw"])
     ac = {name: values[0] for name, values in read_vectors(run.folder / "divider.raw", vectors).items()}
 
-
-    # The model takes the lone unit, the very instance that Cinj is. C1/6 reads higher
-    # because it also holds the extracted wiring from x to out.
+    # The model takes the lone unit for Cinj, the very instance that Cinj is.
     unit = driven_capacitance(ac["i(vlone)"], ac["v(lone)"], frequency)
-    x_total = driven_capacitance(ac["i(vx_cx)"], ac["v(x_cx)"], frequency)
-    x_in = held_capacitance(ac["i(vin_cx)"], ac["v(x_cx)"], frequency)
-    x_out = held_capacitance(ac["i(vout_cx)"], ac["v(x_cx)"], frequency)
+    x_total = {bit_code: driven_capacitance(ac[f"i(vx_x{bit_code})"], ac[f"v(x_x{bit_code})"], frequency)
+               for bit_code in (0, *BIT_CODES)}
+    x_in = {bit_code: held_capacitance(ac[f"i(vin_x{bit_code})"], ac[f"v(x_x{bit_code})"], frequency)
+            for bit_code in (0, *BIT_CODES)}
+    x_out = {bit_code: held_capacitance(ac[f"i(vout_x{bit_code})"], ac[f"v(x_x{bit_code})"], frequency)
+             for bit_code in (0, *BIT_CODES)}
     figures = {
         "unit": unit,
-        "unit_c1": held_capacitance(ac["i(vx_c1)"], ac["v(out_c1)"], frequency) / 6,
+        "groups": divider_groups(x_total, x_in, x_out, unit),
         "cf_eff": held_capacitance(ac["i(vin_cf)"], ac["v(out_cf)"], frequency),
-        "x_total": x_total,
-        "x_in": x_in,
-        "x_out": x_out,
-        "cx": x_total - units_on(code) * unit,
-        "cx_model": model_cx(x_total, x_in, x_out, unit, code),
         "cio": held_capacitance(ac["i(vout_io)"], ac["v(in_io)"], frequency),
     }
 
@@ -494,11 +504,9 @@ def main():
     transistor = transistor_figures(run)
 
     # collect the parameters in SI units
-    # Cx goes to the model as the shunt that keeps the divider's measured ratio with six-unit
-    # Cf and C1, because the model's parameter file has no Cf or C1 of its own.
     params = {
         "unit": divider["unit"],
-        "cx": divider["cx_model"],
+        **divider["groups"],
         "cio": divider["cio"],
         "a_dc": ota["a_dc"],
         "ctot": channel["ctot"],
@@ -516,14 +524,7 @@ def main():
         "temp_c": run.temp,
         "code": CODE,
         "model": params,
-        "divider": {
-            "unit_c1": divider["unit_c1"],
-            "cf_eff": divider["cf_eff"],
-            "x_total": divider["x_total"],
-            "x_to_in": divider["x_in"],
-            "x_to_out": divider["x_out"],
-            "cx_less_units": divider["cx"],
-        },
+        "cf_eff_ac": divider["cf_eff"],
         "cx_netlist": divider.get("cx_netlist"),
         "cio_netlist": divider.get("cio_netlist"),
         "a_dc_levels_v": list(STEP_LEVELS),
@@ -535,9 +536,9 @@ def main():
     (run.folder / "params.json").write_text(json.dumps(record, indent=2) + "\n")
 
     # run the channel model
-    from model.cinta import Channel
+    from model.cinta import channel_from
 
-    channel_model = Channel(**params)
+    channel_model = channel_from(params)
     model_cf_eff = channel_model.cf_eff(CODE, high_gain=True)
     model_gain = channel_model.test_gain_uv_e(CODE)
     model_noise = channel_model.read_noise_e(CODE)
@@ -549,12 +550,8 @@ def main():
     # print the figures
     figures = [
         ("unit_ff", divider["unit"] * 1e15),
-        ("unit_c1_ff", divider["unit_c1"] * 1e15),
+        *((f"{name}_ff", value * 1e15) for name, value in divider["groups"].items()),
         ("cf_eff_ac_ff", divider["cf_eff"] * 1e15),
-        ("x_to_in_ff", divider["x_in"] * 1e15),
-        ("x_to_out_ff", divider["x_out"] * 1e15),
-        ("cx_ac_ff", divider["cx"] * 1e15),
-        ("cx_model_ff", divider["cx_model"] * 1e15),
         ("c_io_ac_ff", divider["cio"] * 1e15),
     ]
     if "cx_netlist" in divider:
@@ -568,6 +565,7 @@ def main():
         ("xi", ota["xi"]),
         ("flicker", ota["flicker"]),
         ("model_cf_eff_ff", model_cf_eff * 1e15),
+        ("model_cf_eff_error_pct", 100 * (model_cf_eff / divider["cf_eff"] - 1)),
         ("model_test_gain_uv_e", model_gain),
         ("model_read_noise_e", model_noise),
         ("transistor_step_v", transistor["step"]),

@@ -64,6 +64,8 @@ class Channel:
     c1: float | None = None
     c2_fixed: float | None = None
     c2_bits: tuple | None = None
+    cf_bits: tuple = (0.0,) * 5
+    c1_bits: tuple = (0.0,) * 5
 
     def __post_init__(self):
         for name in ("unit", "a_dc", "ctot", "cl", "gm"):
@@ -89,21 +91,35 @@ class Channel:
 
     def c2(self, code):
         """C2 with the trim bits of a code."""
+        return self.c2_fixed + self._set_bits(self.c2_bits, code)
+
+    def cf_at(self, code):
+        """Cf with the coupling of the set bits' plates to in."""
+        return self.cf + self._set_bits(self.cf_bits, code)
+
+    def c1_at(self, code):
+        """C1 with the coupling of the set bits' plates to out."""
+        return self.c1 + self._set_bits(self.c1_bits, code)
+
+    @staticmethod
+    def _set_bits(values, code):
         trim_units(code)
-        return self.c2_fixed + sum(c for bit, c in enumerate(self.c2_bits) if code >> bit & 1)
+        return sum(value for bit, value in enumerate(values) if code >> bit & 1)
 
     def cf_eff(self, code, high_gain=True):
         """Effective feedback capacitance: Cf·C1/(C1+C2+Cf+Cx) + C_io, or Cf + C_io in low gain."""
+        cf, c1 = self.cf_at(code), self.c1_at(code)
         if not high_gain:
-            return self.cf + self.cio
-        return self.cf * self.c1 / (self.c1 + self.c2(code) + self.cf + self.cx) + self.cio
+            return cf + self.cio
+        return cf * c1 / (c1 + self.c2(code) + cf + self.cx) + self.cio
 
     def feedback_path(self, code, high_gain=True):
         """Capacitance that the divider puts on the input with the output at AC ground."""
+        cf = self.cf_at(code)
         if not high_gain:
-            return self.cf + self.cio
-        shunt = self.c1 + self.c2(code) + self.cx
-        return self.cf * shunt / (self.cf + shunt) + self.cio
+            return cf + self.cio
+        shunt = self.c1_at(code) + self.c2(code) + self.cx
+        return cf * shunt / (cf + shunt) + self.cio
 
     def input_capacitance(self, code, high_gain=True):
         """Ctot at the input: the measured total moved from its own code to this one."""
@@ -252,7 +268,23 @@ def divider_fpn(range_cf, range_c1, range_c2, cf=CF_UNITS, c1=C1_UNITS, c2=C2_FI
 
 # parameters from block runs
 
-PARAMETER_FIELDS = ("unit", "cx", "cio", "a_dc", "ctot", "cl", "xi", "flicker", "gm", "cin", "temp_c", "ctot_code")
+# c2_bitN is what trim bit N adds at x, cf_bitN and c1_bitN what its plate wiring adds to Cf and C1
+BIT_FIELDS = tuple(f"{group}_bit{bit}" for group in ("c2", "cf", "c1") for bit in range(len(TRIM_UNITS)))
+GROUP_FIELDS = ("cf", "c1", "c2_fixed", *BIT_FIELDS)
+PARAMETER_FIELDS = ("unit", *GROUP_FIELDS, "cx", "cio", "a_dc", "ctot", "cl", "xi", "flicker", "gm", "cin",
+                    "temp_c", "ctot_code")
+
+
+def channel_from(values):
+    """A channel from a flat mapping of PARAMETER_FIELDS."""
+    missing = [name for name in PARAMETER_FIELDS if name not in values]
+    if missing:
+        raise ValueError(f"parameters lack {', '.join(missing)}")
+    fields = {name: float(values[name]) for name in PARAMETER_FIELDS if name not in BIT_FIELDS}
+    fields["ctot_code"] = int(fields["ctot_code"])
+    for group in ("c2", "cf", "c1"):
+        fields[f"{group}_bits"] = tuple(float(values[f"{group}_bit{bit}"]) for bit in range(len(TRIM_UNITS)))
+    return Channel(**fields)
 
 
 @dataclass
@@ -271,9 +303,7 @@ def load_corners(path):
         missing = [name for name in ("corner", "vdd", *PARAMETER_FIELDS) if not row.get(name)]
         if missing:
             raise ValueError(f"{path}: corner {row.get('corner')!r} lacks {', '.join(missing)}")
-        values = {name: float(row[name]) for name in PARAMETER_FIELDS}
-        values["ctot_code"] = int(values["ctot_code"])
-        corners[row["corner"]] = Corner(row["corner"], float(row["vdd"]), Channel(**values))
+        corners[row["corner"]] = Corner(row["corner"], float(row["vdd"]), channel_from(row))
     if not corners:
         raise ValueError(f"{path}: no corners")
     return corners

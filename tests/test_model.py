@@ -59,6 +59,16 @@ def test_finite_gain_loses_one_over_a_beta():
     assert finite.gain_uv_e(14) / ideal.gain_uv_e(14) == pytest.approx(1 / (1 + 1 / (4000 * beta)))
 
 
+def test_plate_coupling_adds_to_cf_and_c1():
+    plain = channel()
+    coupled = channel(cf_bits=(0.0, 0.0, 1e-15, 0.0, 0.0), c1_bits=(0.0, 0.0, 0.0, 2e-15, 0.0))
+    # code 12 sets bits 2 and 3
+    cf, c1 = 6 * UNIT + 1e-15, 6 * UNIT + 2e-15
+    assert coupled.cf_eff(12) == pytest.approx(cf * c1 / (cf + c1 + (30 + 12) * UNIT))
+    assert coupled.cf_eff(3) == pytest.approx(plain.cf_eff(3))
+    assert coupled.cf_eff(12, high_gain=False) == pytest.approx(cf)
+
+
 def test_input_capacitance_follows_code():
     model = channel(ctot=230e-15, ctot_code=14)
     assert model.input_capacitance(14) == pytest.approx(230e-15)
@@ -163,28 +173,42 @@ def test_unit_mismatch_from_the_kit():
 
 # parameters file
 
-HEADER = "corner,vdd,unit,cx,cio,a_dc,ctot,cl,xi,flicker,gm,cin,temp_c,ctot_code\n"
+HEADER = ("corner,vdd,unit,cf,c1,c2_fixed,c2_bit0,c2_bit1,c2_bit2,c2_bit3,c2_bit4,"
+          "cf_bit0,cf_bit1,cf_bit2,cf_bit3,cf_bit4,c1_bit0,c1_bit1,c1_bit2,c1_bit3,c1_bit4,"
+          "cx,cio,a_dc,ctot,cl,xi,flicker,gm,cin,temp_c,ctot_code\n")
+GROUPS = ("5.2e-14,5.1e-14,2.5e-13,1.4e-14,2.2e-14,4e-14,7.4e-14,1.5e-13,"
+          "1e-17,2.4e-16,2.6e-16,1.6e-17,1.1e-17,0,8e-18,1e-17,1.6e-16,5e-16")
+
+
+def row(unit="8.3e-15", groups=GROUPS, cx="2e-14"):
+    return f"tt,1.8,{unit},{groups},{cx},8e-17,5000,2.3e-13,2.4e-12,2.5,1e-12,3e-05,5e-15,27,14\n"
 
 
 def test_corners_load(tmp_path):
     path = tmp_path / "corners.csv"
-    path.write_text("# generated\n" + HEADER + "tt,1.8,8.3e-15,2e-14,8e-17,5000,2.3e-13,2.4e-12,2.5,1e-12,3e-05,5e-15,27,14\n")
-    corners = load_corners(path)
-    assert corners["tt"].vdd == 1.8
-    assert corners["tt"].channel.unit == pytest.approx(8.3e-15)
-    assert corners["tt"].channel.ctot_code == 14
+    path.write_text("# generated\n" + HEADER + row())
+    channel = load_corners(path)["tt"].channel
+    assert load_corners(path)["tt"].vdd == 1.8
+    assert channel.unit == pytest.approx(8.3e-15)
+    assert channel.cf == pytest.approx(5.2e-14)
+    assert channel.c2_bits[0] == pytest.approx(1.4e-14)
+    assert channel.c2_bits[4] == pytest.approx(1.5e-13)
+    assert channel.c2(1) - channel.c2(0) == pytest.approx(1.4e-14)
+    assert channel.cf_at(6) - channel.cf == pytest.approx(5e-16)
+    assert channel.c1_at(16) - channel.c1 == pytest.approx(5e-16)
+    assert channel.ctot_code == 14
 
 
 def test_corner_with_a_missing_value_fails(tmp_path):
     path = tmp_path / "corners.csv"
-    path.write_text(HEADER + "tt,1.8,8.3e-15,,8e-17,5000,2.3e-13,2.4e-12,2.5,1e-12,3e-05,5e-15,27,14\n")
+    path.write_text(HEADER + row(cx=""))
     with pytest.raises(ValueError):
         load_corners(path)
 
 
 def test_garbled_or_missing_corners_fail(tmp_path):
     path = tmp_path / "corners.csv"
-    path.write_text(HEADER + "tt,1.8,junk,2e-14,8e-17,5000,2.3e-13,2.4e-12,2.5,1e-12,3e-05,5e-15,27,14\n")
+    path.write_text(HEADER + row(unit="junk"))
     with pytest.raises(ValueError):
         load_corners(path)
     with pytest.raises(FileNotFoundError):

@@ -19,13 +19,13 @@ from model.bench import (
     held_capacitance,
     loaded_capacitance,
     log_errors,
-    model_cx,
+    divider_groups,
     netlist_subcircuit,
     read_vectors,
     thermal_excess,
-    units_on,
     worst_level_error,
 )
+from model.cinta import Channel
 
 CASES = Path(__file__).parent / "cases"
 OMEGA = 2 * math.pi * 10e3
@@ -97,40 +97,68 @@ def test_resistive_admittance_is_no_capacitance():
 
 # divider in the closed form
 
-def test_units_on_at_the_bench_code():
-    assert units_on(14) == 56
-    assert units_on(0) == 42
-    assert units_on(31) == 73
+def synthetic_divider(cf=6 * UNIT + 2.2e-15, c1=6 * UNIT + 1.9e-15, shunt=20e-15, wiring=(1e-15, 2e-15, 3e-15, 4e-15, 5e-15),
+                      to_in=(0.0, 0.2e-15, 0.3e-15, 0.0, 0.0), to_out=(0.0, 0.0, 0.0, 0.1e-15, 0.5e-15)):
+    """Capacitances at x, to in and to out, at code 0 and at each lone bit of 1 to 16 units."""
+    base = cf + c1 + 30 * UNIT + shunt
+    totals, x_in, x_out = {0: base}, {0: cf}, {0: c1}
+    for bit, extra in enumerate(wiring):
+        code = 1 << bit
+        totals[code] = base + code * UNIT + extra + to_in[bit] + to_out[bit]
+        x_in[code] = cf + to_in[bit]
+        x_out[code] = c1 + to_out[bit]
+    return totals, x_in, x_out
+
+
+def test_divider_groups_known_answer():
+    totals, x_in, x_out = synthetic_divider()
+    groups = divider_groups(totals, x_in, x_out, UNIT)
+    assert groups["cf"] == x_in[0] and groups["c1"] == x_out[0]
+    assert groups["cx"] == pytest.approx(20e-15, rel=1e-9)
+    assert groups["c2_fixed"] == pytest.approx(30 * UNIT)
+    assert groups["c2_bit0"] == pytest.approx(UNIT + 1e-15, rel=1e-9)
+    assert groups["c2_bit4"] == pytest.approx(16 * UNIT + 5e-15 + 0.5e-15, rel=1e-9)
+    assert groups["cf_bit2"] == pytest.approx(0.3e-15, rel=1e-6)
+    assert groups["c1_bit4"] == pytest.approx(0.5e-15, rel=1e-6)
+    assert groups["cf_bit4"] == pytest.approx(0.0, abs=1e-24)
+
+
+def test_closed_form_matches_the_divider():
+    totals, x_in, x_out = synthetic_divider()
+    groups = divider_groups(totals, x_in, x_out, UNIT)
+    channel = Channel(unit=UNIT, cf=groups["cf"], c1=groups["c1"], c2_fixed=groups["c2_fixed"],
+                      c2_bits=tuple(groups[f"c2_bit{bit}"] for bit in range(5)),
+                      cf_bits=tuple(groups[f"cf_bit{bit}"] for bit in range(5)),
+                      c1_bits=tuple(groups[f"c1_bit{bit}"] for bit in range(5)),
+                      cx=groups["cx"], cio=0.08e-15, a_dc=1e6, ctot=300e-15, cl=2.5e-12, xi=2.0, flicker=0.0, gm=25e-6)
+    # code 6 closes bits 1 and 2, whose plates couple to in
+    cf = x_in[0] + 0.5e-15
+    at_x = totals[0] + (totals[2] - totals[0]) + (totals[4] - totals[0])
+    assert channel.cf_eff(6) == pytest.approx(cf * x_out[0] / at_x + 0.08e-15, rel=1e-12)
+
+
+def test_divider_groups_need_every_bit():
+    totals, x_in, x_out = synthetic_divider()
+    del totals[8]
     with pytest.raises(ValueError):
-        units_on(32)
-
-
-def test_model_cx_with_no_coupling_is_the_shunt():
-    shunt = 20e-15
-    total = (units_on(14)) * UNIT + shunt
-    assert model_cx(total, 6 * UNIT, 6 * UNIT, UNIT, 14) == pytest.approx(shunt, rel=1e-9)
-
-
-def test_model_cx_keeps_the_divider_ratio():
-    # 2.2 fF of wiring from x to in, 1.9 fF from x to out and 60 fF from x to ground
-    cf, c1 = 6 * UNIT + 2.2e-15, 6 * UNIT + 1.9e-15
-    total = cf + c1 + (30 + 14) * UNIT + 60e-15
-    cx = model_cx(total, cf, c1, UNIT, 14)
-    closed_form = (6 * UNIT) ** 2 / (units_on(14) * UNIT + cx)
-    assert closed_form == pytest.approx(cf * c1 / total, rel=1e-12)
-    assert cx == pytest.approx(23.12e-15, abs=0.01e-15)
-
-
-def test_model_cx_with_small_shunt_fails():
-    # the couplings alone raise Cf·C1 by more than 18 fF of shunt can take back
-    cf, c1 = 6 * UNIT + 2.2e-15, 6 * UNIT + 1.9e-15
+        divider_groups(totals, x_in, x_out, UNIT)
+    totals, x_in, x_out = synthetic_divider()
+    del x_out[16]
     with pytest.raises(ValueError):
-        model_cx(cf + c1 + 44 * UNIT + 18e-15, cf, c1, UNIT, 14)
+        divider_groups(totals, x_in, x_out, UNIT)
 
 
-def test_model_cx_below_the_units_fails():
+def test_bit_that_adds_nothing_fails():
+    totals, x_in, x_out = synthetic_divider()
+    totals[2] = totals[0]
     with pytest.raises(ValueError):
-        model_cx(40 * UNIT, 6 * UNIT, 6 * UNIT, UNIT, 14)
+        divider_groups(totals, x_in, x_out, UNIT)
+
+
+def test_negative_shunt_fails():
+    totals, x_in, x_out = synthetic_divider(shunt=-5e-15)
+    with pytest.raises(ValueError):
+        divider_groups(totals, x_in, x_out, UNIT)
 
 
 # OTA noise
