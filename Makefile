@@ -104,7 +104,7 @@ records: rtl gds
 	$(PYTHON) -m model.params model/corner_params.csv $(addprefix build/records/model/spec/model/,$(subst $(comma), ,$(RECORD_CORNERS)))
 	$(PYTHON) -m model.records model/corner_params.csv doc/records \
 	  --offset-sigma-mv $(RECORD_OFFSET_SIGMA_MV) --ota-gain-sigma $(RECORD_OTA_GAIN_SIGMA)
-	$(PYTHON) doc/plots/curves.py --runs build/records --corners model/corner_params.csv --out doc/plots
+	PYTHONPATH=. $(PYTHON) doc/plots/curves.py --runs build/records --corners model/corner_params.csv --out doc/plots
 	$(PYTHON) doc/plots/area_estimate.py > doc/records/area_estimate.txt
 
 # Each block's shortest bench at the crossings, once, outside CI

@@ -86,11 +86,16 @@ same commit, and their figures are in `doc/design_notes.rst`. The open items, ea
 ```
 make            # compile the calibration logic, draw the layouts, run the channel bench at tt
 make test       # pytest, then signoff run on every configuration in signoff/
+make logic      # the logic testbench and reset test around the channel model
+make flow       # the calibration logic through the kit's OpenROAD flow
+make records    # block-run parameters of the model, records over channels and the datasheet curves
 make crossings  # each block's shortest bench at the crossing corners, outside CI
 make plots      # the layout pictures of the datasheet
 ```
 
 `make bench BENCH=noise CORNER=ss_hot` runs one bench at one corner while you work.
+`make records` takes about a quarter of an hour on 8 cores. Its results are committed in
+`doc/records/`, `doc/plots/` and `model/corner_params.csv`, which the logic bench reads.
 
 ## Tools
 
@@ -99,10 +104,11 @@ make plots      # the layout pictures of the datasheet
 - ngspice 45 with XSPICE and its d_cosim bridge to Icarus Verilog (`ivlng`).
 - Icarus Verilog 13 (`iverilog -g2012`).
 - The SKY130 PDK under `$PDK_ROOT` (sky130A, combined ngspice models, Magic and KLayout
-  technology files).
+  technology files, the sky130_fd_sc_hd library).
 - Magic and Netgen, which `signoff` runs for extraction, DRC and LVS, and KLayout for the second
   DRC deck.
-- Python 3.11 with numpy, pytest and the klayout module, which draws the layouts
-  (`requirements.txt`).
+- OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD and Yosys, for the calibration logic.
+- Python 3.11 with numpy, pytest, the klayout module, which draws the layouts, and matplotlib,
+  which draws the records and curves (`requirements.txt`).
 
 `.ci/run` installs the Python packages and runs `make test`.
