@@ -13,45 +13,145 @@ Transimpedance Amplifier for Low Noise CMOS Image Sensors", section 2.1.
 At every power-up the channel trims C2 itself. The calibration logic injects a known test charge
 (one 8.3 fF unit stepped by 0.385 V), a StrongARM comparator judges the output step against a
 reference step, and a 5-bit successive-approximation search sets the trim code. A beta-multiplier
-bias with start-up feeds the OTA.
+bias with start-up feeds the OTA. Every capacitor is one MIM unit cell (w = l = 1.89 um, about
+8.3 fF at the typical corner), so every gain ratio is a ratio of equal units.
 
-Blocks
-------
+Block diagram
+-------------
+
+::
+
+               vref                                   clk rst_n
+                |                                       |   |
+     pd --+---[-]                            +--------------------------+
+          |   [ OTA  ]---+---- out ------+-->| comparator (AC-coupled)  |--cmp--> cinta_cal
+     Cpd  |   [+]    |   |               |   +--------------------------+        | trim[4:0],
+    200fF |          |  C1 50f           |        ref_lo -> ref_hi (step up)    | rst, gsw, inj,
+          |          |   |               +--> column sample switch + 2 pF MIM   | caz, cclk,
+          +--Cf 50f--+---x---C2 (250 fF + 5-bit trim of 8 fF units)--vss         | cal_done
+          |          S_rst (in-out)   S_gsw (x-out, gain and mid-node reset) <--+
+          +--Cinj (one unit)--[inj_hi -> inj_lo (step down)]    bias (beta multiplier) --> OTA, bias_ok
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Ports
      - Contents
+     - View
    * - ``cinta_ota``
-     - vdd vss inp inn out nbias
-     - PMOS-input folded cascode, single-ended
+     - PMOS-input folded cascode, single-ended, with a 45-unit output load behind 57 kOhm
+     - drawn, ``layout/cinta_ota.py``
    * - ``cinta_divider``
-     - vdd vss in x out rst gsw trim4..trim0
      - Cf, C1, C2 (30 fixed units and a binary trim of 1 to 16 units), reset and gain switches
+     - drawn, ``layout/cinta_divider.py``
    * - ``cinta_injector``
-     - vdd vss in inj inj_lo inj_hi
      - Cinj, one unit, with its plate switched from inj_hi to inj_lo
+     - schematic
    * - ``cinta_comparator``
-     - vdd vss sig ref_lo ref_hi vcm caz inj cclk cmp
      - two coupling capacitors, StrongARM latch, SR latch
+     - schematic
    * - ``cinta_bias``
-     - vdd vss nbias bias_ok
      - beta multiplier on res_high_po, start-up, bias detector
+     - schematic
    * - ``cinta_core``
-     - all of the above
-     - top level, no devices of its own
-   * - ``cinta_cal`` (SystemVerilog)
-     - clk rst_n bias_ok cmp host_rst host_gsw host_inj trim[4:0] rst gsw inj caz cclk cal_done
-     - calibration state machine
+     - the five blocks above, no devices of its own
+     - schematic
+   * - ``cinta_cal``
+     - calibration state machine (SystemVerilog)
+     - synthesised and routed on sky130hd by ``flow/``
 
-Every capacitor is one MIM unit cell (w = l = 1.89 um, about 8.3 fF), so every gain ratio is a
-ratio of equal units. Every digital control enters an analog block through an inverter made of the
-kit's transistors.
+Pins
+----
 
-Levels
-------
+The analog pins are those of ``cinta_core``. Every digital control enters an analog block through
+an inverter made of the kit's transistors, so you drive it with full-swing logic levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.7 to 1.9 V
+   * - in
+     - analog in
+     - photodiode cathode, the integrating node
+   * - out
+     - analog out
+     - OTA output, to the column sample switch
+   * - vref
+     - bias in
+     - OTA non-inverting input and reset level
+   * - vcm
+     - bias in
+     - comparator auto-zero level
+   * - ref_lo, ref_hi
+     - bias in
+     - comparator reference before and after the step
+   * - inj_lo, inj_hi
+     - bias in
+     - injector plate during and before injection
+   * - rst
+     - digital in
+     - closes the reset switch from in to out
+   * - gsw
+     - digital in
+     - closes the gain switch from x to out (low gain, and the mid-node reset)
+   * - trim4 to trim0
+     - digital in
+     - C2 trim code, a set bit adds 16, 8, 4, 2 or 1 units
+   * - inj
+     - digital in
+     - moves the injector plate from inj_hi to inj_lo
+   * - caz
+     - digital in
+     - holds the comparator inputs at vcm (auto-zero)
+   * - cclk
+     - digital in
+     - fires one comparator decision on its rising edge
+   * - cmp
+     - digital out
+     - comparator decision, high when the output step exceeds the reference step
+   * - bias_ok
+     - digital out
+     - high once the bias has started
+
+The calibration logic ``cinta_cal`` sits between the host and the channel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - in
+     - 1 MHz reader clock
+   * - rst_n
+     - in
+     - asynchronous reset, low active; its release starts a calibration
+   * - bias_ok, cmp
+     - in
+     - from the channel, synchronised by two flip-flops each
+   * - host_rst, host_gsw, host_inj
+     - in
+     - your readout controls, passed to rst, gsw and inj once cal_done is high
+   * - trim[4:0]
+     - out
+     - trim code, to trim4 to trim0
+   * - rst, gsw, inj, caz, cclk
+     - out
+     - channel controls
+   * - cal_done
+     - out
+     - high once the trim code is latched
+
+Bench levels
+------------
+
+The levels reach the channel through 1 kOhm each in every bench, as from a shared reference buffer.
 
 .. list-table::
    :header-rows: 1
@@ -59,36 +159,70 @@ Levels
    * - Level
      - Value
      - Use
-   * - vref
+   * - vref, vcm
      - 0.45 V
-     - OTA non-inverting input and reset level
+     - reset level and comparator auto-zero level
    * - inj_hi, inj_lo
      - 0.900 V, 0.515 V
-     - injector plate before and during injection (3.204 fC test charge)
+     - a 0.385 V plate step, 3.204 fC test charge with Cinj at its design value of 8.3232 fF
    * - ref_lo, ref_hi
      - 0.500 V, 1.10536 V
-     - comparator reference step, 0.60536 V (the 0.6 V target plus half an LSB)
-   * - vcm
-     - see the comparator
-     - comparator auto-zero level
+     - reference step of 0.60536 V, the 0.6 V target plus half an LSB
    * - clk
-     - 1 MHz
+     - 1 MHz, 5 ns edges
      - calibration clock
 
 Operation
 ---------
 
-In high gain you assert rst and gsw, release gsw and then rst, and sample the reset level on the
-column capacitor once the pedestal has settled. The channel integrates, and you sample the signal
-level. The difference is the CDS output. In low gain gsw stays asserted.
+Readout
+~~~~~~~
 
-After rst_n is released and bias_ok is asserted, the logic runs five trials of 64 clock cycles, one
-for each trim bit from the most significant down. Each trial sets the trial code, resets the
-integrator with caz asserted, releases gsw (cycle 4), rst (cycle 6) and caz (cycle 16), asserts inj
-(cycle 17) and fires cclk once (cycle 59), which leaves the output 42 us to settle. A bit is
-kept while the output step is still below the reference step, because a larger code gives a larger gain. The code is then latched, cal_done is
-asserted, and rst, gsw and inj follow host_rst, host_gsw and host_inj. From then on no register
-of the logic changes state, so you can stop clk. The logic has no clock gate of its own.
+In high gain you assert rst and gsw, release gsw and then rst, and sample the reset level on the
+column capacitor once the reset pedestal has settled (the benches sample it 10 us after the
+release of rst). The photocurrent then pulls charge from in, the output rises from the reset
+level, and you sample the signal level at the end of the integration. The CDS output is the
+difference of the two samples. In low gain gsw stays asserted through the integration.
+
+::
+
+    host_gsw  ‾‾‾‾‾‾‾\__________________________________________/‾‾‾‾‾
+    host_rst  ‾‾‾‾‾‾‾‾‾‾\_______________________________________/‾‾‾‾‾
+    samp      ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_/‾‾‾‾‾‾
+    out       ___________/‾\____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+                          pedestal    integration (rises with charge)
+                       |  >=10 us |<---------- integration ---------->|
+                                 reset sample                  signal sample
+
+Power-up and calibration
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Hold rst_n low until the supply is up. After rst_n is released and bias_ok is asserted, the logic
+runs five trials of 64 clock cycles, one for each trim bit from the most significant down. Each
+trial sets the trial code (the bit under test set), asserts rst, gsw and caz with inj low, then
+releases them in turn. inj rises at cycle 17, which steps the injector plate down and draws the
+test charge from in, and the comparator reference steps up at the same time. cclk fires once at
+cycle 59, which leaves the output 42 us to settle. A bit is kept while the output step is still
+below the reference step, because a larger code gives a larger gain. After the fifth trial the code
+is latched, cal_done is asserted, and rst, gsw and inj follow host_rst, host_gsw and host_inj.
+From then on no register of the logic changes state, so you can stop clk.
+
+::
+
+    cycle     0   4   6         16  17                                  59  63
+    rst       ‾‾‾‾‾‾‾‾\______________________________________________________
+    gsw       ‾‾‾‾\__________________________________________________________
+    caz       ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________________________________
+    inj       ______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+    cclk      ___________________________________________________/‾\_________
+    out       ___________/‾\_______________/‾‾‾‾‾‾‾‾‾‾‾‾‾ step ‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+                                                          decision read at 63
+
+With bias_ok at 93 us after the start of a 100 us supply ramp (slowest corner), cal_done follows at
+about 424 us, within the 500 us that the specification allows.
+
+Interface rules during calibration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Two rules hold until cal_done is asserted:
 
@@ -98,6 +232,258 @@ Two rules hold until cal_done is asserted:
 - The column sample switch must stay closed on its 2 pF capacitor. With the switch open the OTA
   drives about 0.2 pF, and the decision noise of a trial grows about threefold (by calculation,
   as the square root of the load ratio).
+
+Your host controls have no effect before cal_done. A low pulse on rst_n at any time restarts the
+calibration from the first trial.
+
+
+Calibration
+-----------
+
+Gain against trim code
+~~~~~~~~~~~~~~~~~~~~~~
+
+The high-gain gain rises with the trim code from 22.1 uV/e- at code 0 to 39.5 uV/e- at code 31
+(against the test charge, tt). Each trim bit switches its units onto x through a series switch,
+and the switch's channel and the bit's plate wiring add 10 to 21 fF to the bit. The bits then
+weigh 18, 26, 43, 87 and 154 fF at tt instead of 8, 17, 33, 67 and 133 fF, so the step near the
+target is 3.2 to 3.8% of gain rather than the 1.8% of one unit, and the law steps back by 2.5%
+from code 15 to code 16. The search still converges, because each bit is smaller than the sum of
+the bits below it, but the gain after calibration lies anywhere within one such step below the
+reference.
+
+.. image:: plots/trim_law.png
+   :width: 80%
+
+The transistor points are one test-charge exposure at each code on the extracted OTA and divider
+(``make records``, the ``exposure`` bench at tt). The model line is ``model/cinta.py`` with the
+tt parameters of ``model/corner_params.csv``. It stays within 1.6% of the transistors at every
+code, and within 0.2% where no two coupled plates (bits 0 and 1, 0 and 2, 3 and 4) are set
+together. The model leaves out the coupling between trim plates, which drops out of x's load
+when both bits are set.
+
+The power-up calibration at tt is shown below (``channel`` bench, extracted OTA and divider). The
+five trials test codes 16, 8, 12, 14 and 13, and the code latches at 12.
+
+.. image:: plots/calibration.png
+   :width: 80%
+
+Calibration over channels
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make records`` runs the channel model over 10,000 channels at each corner. Each channel draws
+its capacitor groups from the kit's MIM mismatch (0.23% for one unit), its OTA gain with a 10%
+sigma, and its comparator offset with a 2.32 mV sigma. The last two are the sigmas of 30
+mismatch samples of the OTA and comparator benches at tt. The figures come from the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes
+     - Gain error, mean
+     - Gain error, sigma
+     - Gain error, worst
+   * - tt
+     - 12 to 16
+     - -1.61%
+     - 0.91%
+     - 2.94%
+   * - ss_hot
+     - 12 to 16
+     - -0.72%
+     - 1.48%
+     - 2.88%
+   * - ss_cold
+     - 12 to 16
+     - -0.80%
+     - 1.48%
+     - 2.89%
+   * - ff_cold
+     - 12 to 16
+     - -1.63%
+     - 0.37%
+     - 2.81%
+
+.. image:: records/calibration_codes.png
+   :width: 70%
+
+Calibration raises the gain FPN. Before calibration, at a fixed code, the gain spread over
+channels is 0.13% (model, MIM mismatch and OTA gain spread) and 0.29% (30 mismatch samples of
+the extracted channel at tt). After calibration every channel sits on one of two or three trim
+steps, so the spread is 0.97% at tt, 1.57% at ss_hot and ss_cold and 0.33% at ff_cold (model).
+This is larger than the untrimmed spread at every corner. If your application needs the
+untrimmed FPN more than the absolute gain, you can read the trim code after cal_done and
+correct each channel's gain in the reader from the trim law above.
+
+.. image:: records/fpn.png
+   :width: 70%
+
+Gain accuracy against the capacitor corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Calibration holds the gain against the test charge, 30 uV/e- within 4% with the comparator's
+3-sigma offset included. The test charge is Cinj times the 0.385 V plate step, and Cinj is one
+MIM unit, which follows the kit's capacitor corner (about -19% to +22% for the 1.89 um unit,
+density and edge growth together). The photodiode's gain in uV per electron therefore follows
+the capacitor corner: by calculation from about 24.6 uV/e- (30/1.22) at high capacitance to
+37 uV/e- (30/0.81) at low capacitance. The channel bench measures it after calibration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Capacitors
+     - Code
+     - Against the test charge
+     - Against the photodiode charge
+   * - tt
+     - typical
+     - 12
+     - 29.52 uV/e-
+     - 29.55 uV/e-
+   * - ss_hot
+     - high
+     - 13
+     - 30.38 uV/e-
+     - 24.99 uV/e-
+   * - ss_cold
+     - high
+     - 13
+     - 30.24 uV/e-
+     - 24.79 uV/e-
+   * - ff_cold
+     - low
+     - 12
+     - 29.60 uV/e-
+     - 36.57 uV/e-
+
+The figures come from the ``channel`` bench on the extracted OTA and divider (CI run named in
+the README). If your reader needs an absolute gain in electrons, calibrate it once against a
+known light level, or scale by the measured MIM capacitance of the die.
+
+Performance
+-----------
+
+Conversion gain and linearity
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: plots/transfer_inl.png
+   :width: 80%
+
+The transfer and INL come from the ``linearity`` bench at tt on the extracted OTA and divider
+(``make records``). Each gain is driven by a photocurrent ramp, and INL is the deviation from a
+best-fit line over 0.8 V from the reset level. At tt the high-gain swing with INL within 1% is
+1.145 V and the INL over 0.8 V is 0.53%. In low gain they are 1.23 V and 0.10%. The worst corner
+figures are in the results table.
+
+Noise
+~~~~~
+
+The read noise is an estimate from .noise, because ngspice's devices are silent in transient
+and ngspice has no periodic noise analysis. The ``noise`` bench takes the output noise density of
+the high-gain integrator at the column capacitor and weighs it by the CDS transfer
+4 sin^2(pi f T) for T = 1 ms. At ss_hot it gives 34.26 e- rms, 24.3 e- thermal and 24.2 e- flicker.
+
+.. image:: plots/noise_spectrum.png
+   :width: 80%
+
+The model's single-pole estimate, xi·kT·Cf_eff·Ctot/CL doubled by CDS with the flicker term,
+gives 28.0 e- at tt, 32.7 e- at ss_hot, 30.4 e- at ss_cold and 24.5 e- at ff_cold, with xi about
+2.0 from the OTA's own .noise (``model`` bench). It reads 1.6 e- below the noise bench at
+ss_hot, because it leaves out the switches, the bias and the column. Dark-current shot noise
+is not in either figure. Over 1 ms it is 2.5 e- rms at 27 C and 16 e- rms at 70 C (model).
+
+Dynamic range
+~~~~~~~~~~~~~
+
+Full scale is the specified 0.8 V linear swing. The noise floor is the model's read noise at the
+calibrated code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - High gain, full scale
+     - High gain, noise
+     - High gain, range
+     - Low gain, full scale
+     - Low gain, noise
+     - Low gain, range
+   * - tt
+     - 27,200 e-
+     - 28.4 e-
+     - 59.6 dB
+     - 260,000 e-
+     - 69.5 e-
+     - 71.4 dB
+   * - ss_hot
+     - 33,300 e-
+     - 33.1 e-
+     - 60.0 dB
+     - 315,000 e-
+     - 82.4 e-
+     - 71.6 dB
+   * - ss_cold
+     - 33,300 e-
+     - 30.8 e-
+     - 60.7 dB
+     - 315,000 e-
+     - 74.0 e-
+     - 72.6 dB
+   * - ff_cold
+     - 21,900 e-
+     - 24.8 e-
+     - 58.9 dB
+     - 212,000 e-
+     - 59.8 e-
+     - 71.0 dB
+
+The figures come from the model (``doc/records/dynamic_range.csv``, ``make records``). Switching
+between the gains on the same pixel would extend the range to about 79 dB (low-gain full scale
+over the high-gain noise at tt), which a per-pixel gain-select bit would make possible.
+
+Power
+~~~~~
+
+The channel draws 7.63 uW from 1.8 V at 27 C while it integrates (``channel`` bench at tt, mean
+supply power over the integration). The OTA takes about 3.5 uA of it (``ota`` bench at tt). The
+calibration logic is not in this figure.
+
+Area
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Source
+   * - ``cinta_ota``
+     - 21,893 um2 (112.5 x 194.6 um)
+     - drawn, signoff's area figure
+   * - ``cinta_divider``
+     - 2,395 um2 (44.9 x 53.4 um)
+     - drawn, signoff's area figure
+   * - ``cinta_bias``
+     - about 3,050 um2
+     - estimate from the schematic
+   * - ``cinta_comparator``
+     - about 2,210 um2
+     - estimate from the schematic
+   * - ``cinta_injector``
+     - about 80 um2
+     - estimate from the schematic
+   * - ``cinta_cal``
+     - 1,863 um2 of cells in a 4,444 um2 core
+     - OpenROAD flow on sky130hd
+   * - Channel
+     - about 29,600 um2 of analog blocks and 1,900 um2 of logic
+     - sum
+
+The estimate for a schematic block is the footprint of its devices with their contacts, times
+3.9, the ratio of the drawn divider's area to its device footprint
+(``doc/plots/area_estimate.py``). About half of the OTA is its field of bias resistors.
 
 Layout
 ------
@@ -112,23 +498,14 @@ The injector, comparator and bias are simulated from their schematics.
    :header-rows: 1
 
    * - Cell
-     - Size
-     - Area
      - Matching
    * - ``cinta_ota``
-     - 112.5 x 194.6 um
-     - 21893 um2
      - Input pair in 10 um fingers (XM1 XM1 XM2 XM2 XM2 XM2 XM1 XM1, twice) with dummies at both
        ends. Folding sinks in two facing rows of interleaved left and right units. Matched
        resistor pairs side by side with dummy segments. Guard rings.
    * - ``cinta_divider``
-     - 44.9 x 53.4 um
-     - 2395 um2
      - 73 MIM units in one point-symmetric common-centroid array inside a ring of dummy units.
        Cf and C1 units never touch. Trim switches on the x side.
-
-The areas are signoff's figures from the drawn layouts (CI run of commit fd310fb). About half of
-the OTA is its field of bias resistors.
 
 .. image:: plots/cinta_ota_layout.png
    :width: 40%
@@ -136,9 +513,35 @@ the OTA is its field of bias resistors.
 .. image:: plots/cinta_divider_layout.png
    :width: 45%
 
-The pictures are made from the GDS by ``make plots`` (``doc/plots/layout.py``).
+The pictures are made from the GDS by ``make plots`` (``doc/plots/layout.py``). The extracted
+divider has 20.6 fF on x against its 10 fF budget. That budget protects the trim range, which is
+met with 26.1% below and 31.3% above 30 uV/e- at the worst corner.
+
+The calibration logic is placed and routed by the kit's stock OpenROAD flow on sky130hd
+(``make flow``). At the slow and fast corners with a 5% derate its worst setup slack is 798 ns
+and its worst hold slack 0.094 ns, with no routing, DRC or antenna violation.
+
+Channel model
+-------------
+
+``model/cinta.py`` states the channel as equations. The high-gain conversion gain is
+q/Cf_eff with Cf_eff = Cf·C1/(C1+C2+Cf+Cx) + C_io, divided by 1 + 1/(A·beta) for the OTA's
+finite gain A and the feedback factor beta = Cf_eff/Ctot. Each trim bit adds its capacitance at
+x, and the coupling of its plate to in and out adds to Cf and C1. Read noise is the single-pole
+form xi·kT·Cf_eff·Ctot/CL, doubled by CDS, with a flicker term K/f weighted by the CDS transfer.
+The model also gives the gain FPN under uniform capacitor spread in closed form for the divider
+and for a plain CTIA, which pytest checks against direct numerical integration.
+
+The ``model`` bench takes every parameter from block runs at the corner: the OTA's DC gain
+across the step, gm, input capacitance and noise from the extracted OTA, the unit and each
+capacitor group from AC runs of the extracted divider, and Ctot and CL from AC runs of the blocks
+together. It then compares the model's gain against the test charge with one transistor exposure
+at code 14. The agreement row allows 3%, and the results table gives the figure.
 
 Results
 -------
 
-The results table is in the README, with the run that made it.
+Every row of the specification, with the project's own rows, is in the README's results table
+with its limit, its worst figure, where it comes from and the run that made it. Rows judged on
+transistors simulate the extracted OTA and divider with the injector, comparator and bias on
+their schematics. The open items, each with its reason, are listed in ``signoff/pending``.

@@ -367,6 +367,62 @@ not complete. The hold repair reached 0.1 ns with placement parasitics, and rout
 fast corner back to 0.094 ns, which is still met with the 0.2 ns uncertainty included. The
 detailed router needed six passes to clear the 59 faults of its first pass.
 
+Channel model
+-------------
+
+The ``model`` bench gives the channel model its parameters from block runs at one corner and
+compares the model's high-gain gain against the test charge with one transistor exposure at the
+same corner, all at trim code 14. You run it with ``signoff sim signoff/cinta.toml model --corner
+tt``, and it takes about a minute at each corner. The OTA and the divider are simulated as their
+extracted layouts, and the injector, comparator and bias as their schematics.
+
+The OTA is held open loop by a servo with a pole near 1e-10 Hz and is fed by the bias cell. Its
+DC gain is read at 0.45, 0.65, 0.85 and 1.05 V and enters the model as the harmonic mean, because
+the error of a step is set by the mean of 1/A across it. The input-referred noise from 100 Hz to
+1 MHz is fitted with S_white + K/f, and xi is S_white·gm/(4kT). The capacitances come from AC runs
+at 10 kHz. The unit is a lone cap_mim_m3_1 instance, which is exactly what Cinj is. The transistor
+exposure uses the trim bench's timing and is read against the leakage ramp.
+
+Wiring inside Cf and C1
+   The first cut took Cx as the capacitance at x less the units that are on (63.6 fF at tt). The
+   closed form then gave a Cf_eff of 4.79 fF against 5.19 fF from AC, and the model's gain came
+   out 8.2% above the transistors. The extracted wiring from x to in (2.2 fF) and from x to out
+   (1.9 fF) works as part of Cf and C1, not as a load on x. The divider's groups are now taken
+   from AC runs with x driven and in and out held, at code 0 and at each lone bit: Cf and C1 are
+   the transcapacitances from x at code 0, each bit is what it adds at x, and Cx is what stays at
+   code 0 beyond Cf, C1 and the 30 fixed units (20.7 fF at tt, where the extracted capacitors
+   give 20.6 fF).
+
+Plate coupling to in and out
+   With those groups the closed form still read 1.3% below the AC Cf_eff at code 14. The plates
+   of bits 1 and 2 couple 0.24 and 0.26 fF to in, and those of bits 3 and 4 couple 0.16 and
+   0.50 fF to out (extracted capacitors), which add to Cf and C1 while the bit is set. The model
+   now takes each bit's coupling from the same AC runs. Its Cf_eff at code 14 is 0.18% below
+   the AC figure, and its gain agrees with the transistor exposure within 0.16 to 0.21% at the
+   four corners (``make records``, ``doc/records/runs.txt``).
+
+The coupling between trim plates (up to 2.4 fF between the plates of bits 3 and 4) is not in the
+model. It loads x while one of the two bits is set and drops out when both are, so the model
+reads up to 1.6% high where coupled bits are set together, at code 31 most. Over the 32 codes at
+tt it stays within 1.6% of the transistor exposures (``exposure`` bench, ``make records``).
+
+The planted fault ``tests/faults/injector_unit_size.patch`` draws Cinj 1.98 um wide instead of
+1.89 um. At tt the transistor gain rises to 32.0 uV/e- while the model, which takes Cinj as one
+unit, stays at 30.78 uV/e-, so the agreement of 4.05% misses the 3% limit (``signoff sim
+signoff/cinta.toml model --corner tt`` on a patched copy).
+
+Trim bit weights
+   Each trim bit reaches x through a series switch of 0.42 by 1 um, whose channel adds about
+   3.6 fF while it conducts, and through its plate wiring (5.6 to 17.9 fF on p0 to p4, extracted).
+   At tt the bits add 18.1, 25.9, 43.1, 87.2 and 154.0 fF at x instead of 8.3 times 1, 2, 4, 8
+   and 16 (``model`` bench). The bits are sub-binary, so the search converges, but the law steps
+   back by 2.5% from code 15 to 16 on the transistors, and the step near the target is 3.2 to
+   3.8% instead of the planned 1.8%. Over 10,000 model channels the worst calibrated error is
+   2.94% at tt against the 4% row, and the calgain bench reads 2.69% at ss_hot on the
+   transistors. The gain FPN after calibration is 0.33 to 1.57% (model), larger than before it.
+   A shorter series switch and plate routing that stays inside the array would bring the bits
+   back towards their units. Neither was tried, because it needs a new divider layout.
+
 OTA layout
 ----------
 

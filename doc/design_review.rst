@@ -4,7 +4,7 @@ Design review
 The channel plan was reviewed against the specification before any circuit was drawn, by readers
 who had no part in it and who worked concrete cases through it. A second reading of the plan
 added cases R1 and R2. A reading of the first cut's netlists, benches and waveforms at tt and
-ss_cold added cases R3 to R8, and the logic bench added R9. Each finding below names its failing case, its severity, the fix that the
+ss_cold added cases R3 to R8, and the logic bench and the channel model added R9 and R10. Each finding below names its failing case, its severity, the fix that the
 design carries, and the bench or run that covers it. The figures in the failing cases are hand
 calculations from the plan, not simulations. The covering rows are judged by ``make test``, and
 the README gives their figures with the run that made them.
@@ -193,3 +193,18 @@ the README gives their figures with the run that made them.
      - None in the circuit. bias_ok comes by 93 us at the slowest corner (``bias_startup_fast``
        row, at most 150 us), which leaves cal_done near 424 us.
      - ``startup`` row at every corner, and the logic bench's cal_done check in every case.
+   * - R10
+     - The trim bits weigh 18.1, 25.9, 43.1, 87.2 and 154.0 fF at x (tt) instead of 8.3 fF times
+       1 to 16, because each series switch's channel and each plate's wiring add 10 to 21 fF. The
+       step near the target is 3.2 to 3.8% of gain, twice the plan's 1.8%, the law steps back by
+       2.5% from code 15 to 16, and the gain FPN after calibration (0.33 to 1.57%) exceeds the
+       untrimmed 0.13%.
+     - moderate
+     - None in this release. The bits are sub-binary, so the search converges, and the calibrated
+       error stays within the 4% row: 2.69% worst on the transistors (calgain, ss_hot) and
+       2.94% worst over 10,000 model channels. The datasheet states the trim law and the
+       calibrated FPN. A shorter series switch and plate routing inside the array would need a
+       new divider layout.
+     - ``cal_gain`` row at every corner, the ``exposure`` sweep of ``make records`` and
+       ``doc/records/calibration.csv``.
+
