@@ -407,7 +407,7 @@ reads up to 1.6% high where coupled bits are set together, at code 31 most. Over
 tt it stays within 1.6% of the transistor exposures (``exposure`` bench, ``make records``).
 
 The planted fault ``tests/faults/injector_unit_size.patch`` draws Cinj 1.98 um wide instead of
-1.89 um. At tt the transistor gain rises to 32.0 uV/e- while the model, which takes Cinj as one
+1.89 um. At tt the transistor gain rises to 32.08 uV/e- while the model, which takes Cinj as one
 unit, stays at 30.78 uV/e-, so the agreement of 4.05% misses the 3% limit (``signoff sim
 signoff/cinta.toml model --corner tt`` on a patched copy).
 
