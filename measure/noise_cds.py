@@ -178,14 +178,18 @@ def group_densities(vectors, groups):
     return {key: np.sqrt(power) for key, power in powers.items()}
 
 
-def main(folder):
+def read_spectrum(folder):
+    """Noise vectors, frequency, total and flicker density, and the gain in V per electron."""
     noise = read_raw(os.path.join(folder, "noise.raw"))
     gain = read_raw(os.path.join(folder, "gain.raw"))
-
     frequency = noise["frequency"].real
     total = noise["onoise_spectrum"].real
-    flicker = flicker_density(noise)
     volts_per_electron = conversion_gain(gain["frequency"].real, gain["v(col)"])
+    return noise, frequency, total, flicker_density(noise), volts_per_electron
+
+
+def main(folder):
+    noise, frequency, total, flicker, volts_per_electron = read_spectrum(folder)
     print(f"noise: CDS over {CDS_INTERVAL * 1e3:g} ms, gain {volts_per_electron * 1e6:.3f} uV/e-")
 
     total_variance = cds_variance(frequency, total, CDS_INTERVAL)

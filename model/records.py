@@ -119,31 +119,30 @@ def plot(out, histograms, gain_sets):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    def save(figure, axes, xlabel, title, name):
+        axes.set_xlabel(xlabel)
+        axes.set_ylabel("channels")
+        axes.set_title(title)
+        axes.legend(fontsize=8)
+        figure.tight_layout()
+        figure.savefig(os.path.join(out, name), dpi=100)
+        plt.close(figure)
+        print(f"records: wrote {out}/{name}")
+
+    # draw the code histogram of each corner side by side
     figure, axes = plt.subplots(figsize=(6, 3.2))
     width = 0.8 / len(histograms)
     for index, (name, histogram) in enumerate(histograms.items()):
         axes.bar(np.arange(32) + index * width - 0.4, histogram, width, label=name)
-    axes.set_xlabel("trim code")
-    axes.set_ylabel("channels")
-    axes.set_title("Calibrated trim code (model)")
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(os.path.join(out, "calibration_codes.png"), dpi=100)
-    plt.close(figure)
+    save(figure, axes, "trim code", "Calibrated trim code (model)", "calibration_codes.png")
 
+    # draw the gain spread at tt before and after calibration
     figure, axes = plt.subplots(figsize=(6, 3.2))
     before, after = gain_sets["tt"] if "tt" in gain_sets else next(iter(gain_sets.values()))
     bins = np.linspace(TARGET_UV_E * 0.97, TARGET_UV_E * 1.03, 121)
     axes.hist(before / np.mean(before) * TARGET_UV_E, bins, histtype="step", label="fixed code 14, scaled to 30")
     axes.hist(after, bins, histtype="step", label="after calibration")
-    axes.set_xlabel("high-gain gain (uV/e-)")
-    axes.set_ylabel("channels")
-    axes.set_title("Gain over channels at tt (model)")
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(os.path.join(out, "fpn.png"), dpi=100)
-    plt.close(figure)
-    print(f"records: wrote {out}/calibration_codes.png and {out}/fpn.png")
+    save(figure, axes, "high-gain gain (uV/e-)", "Gain over channels at tt (model)", "fpn.png")
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from measure.linearity import INL_SPAN_V, ramp, read_ramps
-from measure.noise_cds import CDS_INTERVAL, cds_weight, conversion_gain, flicker_density
+from measure.noise_cds import CDS_INTERVAL, cds_weight, read_spectrum
 from measure.rawfile import read_raw
 from measure.trim_steps import ELECTRON, read_exposures, read_step
 from model.cinta import CODES, load_corners
@@ -58,12 +58,7 @@ def transfer(folder, out, source):
 
 def spectrum(folder, out, source):
     """Output noise density at the column and its CDS-weighted part, in electrons."""
-    noise = read_raw(os.path.join(folder, "noise.raw"))
-    gain = read_raw(os.path.join(folder, "gain.raw"))
-    frequency = noise["frequency"].real
-    total = noise["onoise_spectrum"].real
-    flicker = flicker_density(noise)
-    volts_per_electron = conversion_gain(gain["frequency"].real, gain["v(col)"])
+    _, frequency, total, flicker, volts_per_electron = read_spectrum(folder)
     weighted = total * np.sqrt(cds_weight(frequency, CDS_INTERVAL))
 
     figure, axes = plt.subplots(figsize=SIZE)
