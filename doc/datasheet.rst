@@ -248,9 +248,9 @@ The high-gain gain rises with the trim code from 22.1 uV/e- at code 0 to 39.5 uV
 and the switch's channel and the bit's plate wiring add 10 to 21 fF to the bit. The bits then
 weigh 18, 26, 43, 87 and 154 fF at tt instead of 8, 17, 33, 67 and 133 fF, so the step near the
 target is 3.2 to 3.8% of gain rather than the 1.8% of one unit, and the law steps back by 2.5%
-from code 15 to code 16. The search still converges, because each bit is smaller than the sum of
-the bits below it, but the gain after calibration lies anywhere within one such step below the
-reference.
+from code 15 to code 16. The search still converges, because no bit is larger than the bits
+below it plus the smallest one, but the gain after calibration lies anywhere within one such step
+below the reference.
 
 .. image:: plots/trim_law.png
    :width: 80%

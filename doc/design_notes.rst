@@ -415,9 +415,9 @@ Trim bit weights
    Each trim bit reaches x through a series switch of 0.42 by 1 um, whose channel adds about
    3.6 fF while it conducts, and through its plate wiring (5.6 to 17.9 fF on p0 to p4, extracted).
    At tt the bits add 18.1, 25.9, 43.1, 87.2 and 154.0 fF at x instead of 8.3 times 1, 2, 4, 8
-   and 16 (``model`` bench). The bits are sub-binary, so the search converges, but the law steps
-   back by 2.5% from code 15 to 16 on the transistors, and the step near the target is 3.2 to
-   3.8% instead of the planned 1.8%. Over 10,000 model channels the worst calibrated error is
+   and 16 (``model`` bench). No bit exceeds the bits below it plus the smallest one, so the
+   search leaves no gap wider than one step. The law steps back by 2.5% from code 15 to 16 on the
+   transistors, and the step near the target is 3.2 to 3.8% instead of the planned 1.8%. Over 10,000 model channels the worst calibrated error is
    2.94% at tt against the 4% row, and the calgain bench reads 2.69% at ss_hot on the
    transistors. The gain FPN after calibration is 0.33 to 1.57% (model), larger than before it.
    A shorter series switch and plate routing that stays inside the array would bring the bits

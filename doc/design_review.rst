@@ -200,9 +200,9 @@ the README gives their figures with the run that made them.
        2.5% from code 15 to 16, and the gain FPN after calibration (0.33 to 1.57%) exceeds the
        untrimmed 0.13%.
      - moderate
-     - None in this release. The bits are sub-binary, so the search converges, and the calibrated
-       error stays within the 4% row: 2.69% worst on the transistors (calgain, ss_hot) and
-       2.94% worst over 10,000 model channels. The datasheet states the trim law and the
+     - None in this release. No bit exceeds the bits below it plus the smallest one, so the search
+       leaves no gap wider than one step, and the calibrated error stays within the 4% row: 2.69%
+       worst on the transistors (calgain, ss_hot) and 2.94% worst over 10,000 model channels. The datasheet states the trim law and the
        calibrated FPN. A shorter series switch and plate routing inside the array would need a
        new divider layout.
      - ``cal_gain`` row at every corner, the ``exposure`` sweep of ``make records`` and
