@@ -14,8 +14,7 @@ import numpy as np
 from measure.parasitics import between, on_net, read_capacitors
 from measure.rawfile import read_raw
 from measure.trim_steps import ELECTRON, read_exposures, read_step
-
-BOLTZMANN = 1.380649e-23
+from model.cinta import BOLTZMANN, channel_from
 CODE = 14
 RESET_LEVEL = 0.45
 STEP_LEVELS = (0.45, 0.65, 0.85, 1.05)
@@ -536,8 +535,6 @@ def main():
     (run.folder / "params.json").write_text(json.dumps(record, indent=2) + "\n")
 
     # run the channel model
-    from model.cinta import channel_from
-
     channel_model = channel_from(params)
     model_cf_eff = channel_model.cf_eff(CODE, high_gain=True)
     model_gain = channel_model.test_gain_uv_e(CODE)
