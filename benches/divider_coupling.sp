@@ -17,8 +17,9 @@ Vtrim0 trim0 0 0
 Vin in 0 dc 0.45 ac 1
 Vx x 0 0.45
 Vout out 0 0.9
+Vvref vref 0 0.45
 
-Xdut vdd vss in x out rst gsw trim4 trim3 trim2 trim1 trim0 cinta_divider
+Xdut vdd vss vref in x out rst gsw trim4 trim3 trim2 trim1 trim0 cinta_divider
 
 .control
 set num_threads=1

@@ -20,7 +20,7 @@ Xcode trim4 trim3 trim2 trim1 trim0 trim_code code=14
 
 * blocks, with the loop opened between the OTA and everything it drives
 Xota vdd vss vref in out_ota nbias cinta_ota
-Xdivider vdd vss in x out rst gsw trim4 trim3 trim2 trim1 trim0 cinta_divider
+Xdivider vdd vss vref in x out rst gsw trim4 trim3 trim2 trim1 trim0 cinta_divider
 Xinjector vdd vss in inj inj_lo inj_hi cinta_injector
 Xcomparator vdd vss out ref_lo ref_hi vcm caz inj cclk cmp cinta_comparator
 Xbias vdd vss nbias bias_ok cinta_bias

@@ -8,7 +8,7 @@
 .subckt cinta_core vdd vss vref in out vcm ref_lo ref_hi inj_lo inj_hi
 + rst gsw inj caz cclk trim4 trim3 trim2 trim1 trim0 cmp bias_ok
 Xota vdd vss vref in out nbias cinta_ota
-Xdivider vdd vss in x out rst gsw trim4 trim3 trim2 trim1 trim0 cinta_divider
+Xdivider vdd vss vref in x out rst gsw trim4 trim3 trim2 trim1 trim0 cinta_divider
 Xinjector vdd vss in inj inj_lo inj_hi cinta_injector
 Xcomparator vdd vss out ref_lo ref_hi vcm caz inj cclk cmp cinta_comparator
 Xbias vdd vss nbias bias_ok cinta_bias

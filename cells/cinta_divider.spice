@@ -1,5 +1,5 @@
 * CINTA divider feedback network
-.subckt cinta_divider vdd vss in x out rst gsw trim4 trim3 trim2 trim1 trim0
+.subckt cinta_divider vdd vss vref in x out rst gsw trim4 trim3 trim2 trim1 trim0
 
 * reset switch drivers
 XRI1N rst_b rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum input load on the bridge
@@ -24,6 +24,13 @@ XDRP in rst_t in vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 * gain switch, x to out
 XSGN x gsw_t out vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ conducts near the reset level
 XSGP x gsw_b out vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ conducts at the top of the low-gain swing
+
+* leakage balance on x
+* Each nfet diffusion on x leaks to the substrate and each pfet diffusion in an n-well at vdd
+* leaks in, about 70 fA apiece at 70 C. This dummy sets x's own leakage near -300 fA, so that
+* with the plates of every closed bit added the input-referred total stays inside the bench
+* photodiode's dark current at codes 0 and 31 alike.
+XLX x vdd x vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off, both diffusions on x
 
 * Cf, six units from x to in
 XCF1 x in sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ bottom plate on in keeps x clean
@@ -73,13 +80,18 @@ XC228 x vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 XC229 x vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 XC230 x vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 
+* trim bits
+* An open bit's plate is held at vref, so its series switch sees about -0.45 V of gate-source
+* voltage and almost no drain-source voltage, and only its drain junction leaks into x. The
+* series source and the hold drain share one diffusion on the plate.
+
 * trim bit 4, 16 units
 XT4I1N trim4_b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum input load on the bridge
 XT4I1P trim4_b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XT4I2N trim4_t trim4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XT4I2P trim4_t trim4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XT4S x trim4_t p4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long channel keeps an open bit's leakage off x
-XT4D p4 trim4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds an open bit's plate at vss instead of floating
+XT4S x trim4_t p4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1 pd=1.42 ps=0.9 $ minimum, one drain on x per bit
+XT4H p4 trim4_b vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1 as=0.12 pd=0.9 ps=1.42 $ minimum, holds the open plate at vref
 XCT4_1 p4 vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 XCT4_2 p4 vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 XCT4_3 p4 vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
@@ -102,8 +114,8 @@ XT3I1N trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 XT3I1P trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XT3I2N trim3_t trim3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XT3I2P trim3_t trim3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XT3S x trim3_t p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT3D p3 trim3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XT3S x trim3_t p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1 pd=1.42 ps=0.9
+XT3H p3 trim3_b vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1 as=0.12 pd=0.9 ps=1.42
 XCT3_1 p3 vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 XCT3_2 p3 vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 XCT3_3 p3 vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
@@ -118,8 +130,8 @@ XT2I1N trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 XT2I1P trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XT2I2N trim2_t trim2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XT2I2P trim2_t trim2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XT2S x trim2_t p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT2D p2 trim2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XT2S x trim2_t p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1 pd=1.42 ps=0.9
+XT2H p2 trim2_b vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1 as=0.12 pd=0.9 ps=1.42
 XCT2_1 p2 vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 XCT2_2 p2 vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 XCT2_3 p2 vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
@@ -130,8 +142,8 @@ XT1I1N trim1_b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 XT1I1P trim1_b trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XT1I2N trim1_t trim1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XT1I2P trim1_t trim1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XT1S x trim1_t p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT1D p1 trim1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XT1S x trim1_t p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1 pd=1.42 ps=0.9
+XT1H p1 trim1_b vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1 as=0.12 pd=0.9 ps=1.42
 XCT1_1 p1 vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 XCT1_2 p1 vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 
@@ -140,7 +152,7 @@ XT0I1N trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 XT0I1P trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XT0I2N trim0_t trim0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XT0I2P trim0_t trim0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XT0S x trim0_t p0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XT0D p0 trim0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XT0S x trim0_t p0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1 pd=1.42 ps=0.9
+XT0H p0 trim0_b vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1 as=0.12 pd=0.9 ps=1.42
 XCT0_1 p0 vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 .ends cinta_divider

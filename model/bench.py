@@ -315,7 +315,7 @@ def divider_figures(run, code=CODE):
     """Unit, groups, Cf_eff and C_io of the extracted divider in high gain."""
     frequency = CAPACITANCE_FREQUENCY
     lines = ["CINTA model bench: extracted divider in high gain", *run.includes(), ""]
-    lines += ["Vsup vdd 0 {vdd}", "Vrst rst 0 0", "Vgsw gsw 0 0", ""]
+    lines += ["Vsup vdd 0 {vdd}", f"Vvref vref 0 {RESET_LEVEL}", "Vrst rst 0 0", "Vgsw gsw 0 0", ""]
 
     # Cf_eff drives out with x free at the bench code, C_io drives in with x and out held, and
     # one copy for code 0 and each lone bit drives x with in and out held.
@@ -323,7 +323,7 @@ def divider_figures(run, code=CODE):
     copies.update({f"x{bit_code}": (bit_code, "x") for bit_code in (0, *BIT_CODES)})
     for name, (copy_code, driven) in copies.items():
         trims = " ".join(f"trim{bit}_{name}" for bit in range(4, -1, -1))
-        lines += [f"Xdivider_{name} vdd 0 in_{name} x_{name} out_{name} rst gsw {trims} cinta_divider"]
+        lines += [f"Xdivider_{name} vdd 0 vref in_{name} x_{name} out_{name} rst gsw {trims} cinta_divider"]
         lines += trim_sources(copy_code, f"_{name}")
         for node in ("in", "x", "out"):
             if name == "cf" and node == "x":
@@ -392,7 +392,7 @@ def channel_figures(run, code=CODE):
     for name, ac in (("t", 1), ("l", 0)):
         lines += [
             f"Xota_{name} vdd 0 vref in_{name} out_{name} nbias cinta_ota",
-            f"Xdivider_{name} vdd 0 in_{name} x_{name} out_{name} {ports}",
+            f"Xdivider_{name} vdd 0 vref in_{name} x_{name} out_{name} {ports}",
             f"Xinjector_{name} vdd 0 in_{name} inj inj_lo inj_hi cinta_injector",
             f"Xpd_{name} in_{name} 0 photodiode",
             f"Lhold_{name} out_{name} x_{name} {HOLD}",
@@ -447,7 +447,7 @@ def transistor_figures(run, code=CODE):
         "",
         "* the five blocks as cinta_core connects them",
         "Xota vdd vss vref in out nbias cinta_ota",
-        "Xdivider vdd vss in x out rst gsw trim4 trim3 trim2 trim1 trim0 cinta_divider",
+        "Xdivider vdd vss vref in x out rst gsw trim4 trim3 trim2 trim1 trim0 cinta_divider",
         "Xinjector vdd vss in inj inj_lo inj_hi cinta_injector",
         "Xcomparator vdd vss out ref_lo ref_hi vcm caz inj cclk cmp cinta_comparator",
         "Xbias vdd vss nbias bias_ok cinta_bias",
