@@ -30,7 +30,7 @@ XSGP x gsw_b out vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.
 * leaks in, about 70 fA apiece at 70 C. This dummy sets x's own leakage near -300 fA, so that
 * with the plates of every closed bit added the input-referred total stays inside the bench
 * photodiode's dark current at codes 0 and 31 alike.
-XLX x vdd x vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off, both diffusions on x
+XLX x x x vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gate on x too, because a gate at vdd adds drain leakage at high supply
 
 * Cf, six units from x to in
 XCF1 x in sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ bottom plate on in keeps x clean
