@@ -1,5 +1,5 @@
 // CINTA start-up calibration
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 module cinta_cal #(
     parameter int GSW_OFF = 4,

@@ -1,5 +1,5 @@
 // Three calibrators for one co-simulation
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 module cal_three (
     input  logic       clk,
