@@ -1,4 +1,4 @@
-CINTA trim range: high-gain test-charge step at codes 0 and 31
+CINTA trim range and law: high-gain test-charge step at codes 0 and 31, AC gain at every code
 .include cells/cinta_core.spice
 .include benches/lib/photodiode.spice
 .include benches/lib/column.spice
@@ -55,10 +55,25 @@ Rsamp samp_src samp 1k
 
 .csparam test_charge={cinj_design*(inj_hi_level-inj_lo_level)}
 
+* trim law copy: the divider alone, out driven, in at AC ground
+* The inductor gives x the reset level at DC and leaves it free at the 10 kHz test point.
+Vsup_law vdd_law 0 {vdd}
+Vvref_law vref_law 0 {vref_level}
+Vlaw_t4 law_t4 0 0
+Vlaw_t3 law_t3 0 0
+Vlaw_t2 law_t2 0 0
+Vlaw_t1 law_t1 0 0
+Vlaw_t0 law_t0 0 0
+Xlaw vdd_law vss vref_law law_in law_x law_out vss vss law_t4 law_t3 law_t2 law_t1 law_t0 cinta_divider
+Vlaw_in law_in 0 dc {vref_level}
+Vlaw_out law_out 0 dc {vref_level} ac 1
+Llaw law_out law_x 5e12
+.csparam supply={vdd}
+
 .control
 set num_threads=1
 set filetype=ascii
-save v(out)
+save v(out) v(law_out) i(vlaw_in)
 let tstop = inj1 + hold + 2u
 tran 20n $&tstop
 echo "simulated two exposures"
@@ -74,5 +89,25 @@ echo "test_charge $&test_charge" >> exposures.txt
 echo "code0 $&before0 $&sample0" >> exposures.txt
 echo "code31 $&before1 $&sample1" >> exposures.txt
 echo "wrote out.raw and exposures.txt"
+
+* step the law copy through every code
+* Each AC plot is left behind, so the loop counter lives in the const plot.
+setplot const
+let freq = 10e3
+let code = 0
+echo "# code, then Cf_eff in F from out to in with x free" > trim_law.txt
+while code < 32
+  alter vlaw_t4 dc = supply*(floor(code/16))
+  alter vlaw_t3 dc = supply*(floor(code/8) - 2*floor(code/16))
+  alter vlaw_t2 dc = supply*(floor(code/4) - 2*floor(code/8))
+  alter vlaw_t1 dc = supply*(floor(code/2) - 2*floor(code/4))
+  alter vlaw_t0 dc = supply*(code - 2*floor(code/2))
+  ac lin 1 $&freq $&freq
+  let cf_eff = imag(i(vlaw_in)/v(law_out))/(2*pi*freq)
+  echo "$&code $&cf_eff" >> trim_law.txt
+  setplot const
+  let code = code + 1
+end
+echo "wrote trim_law.txt for 32 codes"
 .endc
 .end
