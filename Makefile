@@ -7,7 +7,7 @@ BENCH ?= channel
 CORNER ?= tt
 comma := ,
 CROSSING_CORNERS := ss_cold ff_hot_low ss_rc_low ff_rc_high
-CROSSING_BENCHES := bias ota comparator trim stability noise linearity
+CROSSING_BENCHES := bias ota comparator trim calgain stability noise linearity
 
 LOGIC_DIR ?= build/logic
 CORNER_PARAMS ?= model/corner_params.csv
@@ -108,16 +108,26 @@ records: rtl gds
 	$(PYTHON) doc/plots/area_estimate.py > doc/records/area_estimate.txt
 
 # Each block's shortest bench at the crossings, once, outside CI
+# Each corner is one background job that runs its benches in turn on one core. Every run has
+# its own --out folder, because signoff empties that folder first and the jobs run together.
 crossings: rtl gds
 	@mkdir -p build/crossings
+	@rm -f build/crossings/*.failed
 	@for corner in $(CROSSING_CORNERS); do \
+	  ( for bench in $(CROSSING_BENCHES); do \
+	      $(SIGNOFF) sim crossings/cinta_crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
+	        --out build/crossings/$$corner/$$bench > build/crossings/$$bench.$$corner.log 2>&1 \
+	        || echo "$$bench at $$corner: a row missed or the run failed" >> build/crossings/$$corner.failed; \
+	    done ) & \
+	done; \
+	wait; \
+	for corner in $(CROSSING_CORNERS); do \
 	  for bench in $(CROSSING_BENCHES); do \
 	    echo "== $$bench at $$corner"; \
-	    $(SIGNOFF) sim crossings/cinta_crossings.toml $$bench --corner $$corner --samples 0 \
-	      > build/crossings/$$bench.$$corner.log 2>&1 || echo "$$bench at $$corner: a row missed or the run failed"; \
 	    grep -h "^row\|^$$bench " build/crossings/$$bench.$$corner.log; \
 	  done; \
-	done
+	done; \
+	cat build/crossings/*.failed 2>/dev/null || true
 
 clean:
 	rm -rf build
