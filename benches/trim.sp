@@ -75,6 +75,10 @@ set num_threads=1
 set filetype=ascii
 save v(out) v(law_out) i(vlaw_in)
 let tstop = inj1 + hold + 2u
+
+* The law copy's inductor is cut to 1 uH for the transient, because at ff_cold its 5e12 H
+* stalls the timestep on the copy's nodes. The law loop puts it back.
+alter llaw = 1u
 tran 20n $&tstop
 echo "simulated two exposures"
 
@@ -93,6 +97,7 @@ echo "wrote out.raw and exposures.txt"
 * step the law copy through every code
 * Each AC plot is left behind, so the loop counter lives in the const plot.
 setplot const
+alter llaw = 5e12
 let freq = 10e3
 let code = 0
 echo "# code, then Cf_eff in F from out to in with x free" > trim_law.txt
