@@ -12,7 +12,7 @@ CROSSING_BENCHES := bias ota comparator trim stability noise linearity
 LOGIC_DIR ?= build/logic
 CORNER_PARAMS ?= model/corner_params.csv
 
-.PHONY: all rtl gds plots bench test pytest signoff crossings logic logic-build flow records clean
+.PHONY: all rtl gds plots bench test pytest signoff crossings logic logic-build flow records fpn-calibrated clean
 
 all: rtl gds
 	$(SIGNOFF) sim signoff/cinta.toml channel --corner tt
@@ -106,6 +106,23 @@ records: rtl gds
 	  --offset-sigma-mv $(RECORD_OFFSET_SIGMA_MV) --ota-gain-sigma $(RECORD_OTA_GAIN_SIGMA)
 	PYTHONPATH=. $(PYTHON) doc/plots/curves.py --runs build/records --corners model/corner_params.csv --out doc/plots
 	$(PYTHON) doc/plots/area_estimate.py > doc/records/area_estimate.txt
+
+# Calibrated gain FPN of the whole channel: mismatch samples, each calibrated by the logic, at
+# tt and ss_hot. Each sample is a full power-up run, so 24 samples take hours; FPN_FLAGS can
+# add --schematic.
+FPN_CORNERS := tt ss_hot
+FPN_SAMPLES ?= 24
+FPN_FLAGS ?=
+fpn-calibrated: rtl gds
+	@mkdir -p build/fpn_calibrated
+	@status=0; \
+	for corner in $(FPN_CORNERS); do \
+	  echo "== channel at $$corner, $(FPN_SAMPLES) samples"; \
+	  $(SIGNOFF) sim records/cinta_records.toml channel --corner $$corner --samples $(FPN_SAMPLES) $(FPN_FLAGS) \
+	    --out build/fpn_calibrated/$$corner > build/fpn_calibrated/$$corner.log 2>&1 || status=1; \
+	  grep -h "^row\|^channel " build/fpn_calibrated/$$corner.log; \
+	done; \
+	exit $$status
 
 # Each block's shortest bench at the crossings, once, outside CI
 crossings: rtl gds

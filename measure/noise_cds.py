@@ -6,8 +6,8 @@ import re
 import numpy as np
 
 from measure.rawfile import read_raw
+from model.cinta import ELECTRON
 
-ELECTRON = 1.602177e-19
 CDS_INTERVAL = 1e-3
 # caz release (cycle 16) to cclk (cycle 59) of rtl/cinta_cal.sv, on the 1 MHz clock
 DECISION_INTERVAL = 43e-6

@@ -5,8 +5,8 @@ import os
 import numpy as np
 
 from measure.rawfile import read_raw
+from model.cinta import ELECTRON
 
-ELECTRON = 1.602177e-19
 TARGET_UV_E = 30.0
 WINDOW = 10e-6
 

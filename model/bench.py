@@ -13,9 +13,11 @@ import numpy as np
 
 from measure.parasitics import between, on_net, read_capacitors
 from measure.rawfile import read_raw
-from measure.trim_steps import ELECTRON, read_exposures, read_step
-from model.cinta import BOLTZMANN, channel_from
+from measure.trim_steps import read_exposures, read_step
+from model.cinta import BIT_PAIRS, BOLTZMANN, ELECTRON, channel_from
+
 CODE = 14
+LAW_CODES = (0, 31)
 RESET_LEVEL = 0.45
 STEP_LEVELS = (0.45, 0.65, 0.85, 1.05)
 GAIN_FREQUENCY = 0.1
@@ -25,6 +27,10 @@ NOISE_POINTS = 10
 LEVEL_TOLERANCE = 5e-3
 FIXED_C2_UNITS = 30
 BIT_CODES = (1, 2, 4, 8, 16)
+PAIR_CODES = tuple(1 << low | 1 << high for low, high in BIT_PAIRS)
+# The schematic has no capacitor from in to out, and its AC transcapacitance there is a few
+# zF of either sign, so a coupling that small reads as none.
+NEGLIGIBLE_COUPLING = 1e-18
 HOLD = 5e12
 WAIT = 60e-6
 EXPOSURE = 130e-6
@@ -59,6 +65,14 @@ def driven_capacitance(current, volts, frequency):
 def held_capacitance(current, volts, frequency):
     """Transcapacitance into a node held by a voltage source, from that source's current and the drive."""
     return positive_capacitance(current / volts, frequency)
+
+
+def coupling_capacitance(current, volts, frequency):
+    """Transcapacitance into a held node that may be nil, as held_capacitance otherwise."""
+    farads = float(np.imag(current / volts)) / (2 * math.pi * frequency)
+    if math.isfinite(farads) and abs(farads) < NEGLIGIBLE_COUPLING:
+        return 0.0
+    return held_capacitance(current, volts, frequency)
 
 
 def loaded_capacitance(volts, current, frequency):
@@ -109,14 +123,16 @@ def worst_level_error(levels, outputs):
 
 
 def divider_groups(x_total, x_in, x_out, unit):
-    """Model capacitances of the divider from x driven at code 0 and at each lone bit.
+    """Model capacitances of the divider from x driven at code 0, at each lone bit and each pair.
 
     Each argument but the unit maps a code to the capacitance at x, from x to in, or from x to
     out, with in and out held. Cf and C1 are the transcapacitances at code 0, wiring included.
     A trim bit adds its units and plate wiring at x, and the coupling of its plate to in and to
-    out adds to Cf and C1. Cx is what stays at code 0 beyond Cf, C1 and the 30 fixed units.
+    out adds to Cf and C1. Two set bits add at x what their lone runs add less the coupling
+    between their plates, which loads x while one plate is held at vref and drops out when both
+    follow x. Cx is what stays at code 0 beyond Cf, C1 and the 30 fixed units.
     """
-    needed = [0, *BIT_CODES]
+    needed = [0, *BIT_CODES, *PAIR_CODES]
     for name, values in (("at x", x_total), ("from x to in", x_in), ("from x to out", x_out)):
         missing = [code for code in needed if code not in values]
         if missing:
@@ -133,10 +149,18 @@ def divider_groups(x_total, x_in, x_out, unit):
         groups[f"cf_bit{bit}"] = x_in[code] - x_in[0]
     for bit, code in enumerate(BIT_CODES):
         groups[f"c1_bit{bit}"] = x_out[code] - x_out[0]
+    for (low, high), code in zip(BIT_PAIRS, PAIR_CODES):
+        groups[f"c2_pair{low}{high}"] = x_total[code] - x_total[1 << low] - x_total[1 << high] + x_total[0]
     groups["cx"] = x_total[0] - x_in[0] - x_out[0] - groups["c2_fixed"]
     if groups["cx"] < 0:
         raise ValueError(f"Cx {groups['cx']:g} F is negative")
     return groups
+
+
+def pair_residual(values):
+    """Largest term that pairs of bits add to a transcapacitance beyond their lone sums, in F."""
+    return max(abs(values[1 << low | 1 << high] - values[1 << low] - values[1 << high] + values[0])
+               for low, high in BIT_PAIRS)
 
 
 def read_vectors(path, names):
@@ -318,9 +342,10 @@ def divider_figures(run, code=CODE):
     lines += ["Vsup vdd 0 {vdd}", f"Vvref vref 0 {RESET_LEVEL}", "Vrst rst 0 0", "Vgsw gsw 0 0", ""]
 
     # Cf_eff drives out with x free at the bench code, C_io drives in with x and out held, and
-    # one copy for code 0 and each lone bit drives x with in and out held.
+    # one copy for code 0, each lone bit and each pair of bits drives x with in and out held.
+    x_codes = (0, *BIT_CODES, *PAIR_CODES)
     copies = {"cf": (code, "out"), "io": (code, "in")}
-    copies.update({f"x{bit_code}": (bit_code, "x") for bit_code in (0, *BIT_CODES)})
+    copies.update({f"x{x_code}": (x_code, "x") for x_code in x_codes})
     for name, (copy_code, driven) in copies.items():
         trims = " ".join(f"trim{bit}_{name}" for bit in range(4, -1, -1))
         lines += [f"Xdivider_{name} vdd 0 vref in_{name} x_{name} out_{name} rst gsw {trims} cinta_divider"]
@@ -334,8 +359,8 @@ def divider_figures(run, code=CODE):
     lines += ["", "* lone unit", f"Vlone lone 0 dc {RESET_LEVEL} ac 1", "Xlone lone 0 sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89", ""]
 
     vectors = ["v(out_cf)", "i(vin_cf)", "v(in_io)", "i(vout_io)", "v(lone)", "i(vlone)"]
-    for bit_code in (0, *BIT_CODES):
-        vectors += [f"v(x_x{bit_code})", f"i(vx_x{bit_code})", f"i(vin_x{bit_code})", f"i(vout_x{bit_code})"]
+    for x_code in x_codes:
+        vectors += [f"v(x_x{x_code})", f"i(vx_x{x_code})", f"i(vin_x{x_code})", f"i(vout_x{x_code})"]
     lines += [
         ".control",
         "set num_threads=1",
@@ -350,17 +375,18 @@ def divider_figures(run, code=CODE):
 
     # The model takes the lone unit for Cinj, the very instance that Cinj is.
     unit = driven_capacitance(ac["i(vlone)"], ac["v(lone)"], frequency)
-    x_total = {bit_code: driven_capacitance(ac[f"i(vx_x{bit_code})"], ac[f"v(x_x{bit_code})"], frequency)
-               for bit_code in (0, *BIT_CODES)}
-    x_in = {bit_code: held_capacitance(ac[f"i(vin_x{bit_code})"], ac[f"v(x_x{bit_code})"], frequency)
-            for bit_code in (0, *BIT_CODES)}
-    x_out = {bit_code: held_capacitance(ac[f"i(vout_x{bit_code})"], ac[f"v(x_x{bit_code})"], frequency)
-             for bit_code in (0, *BIT_CODES)}
+    x_total = {x_code: driven_capacitance(ac[f"i(vx_x{x_code})"], ac[f"v(x_x{x_code})"], frequency)
+               for x_code in x_codes}
+    x_in = {x_code: held_capacitance(ac[f"i(vin_x{x_code})"], ac[f"v(x_x{x_code})"], frequency)
+            for x_code in x_codes}
+    x_out = {x_code: held_capacitance(ac[f"i(vout_x{x_code})"], ac[f"v(x_x{x_code})"], frequency)
+             for x_code in x_codes}
     figures = {
         "unit": unit,
         "groups": divider_groups(x_total, x_in, x_out, unit),
+        "pair_in_out": max(pair_residual(x_in), pair_residual(x_out)),
         "cf_eff": held_capacitance(ac["i(vin_cf)"], ac["v(out_cf)"], frequency),
-        "cio": held_capacitance(ac["i(vout_io)"], ac["v(in_io)"], frequency),
+        "cio": coupling_capacitance(ac["i(vout_io)"], ac["v(in_io)"], frequency),
     }
 
     # read Cx and C_io of the extracted wiring alone
@@ -379,53 +405,60 @@ def divider_figures(run, code=CODE):
 
 
 def channel_figures(run, code=CODE):
-    """Capacitance at in with out held, and at out with in held, of the blocks in high gain."""
+    """Capacitance at in with out held, and at out with in held in high and in low gain."""
     frequency = CAPACITANCE_FREQUENCY
-    lines = [f"CINTA model bench: channel capacitances in high gain at code {code}"]
+    lines = [f"CINTA model bench: channel capacitances at code {code}"]
     lines += [*run.includes("photodiode.spice", "column.spice", "levels.spice"), ""]
     lines += ["Vsup vdd 0 {vdd}", "Xlevels vref vcm ref_lo ref_hi inj_lo inj_hi levels", "Xbias vdd 0 nbias bias_ok cinta_bias"]
-    lines += ["Vrst rst 0 0", "Vgsw gsw 0 0", *trim_sources(code), "Vinj inj 0 0", "Vcaz caz 0 {vdd}", "Vcclk cclk 0 0", "Vsamp samp 0 {vdd}", ""]
-    ports = "rst gsw trim4 trim3 trim2 trim1 trim0 cinta_divider"
+    lines += ["Vrst rst 0 0", *trim_sources(code), "Vinj inj 0 0", "Vcaz caz 0 {vdd}", "Vcclk cclk 0 0", "Vsamp samp 0 {vdd}", ""]
+    ports = "trim4 trim3 trim2 trim1 trim0 cinta_divider"
 
     # The servo holds each OTA's output at the reset level. In the first copy in is driven and
-    # out is shorted, in the second in is held and a current drives out.
-    for name, ac in (("t", 1), ("l", 0)):
+    # out is shorted, in the others in is held and a current drives out, in high gain and with
+    # gsw closed in low gain.
+    for name, ac, gsw in (("t", 1, "0"), ("l", 0, "0"), ("g", 0, "{vdd}")):
         lines += [
+            f"Vgsw_{name} gsw_{name} 0 {gsw}",
             f"Xota_{name} vdd 0 vref in_{name} out_{name} nbias cinta_ota",
-            f"Xdivider_{name} vdd 0 vref in_{name} x_{name} out_{name} {ports}",
+            f"Xdivider_{name} vdd 0 vref in_{name} x_{name} out_{name} rst gsw_{name} {ports}",
             f"Xinjector_{name} vdd 0 in_{name} inj inj_lo inj_hi cinta_injector",
             f"Xpd_{name} in_{name} 0 photodiode",
             f"Lhold_{name} out_{name} x_{name} {HOLD}",
             *servo(name, f"out_{name}", f"in_{name}", RESET_LEVEL, ac),
         ]
     lines += ["Cshort out_t 0 1"]
-    lines += ["Xcomparator_l vdd 0 out_l ref_lo ref_hi vcm caz inj cclk cmp_l cinta_comparator"]
-    lines += ["Xcol_l vdd 0 out_l samp col_l column", "Iload 0 out_l dc 0 ac 1", ""]
+    for name in ("l", "g"):
+        lines += [f"Xcomparator_{name} vdd 0 out_{name} ref_lo ref_hi vcm caz inj cclk cmp_{name} cinta_comparator"]
+        lines += [f"Xcol_{name} vdd 0 out_{name} samp col_{name} column", f"Iload_{name} 0 out_{name} dc 0 ac 1"]
+    lines += [""]
 
     lines += [
         ".control",
         "set num_threads=1",
         "set filetype=ascii",
         "op",
-        "write channel_op.raw v(out_t) v(out_l)",
+        "write channel_op.raw v(out_t) v(out_l) v(out_g)",
         f"ac lin 1 {frequency} {frequency}",
-        "write channel.raw v(in_t) i(vac_t) v(out_l)",
+        "write channel.raw v(in_t) i(vac_t) v(out_l) v(out_g)",
         ".endc",
         ".end",
     ]
     run.simulate("channel", lines, ["channel_op.raw", "channel.raw"])
 
     # check the held levels
-    held = read_vectors(run.folder / "channel_op.raw", ["v(out_t)", "v(out_l)"])
-    error = worst_level_error((RESET_LEVEL, RESET_LEVEL), [held["v(out_t)"][0], held["v(out_l)"][0]])
+    outputs = ["v(out_t)", "v(out_l)", "v(out_g)"]
+    held = read_vectors(run.folder / "channel_op.raw", outputs)
+    error = worst_level_error((RESET_LEVEL,) * len(outputs), [held[output][0] for output in outputs])
     if error > LEVEL_TOLERANCE:
         raise SystemExit(f"model: a channel output sits {error * 1e3:.1f} mV from the reset level")
 
     # read the capacitances
-    ac = {name: values[0] for name, values in read_vectors(run.folder / "channel.raw", ["v(in_t)", "i(vac_t)", "v(out_l)"]).items()}
+    vectors = ["v(in_t)", "i(vac_t)", "v(out_l)", "v(out_g)"]
+    ac = {name: values[0] for name, values in read_vectors(run.folder / "channel.raw", vectors).items()}
     return {
         "ctot": driven_capacitance(ac["i(vac_t)"], ac["v(in_t)"], frequency),
         "cl": loaded_capacitance(ac["v(out_l)"], 1.0, frequency),
+        "cl_low": loaded_capacitance(ac["v(out_g)"], 1.0, frequency),
     }
 
 
@@ -477,18 +510,18 @@ def transistor_figures(run, code=CODE):
         "set filetype=ascii",
         "save v(out)",
         f"tran 20n {stop:.9g}",
-        "write transistor.raw v(out)",
-        'echo "# test_charge in C, then name before_s sample_s" > exposures.txt',
-        'echo "test_charge $&test_charge" >> exposures.txt',
-        f'echo "{name} {before:.9g} {sample:.9g}" >> exposures.txt',
+        f"write transistor_{name}.raw v(out)",
+        f'echo "# test_charge in C, then name before_s sample_s" > exposures_{name}.txt',
+        f'echo "test_charge $&test_charge" >> exposures_{name}.txt',
+        f'echo "{name} {before:.9g} {sample:.9g}" >> exposures_{name}.txt',
         ".endc",
         ".end",
     ]
-    run.simulate("transistor", lines, ["transistor.raw", "exposures.txt"])
+    run.simulate(f"transistor_{name}", lines, [f"transistor_{name}.raw", f"exposures_{name}.txt"])
 
     # read the step against the leakage ramp
-    charge, exposures = read_exposures(run.folder / "exposures.txt")
-    wave = read_vectors(run.folder / "transistor.raw", ["time", "v(out)"])
+    charge, exposures = read_exposures(run.folder / f"exposures_{name}.txt")
+    wave = read_vectors(run.folder / f"transistor_{name}.raw", ["time", "v(out)"])
     (_, before, sample), = exposures
     step, settled, _ = read_step(wave["time"].real, wave["v(out)"].real, before, sample)
     return {"step": step, "settling_pct": settled, "gain_uv_e": step * ELECTRON / charge * 1e6}
@@ -496,11 +529,10 @@ def transistor_figures(run, code=CODE):
 
 def main():
     run = Run(os.environ)
-    print(f"model: block runs and one transistor run at {run.corner}, {run.vdd:g} V, {run.temp:g} C, code {CODE}", flush=True)
+    print(f"model: block runs and transistor runs at {run.corner}, {run.vdd:g} V, {run.temp:g} C, code {CODE}", flush=True)
     ota = ota_figures(run)
     divider = divider_figures(run)
     channel = channel_figures(run)
-    transistor = transistor_figures(run)
 
     # collect the parameters in SI units
     params = {
@@ -510,13 +542,22 @@ def main():
         "a_dc": ota["a_dc"],
         "ctot": channel["ctot"],
         "cl": channel["cl"],
+        "cl_low": channel["cl_low"],
         "xi": ota["xi"],
         "flicker": ota["flicker"],
         "gm": ota["gm"],
-        "cin": ota["cin"],
         "temp_c": run.temp,
         "ctot_code": CODE,
     }
+    channel_model = channel_from(params)
+    search_code = channel_model.search()
+
+    # expose the transistor channel at the bench code, the ends of the law and the model's code
+    exposure_codes = sorted({CODE, *LAW_CODES, search_code})
+    print(f"model: the model's search picks code {search_code}; exposures at codes "
+          f"{', '.join(map(str, exposure_codes))}", flush=True)
+    transistor = {code: transistor_figures(run, code) for code in exposure_codes}
+
     record = {
         "corner": run.corner,
         "vdd": run.vdd,
@@ -526,28 +567,32 @@ def main():
         "cf_eff_ac": divider["cf_eff"],
         "cx_netlist": divider.get("cx_netlist"),
         "cio_netlist": divider.get("cio_netlist"),
+        "ota_cin": ota["cin"],
         "a_dc_levels_v": list(STEP_LEVELS),
         "a_dc_at_levels": ota["gains"],
         "noise_white_v2_hz": ota["white"],
-        "transistor_step_v": transistor["step"],
-        "transistor_gain_uv_e": transistor["gain_uv_e"],
+        "search_code": search_code,
+        "transistor_step_v": {code: figures["step"] for code, figures in transistor.items()},
+        "transistor_gain_uv_e": {code: figures["gain_uv_e"] for code, figures in transistor.items()},
     }
     (run.folder / "params.json").write_text(json.dumps(record, indent=2) + "\n")
 
     # run the channel model
-    channel_model = channel_from(params)
     model_cf_eff = channel_model.cf_eff(CODE, high_gain=True)
-    model_gain = channel_model.test_gain_uv_e(CODE)
+    model_gains = {code: channel_model.test_gain_uv_e(code) for code in exposure_codes}
+    model_steps = {code: channel_model.step_v(code) for code in exposure_codes}
     model_noise = channel_model.read_noise_e(CODE)
-    for name, value in (("cf_eff", model_cf_eff), ("gain", model_gain), ("noise", model_noise)):
+    for name, value in (("cf_eff", model_cf_eff), ("noise", model_noise), *model_gains.items()):
         if not math.isfinite(value) or value <= 0:
             raise SystemExit(f"model: the channel model gives {value!r} for its {name}")
-    agreement = agreement_pct(model_gain, transistor["gain_uv_e"])
+    agreements = {code: agreement_pct(model_gains[code], transistor[code]["gain_uv_e"]) for code in exposure_codes}
+    step_error = (model_steps[search_code] - transistor[search_code]["step"]) * 1e3
 
     # print the figures
     figures = [
         ("unit_ff", divider["unit"] * 1e15),
         *((f"{name}_ff", value * 1e15) for name, value in divider["groups"].items()),
+        ("pair_in_out_ff", divider["pair_in_out"] * 1e15),
         ("cf_eff_ac_ff", divider["cf_eff"] * 1e15),
         ("c_io_ac_ff", divider["cio"] * 1e15),
     ]
@@ -559,16 +604,28 @@ def main():
         ("cin_ff", ota["cin"] * 1e15),
         ("ctot_ff", channel["ctot"] * 1e15),
         ("cl_pf", channel["cl"] * 1e12),
+        ("cl_low_pf", channel["cl_low"] * 1e12),
         ("xi", ota["xi"]),
         ("flicker", ota["flicker"]),
         ("model_cf_eff_ff", model_cf_eff * 1e15),
         ("model_cf_eff_error_pct", 100 * (model_cf_eff / divider["cf_eff"] - 1)),
-        ("model_test_gain_uv_e", model_gain),
+        ("model_test_gain_uv_e", model_gains[CODE]),
         ("model_read_noise_e", model_noise),
-        ("transistor_step_v", transistor["step"]),
-        ("transistor_settling_pct", transistor["settling_pct"]),
-        ("transistor_gain_uv_e", transistor["gain_uv_e"]),
-        ("gain_agreement_pct", agreement),
+        ("transistor_step_v", transistor[CODE]["step"]),
+        ("transistor_settling_pct", max(exposure["settling_pct"] for exposure in transistor.values())),
+        ("transistor_gain_uv_e", transistor[CODE]["gain_uv_e"]),
+        ("gain_agreement_pct", agreements[CODE]),
+    ]
+    for code in exposure_codes:
+        figures += [
+            (f"model_step_code{code}_v", model_steps[code]),
+            (f"transistor_step_code{code}_v", transistor[code]["step"]),
+            (f"gain_agreement_code{code}_pct", agreements[code]),
+        ]
+    figures += [
+        ("law_agreement_pct", max(agreements[code] for code in LAW_CODES)),
+        ("search_code", search_code),
+        ("step_error_mv", step_error),
     ]
     for name, value in figures:
         print(f"{name} = {value:.6g}")

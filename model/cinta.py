@@ -2,27 +2,58 @@
 
 import csv
 import math
+import re
 from dataclasses import dataclass, field, replace
+from itertools import combinations
+from pathlib import Path
 
 import numpy as np
 
 ELECTRON = 1.602176634e-19
 BOLTZMANN = 1.380649e-23
+LEVELS_PATH = Path(__file__).resolve().parent.parent / "benches" / "lib" / "levels.spice"
 
 # capacitor array in units
 CF_UNITS = 6
 C1_UNITS = 6
 C2_FIXED_UNITS = 30
 TRIM_UNITS = (1, 2, 4, 8, 16)
+BIT_PAIRS = tuple(combinations(range(len(TRIM_UNITS)), 2))
 CODES = range(32)
-
-# bench levels of the test charge and the reference
-CINJ_DESIGN = 8.3232e-15
-INJECT_STEP_V = 0.385
-TEST_CHARGE = CINJ_DESIGN * INJECT_STEP_V
 TARGET_UV_E = 30.0
-REF_STEP_V = 0.60536
 CDS_INTERVAL = 1e-3
+
+
+def read_levels(path=LEVELS_PATH):
+    """The .param values of the bench levels deck."""
+    values = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.lower().startswith(".param"):
+            continue
+        assignments = line.split(None, 1)[1:]
+        pairs = re.findall(r"(\w+)\s*=\s*(\S+)", assignments[0]) if assignments else []
+        if not pairs:
+            raise ValueError(f"{path}:{number}: unread .param line {line!r}")
+        for name, value in pairs:
+            try:
+                values[name] = float(value)
+            except ValueError:
+                raise ValueError(f"{path}:{number}: {name} = {value!r} is not a number") from None
+    return values
+
+
+def bench_level(levels, name):
+    if name not in levels:
+        raise ValueError(f"{LEVELS_PATH}: no .param {name}")
+    return levels[name]
+
+
+# test charge and reference of the bench levels
+LEVELS = read_levels()
+CINJ_DESIGN = bench_level(LEVELS, "cinj_design")
+INJECT_STEP_V = bench_level(LEVELS, "inj_hi_level") - bench_level(LEVELS, "inj_lo_level")
+TEST_CHARGE = CINJ_DESIGN * INJECT_STEP_V
+REF_STEP_V = bench_level(LEVELS, "ref_step")
 
 # The kit's MIM mismatch is sw_mm_cmim / sqrt(area) with sw_mm_cmim = 4.7e-3 um, and its
 # edge growth sw_cap_mim_dw is 0.15 um at typical: about 0.23% for the 1.89 um unit.
@@ -53,10 +84,10 @@ class Channel:
     a_dc: float
     ctot: float
     cl: float
+    cl_low: float
     xi: float
     flicker: float
     gm: float
-    cin: float = 0.0
     temp_c: float = 27.0
     ctot_code: int = 14
     cinj: float | None = None
@@ -66,14 +97,17 @@ class Channel:
     c2_bits: tuple | None = None
     cf_bits: tuple = (0.0,) * 5
     c1_bits: tuple = (0.0,) * 5
+    c2_pairs: tuple = (0.0,) * len(BIT_PAIRS)
 
     def __post_init__(self):
-        for name in ("unit", "a_dc", "ctot", "cl", "gm"):
+        for name in ("unit", "a_dc", "ctot", "cl", "cl_low", "gm"):
             if not getattr(self, name) > 0:
                 raise ValueError(f"{name} must be positive")
-        for name in ("cx", "cio", "xi", "flicker", "cin"):
+        for name in ("cx", "cio", "xi", "flicker"):
             if getattr(self, name) < 0:
                 raise ValueError(f"{name} must not be negative")
+        if len(self.c2_pairs) != len(BIT_PAIRS):
+            raise ValueError(f"c2_pairs needs {len(BIT_PAIRS)} values, one for each pair of bits")
 
         # fill the groups from the unit where no draw is given
         nominal = {
@@ -90,8 +124,9 @@ class Channel:
     # capacitances
 
     def c2(self, code):
-        """C2 with the trim bits of a code."""
-        return self.c2_fixed + self._set_bits(self.c2_bits, code)
+        """C2 with the trim bits of a code, each pair of set bits adding its own term."""
+        pairs = sum(value for (low, high), value in zip(BIT_PAIRS, self.c2_pairs) if code >> low & code >> high & 1)
+        return self.c2_fixed + self._set_bits(self.c2_bits, code) + pairs
 
     def cf_at(self, code):
         """Cf with the coupling of the set bits' plates to in."""
@@ -175,20 +210,20 @@ class Channel:
         """Test gain at a code against the 30 uV/e- target, in %."""
         return (self.test_gain_uv_e(code) / TARGET_UV_E - 1.0) * 100
 
-    def residual_pct(self, offset_v=0.0):
-        """Gain error left after the search."""
-        return self.gain_error_pct(self.search(offset_v=offset_v))
-
     # read noise
+
+    def load(self, high_gain=True):
+        """Capacitance on out: in low gain gsw ties x to out, so x's groups hang on it."""
+        return self.cl if high_gain else self.cl_low
 
     def bandwidth_hz(self, code, high_gain=True):
         """Closed-loop bandwidth gm·beta/(2 pi CL)."""
-        return self.gm * self.beta(code, high_gain) / (2 * math.pi * self.cl)
+        return self.gm * self.beta(code, high_gain) / (2 * math.pi * self.load(high_gain))
 
     def thermal_noise_e(self, code, high_gain=True):
         """Thermal read noise with CDS: xi·kT·Cf_eff·Ctot/CL, twice in power."""
         kt = BOLTZMANN * (self.temp_c + 273.15)
-        charge_sq = self.xi * kt * self.cf_eff(code, high_gain) * self.input_capacitance(code, high_gain) / self.cl
+        charge_sq = self.xi * kt * self.cf_eff(code, high_gain) * self.input_capacitance(code, high_gain) / self.load(high_gain)
         return math.sqrt(2 * charge_sq) / ELECTRON
 
     def flicker_noise_e(self, code, high_gain=True, interval=CDS_INTERVAL):
@@ -228,50 +263,14 @@ class Channel:
         )
 
 
-# FPN under uniform capacitor spread
-# Each capacitor is C0·(1 + a) with a uniform in [-r, r], independent of the others.
-
-def _inverse_mean(r):
-    """E[1/(1+a)]."""
-    return 1.0 if r == 0 else math.log((1 + r) / (1 - r)) / (2 * r)
-
-
-def _inverse_square_mean(r):
-    """E[1/(1+a)^2]."""
-    return 1.0 / (1 - r * r)
-
-
-def ctia_fpn(range_cf):
-    """Gain sigma/mean of a plain CTIA, gain 1/Cf."""
-    mean = _inverse_mean(range_cf)
-    return math.sqrt(_inverse_square_mean(range_cf) / mean**2 - 1)
-
-
-def divider_fpn(range_cf, range_c1, range_c2, cf=CF_UNITS, c1=C1_UNITS, c2=C2_FIXED_UNITS + 14, cx=0.0):
-    """Gain sigma/mean of the divider, gain 1/C1 + 1/Cf + (C2+Cx)/(C1·Cf)."""
-    inv_f, inv_f2 = _inverse_mean(range_cf) / cf, _inverse_square_mean(range_cf) / cf**2
-    inv_1, inv_12 = _inverse_mean(range_c1) / c1, _inverse_square_mean(range_c1) / c1**2
-    shunt = c2 + cx
-    shunt_sq = c2**2 * (1 + range_c2**2 / 3) + 2 * c2 * cx + cx**2
-
-    mean = inv_1 + inv_f + shunt * inv_1 * inv_f
-    square = (
-        inv_12
-        + inv_f2
-        + shunt_sq * inv_12 * inv_f2
-        + 2 * inv_1 * inv_f
-        + 2 * shunt * inv_12 * inv_f
-        + 2 * shunt * inv_1 * inv_f2
-    )
-    return math.sqrt(square / mean**2 - 1)
-
-
 # parameters from block runs
 
-# c2_bitN is what trim bit N adds at x, cf_bitN and c1_bitN what its plate wiring adds to Cf and C1
+# c2_bitN is what trim bit N adds at x, cf_bitN and c1_bitN what its plate wiring adds to Cf and
+# C1, and c2_pairJK what bits J and K add at x together beyond their lone sums
 BIT_FIELDS = tuple(f"{group}_bit{bit}" for group in ("c2", "cf", "c1") for bit in range(len(TRIM_UNITS)))
-GROUP_FIELDS = ("cf", "c1", "c2_fixed", *BIT_FIELDS)
-PARAMETER_FIELDS = ("unit", *GROUP_FIELDS, "cx", "cio", "a_dc", "ctot", "cl", "xi", "flicker", "gm", "cin",
+PAIR_FIELDS = tuple(f"c2_pair{low}{high}" for low, high in BIT_PAIRS)
+GROUP_FIELDS = ("cf", "c1", "c2_fixed", *BIT_FIELDS, *PAIR_FIELDS)
+PARAMETER_FIELDS = ("unit", *GROUP_FIELDS, "cx", "cio", "a_dc", "ctot", "cl", "cl_low", "xi", "flicker", "gm",
                     "temp_c", "ctot_code")
 
 
@@ -280,10 +279,11 @@ def channel_from(values):
     missing = [name for name in PARAMETER_FIELDS if name not in values]
     if missing:
         raise ValueError(f"parameters lack {', '.join(missing)}")
-    fields = {name: float(values[name]) for name in PARAMETER_FIELDS if name not in BIT_FIELDS}
+    fields = {name: float(values[name]) for name in PARAMETER_FIELDS if name not in BIT_FIELDS + PAIR_FIELDS}
     fields["ctot_code"] = int(fields["ctot_code"])
     for group in ("c2", "cf", "c1"):
         fields[f"{group}_bits"] = tuple(float(values[f"{group}_bit{bit}"]) for bit in range(len(TRIM_UNITS)))
+    fields["c2_pairs"] = tuple(float(values[name]) for name in PAIR_FIELDS)
     return Channel(**fields)
 
 

@@ -29,17 +29,47 @@ def draw_channels(channel, rng, count, a_dc_sigma):
 
 
 def spread(values):
-    values = np.asarray(values)
+    """Sigma over mean of positive values."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError(f"spread needs two or more positive values, got {values.size}")
     return float(np.std(values) / np.mean(values))
 
 
-def calibrate(channels, rng, offset_sigma_v):
-    """Each channel searched with its own comparator offset: codes and photodiode gains."""
-    offsets = rng.normal(0.0, offset_sigma_v, len(channels))
-    codes = [channel.search(offset_v=offset) for channel, offset in zip(channels, offsets)]
+def calibrate(channels, offsets_v):
+    """Each channel searched with its own comparator offset: codes, photodiode gains and test-gain errors."""
+    if len(channels) != len(offsets_v) or not len(channels):
+        raise ValueError("calibration needs one offset for each channel")
+    codes = [channel.search(offset_v=offset) for channel, offset in zip(channels, offsets_v)]
     gains = [channel.gain_uv_e(code) for channel, code in zip(channels, codes)]
     errors = [channel.gain_error_pct(code) for channel, code in zip(channels, codes)]
     return np.array(codes), np.array(gains), np.array(errors)
+
+
+def shared_code(codes):
+    """The array's median code, which every channel would share without its own calibration."""
+    codes = np.asarray(codes)
+    if not codes.size:
+        raise ValueError("no codes")
+    return int(np.round(np.median(codes)))
+
+
+def code_span(histograms, margin=1):
+    """Codes that any corner uses, widened by a margin and kept inside 0 to 31."""
+    used = [code for histogram in histograms.values() for code, count in enumerate(histogram) if count]
+    if not used:
+        raise ValueError("no channel has a code")
+    return range(max(min(used) - margin, 0), min(max(used) + margin, 31) + 1)
+
+
+def dynamic_range(channel, code, high_gain, full_scale_v=FULL_SCALE_V):
+    """Gain in uV/e-, full scale and read noise in e-, and their ratio in dB."""
+    gain = channel.gain_uv_e(code, high_gain)
+    full_scale = full_scale_v / (gain * 1e-6)
+    noise = channel.read_noise_e(code, high_gain)
+    if not (gain > 0 and noise > 0):
+        raise ValueError(f"gain {gain:g} and noise {noise:g} must be positive")
+    return gain, full_scale, noise, 20 * math.log10(full_scale / noise)
 
 
 def write_csv(path, header, rows, command):
@@ -74,11 +104,13 @@ def main():
         print(f"records: {name}, {args.channels} channels")
         channels = draw_channels(channel, rng, args.channels, args.ota_gain_sigma)
 
-        # gain FPN at a fixed code, then after each channel's own search
+        # gain FPN at a fixed code, after each channel's own search, and at the array's median code
         before = [drawn.gain_uv_e(FIXED_CODE) for drawn in channels]
-        codes, after, errors = calibrate(channels, rng, offset_sigma)
+        codes, after, errors = calibrate(channels, rng.normal(0.0, offset_sigma, len(channels)))
+        median = shared_code(codes)
+        shared = [drawn.gain_uv_e(median) for drawn in channels]
         fpn_rows.append([name, args.channels, f"{spread(before) * 100:.4f}", f"{spread(after) * 100:.4f}",
-                         f"{np.mean(after):.4f}"])
+                         median, f"{spread(shared) * 100:.4f}", f"{np.mean(after):.4f}"])
         gain_sets[name] = (np.array(before), after)
 
         # calibration over channels
@@ -86,20 +118,18 @@ def main():
         histograms[name] = histogram
         cal_rows.append([name, int(codes.min()), int(codes.max()), f"{np.mean(codes):.2f}",
                          f"{np.mean(errors):.3f}", f"{np.std(errors):.3f}", f"{np.max(np.abs(errors)):.3f}",
-                         f"{channel.lsb_pct(int(np.median(codes))):.3f}"])
+                         f"{channel.lsb_pct(median):.3f}"])
 
         # dynamic range at the nominal channel's own code
         code = channel.search()
         for high_gain, label in ((True, "high"), (False, "low")):
-            gain = channel.gain_uv_e(code, high_gain)
-            full_scale = FULL_SCALE_V / (gain * 1e-6)
-            noise = channel.read_noise_e(code, high_gain)
+            gain, full_scale, noise, decibels = dynamic_range(channel, code, high_gain)
             range_rows.append([name, label, code, f"{gain:.3f}", f"{full_scale:.0f}", f"{noise:.2f}",
-                               f"{20 * math.log10(full_scale / noise):.1f}",
-                               f"{channel.dark_shot_e(dark_current(channel.temp_c)):.2f}"])
+                               f"{decibels:.1f}", f"{channel.dark_shot_e(dark_current(channel.temp_c)):.2f}"])
 
     write_csv(os.path.join(args.out, "fpn.csv"),
-              ["corner", "channels", "fpn_fixed_code_pct", "fpn_calibrated_pct", "mean_calibrated_uv_e"],
+              ["corner", "channels", "fpn_fixed_code_pct", "fpn_calibrated_pct", "median_code", "fpn_median_code_pct",
+               "mean_calibrated_uv_e"],
               fpn_rows, command)
     write_csv(os.path.join(args.out, "calibration.csv"),
               ["corner", "code_min", "code_max", "code_mean", "error_mean_pct", "error_sigma_pct",
@@ -129,11 +159,13 @@ def plot(out, histograms, gain_sets):
         plt.close(figure)
         print(f"records: wrote {out}/{name}")
 
-    # draw the code histogram of each corner side by side
+    # draw the code histogram of each corner side by side, over the codes in use
+    span = code_span(histograms)
     figure, axes = plt.subplots(figsize=(6, 3.2))
     width = 0.8 / len(histograms)
     for index, (name, histogram) in enumerate(histograms.items()):
-        axes.bar(np.arange(32) + index * width - 0.4, histogram, width, label=name)
+        axes.bar(np.array(span) + index * width - 0.4, histogram[span.start:span.stop], width, label=name)
+    axes.set_xticks(list(span))
     save(figure, axes, "trim code", "Calibrated trim code (model)", "calibration_codes.png")
 
     # draw the gain spread at tt before and after calibration

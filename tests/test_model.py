@@ -11,8 +11,6 @@ from model.cinta import (
     ELECTRON,
     REF_STEP_V,
     Channel,
-    ctia_fpn,
-    divider_fpn,
     load_corners,
     trim_units,
     unit_mismatch,
@@ -22,7 +20,8 @@ UNIT = 8.3232e-15
 
 
 def channel(**changes):
-    values = dict(unit=UNIT, cx=0.0, cio=0.0, a_dc=1e12, ctot=230e-15, cl=2.4e-12, xi=1.0, flicker=0.0, gm=30e-6)
+    values = dict(unit=UNIT, cx=0.0, cio=0.0, a_dc=1e12, ctot=230e-15, cl=2.4e-12, cl_low=2.8e-12, xi=1.0, flicker=0.0,
+                  gm=30e-6)
     values.update(changes)
     return Channel(**values)
 
@@ -131,41 +130,7 @@ def test_noise_adds_in_power():
     assert model.read_noise_e(14) == pytest.approx(math.hypot(model.thermal_noise_e(14), model.flicker_noise_e(14)))
 
 
-# FPN closed forms against direct integration
-
-def integrate(gain, ranges, points=24):
-    """Mean and sigma of gain(a_f, a_1, a_2) with each a uniform in its range, by Gauss-Legendre."""
-    nodes, weights = np.polynomial.legendre.leggauss(points)
-    grids = [nodes * r for r in ranges]
-    af, a1, a2 = np.meshgrid(*grids, indexing="ij")
-    weight = np.einsum("i,j,k->ijk", weights, weights, weights) / 8
-    values = gain(af, a1, a2)
-    mean = np.sum(weight * values)
-    return math.sqrt(np.sum(weight * values**2) - mean**2) / mean
-
-
-def test_ctia_fpn_matches_integration():
-    for r in (0.01, 0.1, 0.3):
-        numeric = integrate(lambda af, a1, a2: 1 / (1 + af), (r, 0.0, 0.0))
-        assert ctia_fpn(r) == pytest.approx(numeric, rel=1e-6)
-    assert ctia_fpn(0.01) == pytest.approx(0.01 / math.sqrt(3), rel=0.01)
-
-
-@pytest.mark.parametrize("ranges", [(0.02, 0.05, 0.1), (0.1, 0.05, 0.02), (0.2, 0.0, 0.3), (0.0, 0.2, 0.0)])
-def test_divider_fpn_matches_integration(ranges):
-    cf, c1, c2, cx = 6.0, 6.0, 44.0, 2.5
-
-    def gain(af, a1, a2):
-        return (c1 * (1 + a1) + c2 * (1 + a2) + cf * (1 + af) + cx) / (c1 * (1 + a1) * cf * (1 + af))
-
-    numeric = integrate(gain, ranges)
-    assert divider_fpn(*ranges, cx=cx) == pytest.approx(numeric, rel=1e-6)
-
-
-def test_divider_spreads_weigh_differently():
-    # C2 enters both numerator terms, so its spread counts less than Cf's
-    assert divider_fpn(0.1, 0.0, 0.0) > divider_fpn(0.0, 0.0, 0.1)
-
+# mismatch
 
 def test_unit_mismatch_from_the_kit():
     assert unit_mismatch() == pytest.approx(0.0023, abs=0.0001)
@@ -175,13 +140,15 @@ def test_unit_mismatch_from_the_kit():
 
 HEADER = ("corner,vdd,unit,cf,c1,c2_fixed,c2_bit0,c2_bit1,c2_bit2,c2_bit3,c2_bit4,"
           "cf_bit0,cf_bit1,cf_bit2,cf_bit3,cf_bit4,c1_bit0,c1_bit1,c1_bit2,c1_bit3,c1_bit4,"
-          "cx,cio,a_dc,ctot,cl,xi,flicker,gm,cin,temp_c,ctot_code\n")
+          "c2_pair01,c2_pair02,c2_pair03,c2_pair04,c2_pair12,c2_pair13,c2_pair14,c2_pair23,c2_pair24,c2_pair34,"
+          "cx,cio,a_dc,ctot,cl,cl_low,xi,flicker,gm,temp_c,ctot_code\n")
 GROUPS = ("5.2e-14,5.1e-14,2.5e-13,1.4e-14,2.2e-14,4e-14,7.4e-14,1.5e-13,"
-          "1e-17,2.4e-16,2.6e-16,1.6e-17,1.1e-17,0,8e-18,1e-17,1.6e-16,5e-16")
+          "1e-17,2.4e-16,2.6e-16,1.6e-17,1.1e-17,0,8e-18,1e-17,1.6e-16,5e-16,"
+          "0,0,0,-4e-16,0,0,0,-1.4e-15,0,-4.8e-15")
 
 
 def row(unit="8.3e-15", groups=GROUPS, cx="2e-14"):
-    return f"tt,1.8,{unit},{groups},{cx},8e-17,5000,2.3e-13,2.4e-12,2.5,1e-12,3e-05,5e-15,27,14\n"
+    return f"tt,1.8,{unit},{groups},{cx},8e-17,5000,2.3e-13,2.4e-12,2.8e-12,2.5,1e-12,3e-05,27,14\n"
 
 
 def test_corners_load(tmp_path):
@@ -196,6 +163,9 @@ def test_corners_load(tmp_path):
     assert channel.c2(1) - channel.c2(0) == pytest.approx(1.4e-14)
     assert channel.cf_at(6) - channel.cf == pytest.approx(5e-16)
     assert channel.c1_at(16) - channel.c1 == pytest.approx(5e-16)
+    assert channel.c2(24) - channel.c2(0) == pytest.approx(7.4e-14 + 1.5e-13 - 4.8e-15)
+    assert channel.c2(28) - channel.c2(0) == pytest.approx(4e-14 + 7.4e-14 + 1.5e-13 - 1.4e-15 - 4.8e-15)
+    assert channel.cl_low == pytest.approx(2.8e-12)
     assert channel.ctot_code == 14
 
 

@@ -11,8 +11,10 @@ import pytest
 
 from model.bench import (
     BOLTZMANN,
+    PAIR_CODES,
     Run,
     agreement_pct,
+    coupling_capacitance,
     driven_capacitance,
     fit_flicker,
     harmonic_mean,
@@ -21,11 +23,12 @@ from model.bench import (
     log_errors,
     divider_groups,
     netlist_subcircuit,
+    pair_residual,
     read_vectors,
     thermal_excess,
     worst_level_error,
 )
-from model.cinta import Channel
+from model.cinta import BIT_PAIRS, Channel
 
 CASES = Path(__file__).parent / "cases"
 OMEGA = 2 * math.pi * 10e3
@@ -95,18 +98,38 @@ def test_resistive_admittance_is_no_capacitance():
         held_capacitance(1e-6 + 0j, 1.0, 10e3)
 
 
+@pytest.mark.parametrize("farads, expected", [(0.085e-15, 0.085e-15), (-0.07e-18, 0.0), (0.4e-18, 0.0)])
+def test_coupling_near_nil(farads, expected):
+    assert coupling_capacitance(1j * OMEGA * farads, 1.0, 10e3) == pytest.approx(expected, abs=1e-24)
+
+
+def test_negative_coupling_fails():
+    with pytest.raises(ValueError):
+        coupling_capacitance(-1j * OMEGA * 0.05e-15, 1.0, 10e3)
+
+
 # divider in the closed form
 
+# plate-to-plate coupling in F, keyed by the pair of bits
+PLATES = {(2, 3): 0.7e-15, (3, 4): 2.4e-15, (0, 4): 0.2e-15}
+
+
 def synthetic_divider(cf=6 * UNIT + 2.2e-15, c1=6 * UNIT + 1.9e-15, shunt=20e-15, wiring=(1e-15, 2e-15, 3e-15, 4e-15, 5e-15),
-                      to_in=(0.0, 0.2e-15, 0.3e-15, 0.0, 0.0), to_out=(0.0, 0.0, 0.0, 0.1e-15, 0.5e-15)):
-    """Capacitances at x, to in and to out, at code 0 and at each lone bit of 1 to 16 units."""
+                      to_in=(0.0, 0.2e-15, 0.3e-15, 0.0, 0.0), to_out=(0.0, 0.0, 0.0, 0.1e-15, 0.5e-15), plates=PLATES):
+    """Capacitances at x, to in and to out, at code 0, at each lone bit of 1 to 16 units and each pair.
+
+    A set plate sees the coupling to every plate held at vref, and none to a plate that is set too.
+    """
     base = cf + c1 + 30 * UNIT + shunt
-    totals, x_in, x_out = {0: base}, {0: cf}, {0: c1}
-    for bit, extra in enumerate(wiring):
-        code = 1 << bit
-        totals[code] = base + code * UNIT + extra + to_in[bit] + to_out[bit]
-        x_in[code] = cf + to_in[bit]
-        x_out[code] = c1 + to_out[bit]
+    totals, x_in, x_out = {}, {}, {}
+    for code in (0, *(1 << bit for bit in range(5)), *PAIR_CODES):
+        bits = [bit for bit in range(5) if code >> bit & 1]
+        held = [sum(coupling for pair, coupling in plates.items() if bit in pair and not set(pair) <= set(bits))
+                for bit in bits]
+        totals[code] = base + sum(code_bit * UNIT for code_bit in (1 << bit for bit in bits)) + sum(held) \
+            + sum(wiring[bit] + to_in[bit] + to_out[bit] for bit in bits)
+        x_in[code] = cf + sum(to_in[bit] for bit in bits)
+        x_out[code] = c1 + sum(to_out[bit] for bit in bits)
     return totals, x_in, x_out
 
 
@@ -121,6 +144,28 @@ def test_divider_groups_known_answer():
     assert groups["cf_bit2"] == pytest.approx(0.3e-15, rel=1e-6)
     assert groups["c1_bit4"] == pytest.approx(0.5e-15, rel=1e-6)
     assert groups["cf_bit4"] == pytest.approx(0.0, abs=1e-24)
+    # bits 3 and 4 each count their 2.4 fF while alone, and neither does when both are set
+    assert groups["c2_bit3"] == pytest.approx(8 * UNIT + 4e-15 + 0.1e-15 + 0.7e-15 + 2.4e-15, rel=1e-9)
+    assert groups["c2_pair34"] == pytest.approx(-2 * 2.4e-15, rel=1e-6)
+    assert groups["c2_pair23"] == pytest.approx(-2 * 0.7e-15, rel=1e-6)
+    assert groups["c2_pair12"] == pytest.approx(0.0, abs=1e-24)
+
+
+def test_pairs_cover_every_two_bits():
+    assert len(PAIR_CODES) == 10 and len(set(PAIR_CODES)) == 10
+    assert all(bin(code).count("1") == 2 for code in PAIR_CODES)
+    assert [1 << low | 1 << high for low, high in BIT_PAIRS] == list(PAIR_CODES)
+
+
+def test_pair_residual_in_both_orders():
+    values = {0: 1.0, 1: 2.0, 2: 3.0, 4: 5.0, 8: 9.0, 16: 17.0}
+    values.update({code: values[code & -code] + values[code - (code & -code)] - 1.0 for code in PAIR_CODES})
+    assert pair_residual(values) == pytest.approx(0.0, abs=1e-12)
+    values[3] += 0.5
+    values[24] -= 0.25
+    assert pair_residual(values) == pytest.approx(0.5)
+    values[3] -= 0.5
+    assert pair_residual(values) == pytest.approx(0.25)
 
 
 def test_closed_form_matches_the_divider():
@@ -130,16 +175,32 @@ def test_closed_form_matches_the_divider():
                       c2_bits=tuple(groups[f"c2_bit{bit}"] for bit in range(5)),
                       cf_bits=tuple(groups[f"cf_bit{bit}"] for bit in range(5)),
                       c1_bits=tuple(groups[f"c1_bit{bit}"] for bit in range(5)),
-                      cx=groups["cx"], cio=0.08e-15, a_dc=1e6, ctot=300e-15, cl=2.5e-12, xi=2.0, flicker=0.0, gm=25e-6)
+                      c2_pairs=tuple(groups[f"c2_pair{low}{high}"] for low, high in BIT_PAIRS),
+                      cx=groups["cx"], cio=0.08e-15, a_dc=1e6, ctot=300e-15, cl=2.5e-12, cl_low=2.9e-12, xi=2.0,
+                      flicker=0.0, gm=25e-6)
     # code 6 closes bits 1 and 2, whose plates couple to in
     cf = x_in[0] + 0.5e-15
     at_x = totals[0] + (totals[2] - totals[0]) + (totals[4] - totals[0])
     assert channel.cf_eff(6) == pytest.approx(cf * x_out[0] / at_x + 0.08e-15, rel=1e-12)
 
+    # codes 28 and 31 close the coupled plates of bits 2, 3 and 4 together
+    for code in (28, 31):
+        bits = [bit for bit in range(5) if code >> bit & 1]
+        held = sum(coupling for pair, coupling in PLATES.items() if set(pair) & set(bits) and not set(pair) <= set(bits))
+        at_x = totals[0] + sum((1 << bit) * UNIT + (1e-15 * (bit + 1)) for bit in bits) + held \
+            + sum((0.0, 0.2e-15, 0.3e-15, 0.0, 0.0)[bit] + (0.0, 0.0, 0.0, 0.1e-15, 0.5e-15)[bit] for bit in bits)
+        cf = x_in[0] + sum((0.0, 0.2e-15, 0.3e-15, 0.0, 0.0)[bit] for bit in bits)
+        c1 = x_out[0] + sum((0.0, 0.0, 0.0, 0.1e-15, 0.5e-15)[bit] for bit in bits)
+        assert channel.cf_eff(code) == pytest.approx(cf * c1 / at_x + 0.08e-15, rel=1e-12)
+
 
 def test_divider_groups_need_every_bit():
     totals, x_in, x_out = synthetic_divider()
     del totals[8]
+    with pytest.raises(ValueError):
+        divider_groups(totals, x_in, x_out, UNIT)
+    totals, x_in, x_out = synthetic_divider()
+    del totals[24]
     with pytest.raises(ValueError):
         divider_groups(totals, x_in, x_out, UNIT)
     totals, x_in, x_out = synthetic_divider()
@@ -275,6 +336,33 @@ def test_run_with_missing_netlist_fails(tmp_path):
                    "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}
     with pytest.raises(SystemExit):
         Run(environment)
+
+
+def failing_run(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    return Run({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"})
+
+
+def test_failed_simulation_exits(tmp_path):
+    run = failing_run(tmp_path)
+    deck = ["model bench test: an instance of no subcircuit", "Vsup vdd 0 1.8", "Xnone vdd 0 no_such_cell",
+            ".control", "op", ".endc", ".end"]
+    with pytest.raises(SystemExit) as caught:
+        run.simulate("broken", deck, ["broken.raw"])
+    assert "broken failed" in str(caught.value)
+
+
+def test_simulation_without_its_output_exits(tmp_path):
+    run = failing_run(tmp_path)
+    deck = ["model bench test: a clean run that writes nothing", "Vsup vdd 0 1.8", "R1 vdd 0 1k",
+            ".control", "op", ".endc", ".end"]
+    with pytest.raises(SystemExit) as caught:
+        run.simulate("quiet", deck, ["quiet.raw"])
+    assert "wrote no quiet.raw" in str(caught.value)
 
 
 def test_command_without_signoff_exits_non_zero():

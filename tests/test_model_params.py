@@ -9,8 +9,10 @@ from model.params import collect, write
 
 MODEL = {"unit": 8.3e-15, "cf": 5.2e-14, "c1": 5.1e-14, "c2_fixed": 2.5e-13, "c2_bit0": 1.4e-14,
          "c2_bit1": 2.2e-14, "c2_bit2": 4e-14, "c2_bit3": 7.4e-14, "c2_bit4": 1.5e-13, "cx": 2e-14,
-         **{f"{group}_bit{bit}": 1e-16 for group in ("cf", "c1") for bit in range(5)}, "cio": 8e-17, "a_dc": 9000.0, "ctot": 2.3e-13, "cl": 2.5e-12,
-         "xi": 2.5, "flicker": 1e-12, "gm": 3e-5, "cin": 1e-14, "temp_c": 27.0}
+         **{f"{group}_bit{bit}": 1e-16 for group in ("cf", "c1") for bit in range(5)},
+         **{f"c2_pair{low}{high}": -1e-16 for low in range(5) for high in range(low + 1, 5)},
+         "cio": 8e-17, "a_dc": 9000.0, "ctot": 2.3e-13, "cl": 2.5e-12, "cl_low": 2.9e-12,
+         "xi": 2.5, "flicker": 1e-12, "gm": 3e-5, "temp_c": 27.0}
 
 
 def run_folder(tmp_path, corner, **changes):
