@@ -243,14 +243,27 @@ class Channel:
         """Shot noise of the dark current over the integration, reported apart."""
         return math.sqrt(dark_a * interval / ELECTRON)
 
+    # settling
+
+    def settling_error(self, code, ramp_s, wait_s, high_gain=True):
+        """Part of a ramp's step still missing wait_s after the ramp ends, for a one-pole loop."""
+        tau = 1 / (2 * math.pi * self.bandwidth_hz(code, high_gain))
+        return tau / ramp_s * (1 - math.exp(-ramp_s / tau)) * math.exp(-wait_s / tau)
+
+    def read_gain_uv_e(self, code, ramp_s, wait_s, high_gain=True):
+        """Gain read wait_s after a photocurrent ramp of ramp_s ends."""
+        return self.gain_uv_e(code, high_gain) * (1 - self.settling_error(code, ramp_s, wait_s, high_gain))
+
     # spread
 
-    def with_mismatch(self, rng, sigma_unit=None, a_dc_sigma=0.0):
-        """A channel drawn with each capacitor group's MIM mismatch and a relative OTA gain spread."""
+    def with_mismatch(self, rng, sigma_unit=None, a_dc_sigma=0.0, gm_sigma=0.0):
+        """A channel drawn with each capacitor group's MIM mismatch and relative OTA gain and gm spreads."""
         sigma = unit_mismatch() if sigma_unit is None else sigma_unit
 
+        # Each unit is its own kit instance, so a group of n units spreads by sigma·sqrt(n) in
+        # farads. Only the units vary, not the wiring and switch parasitics that the group holds.
         def draw(value, units):
-            return value * (1 + rng.normal(0.0, sigma / math.sqrt(units)))
+            return value + rng.normal(0.0, sigma * math.sqrt(units)) * self.unit
 
         return replace(
             self,
@@ -260,6 +273,7 @@ class Channel:
             c2_fixed=draw(self.c2_fixed, C2_FIXED_UNITS),
             c2_bits=tuple(draw(c, units) for c, units in zip(self.c2_bits, TRIM_UNITS)),
             a_dc=self.a_dc * (1 + rng.normal(0.0, a_dc_sigma)),
+            gm=self.gm * (1 + rng.normal(0.0, gm_sigma)),
         )
 
 

@@ -18,14 +18,18 @@ OFFSET_3SIGMA_V = 9e-3
 FULL_SCALE_V = 0.8
 # dark current 1 fA at 27 C doubling every 8 C, over the 1 ms integration
 DARK_27C_A = 1e-15
+# The fpn bench reads its output 22.5 us after a 26 us photocurrent ramp, about 3.5 time
+# constants, so its gain still carries the loop's settling and with it the spread of gm.
+FPN_BENCH_RAMP_S = 26e-6
+FPN_BENCH_WAIT_S = 22.5e-6
 
 
 def dark_current(temp_c):
     return DARK_27C_A * 2 ** ((temp_c - 27) / 8)
 
 
-def draw_channels(channel, rng, count, a_dc_sigma):
-    return [channel.with_mismatch(rng, a_dc_sigma=a_dc_sigma) for _ in range(count)]
+def draw_channels(channel, rng, count, a_dc_sigma, gm_sigma):
+    return [channel.with_mismatch(rng, a_dc_sigma=a_dc_sigma, gm_sigma=gm_sigma) for _ in range(count)]
 
 
 def spread(values):
@@ -88,10 +92,11 @@ def main():
     parser.add_argument("--channels", type=int, default=CHANNELS)
     parser.add_argument("--offset-sigma-mv", type=float, default=OFFSET_3SIGMA_V / 3 * 1e3)
     parser.add_argument("--ota-gain-sigma", type=float, default=0.0, help="relative sigma of the OTA's DC gain")
+    parser.add_argument("--gm-sigma", type=float, default=0.0, help="relative sigma of the OTA's gm")
     args = parser.parse_args()
     command = "python3 -m model.records " + " ".join(
         [args.corners, args.out, f"--channels {args.channels}", f"--offset-sigma-mv {args.offset_sigma_mv:g}",
-         f"--ota-gain-sigma {args.ota_gain_sigma:g}"])
+         f"--ota-gain-sigma {args.ota_gain_sigma:g}", f"--gm-sigma {args.gm_sigma:g}"])
 
     corners = load_corners(args.corners)
     os.makedirs(args.out, exist_ok=True)
@@ -102,15 +107,17 @@ def main():
     for name, corner in corners.items():
         channel = corner.channel
         print(f"records: {name}, {args.channels} channels")
-        channels = draw_channels(channel, rng, args.channels, args.ota_gain_sigma)
+        channels = draw_channels(channel, rng, args.channels, args.ota_gain_sigma, args.gm_sigma)
 
-        # gain FPN at a fixed code, after each channel's own search, and at the array's median code
+        # gain FPN at a fixed code, also as the fpn bench reads it, after each channel's own
+        # search, and at the array's median code
         before = [drawn.gain_uv_e(FIXED_CODE) for drawn in channels]
+        read = [drawn.read_gain_uv_e(FIXED_CODE, FPN_BENCH_RAMP_S, FPN_BENCH_WAIT_S) for drawn in channels]
         codes, after, errors = calibrate(channels, rng.normal(0.0, offset_sigma, len(channels)))
         median = shared_code(codes)
         shared = [drawn.gain_uv_e(median) for drawn in channels]
-        fpn_rows.append([name, args.channels, f"{spread(before) * 100:.4f}", f"{spread(after) * 100:.4f}",
-                         median, f"{spread(shared) * 100:.4f}", f"{np.mean(after):.4f}"])
+        fpn_rows.append([name, args.channels, f"{spread(before) * 100:.4f}", f"{spread(read) * 100:.4f}",
+                         f"{spread(after) * 100:.4f}", median, f"{spread(shared) * 100:.4f}", f"{np.mean(after):.4f}"])
         gain_sets[name] = (np.array(before), after)
 
         # calibration over channels
@@ -128,8 +135,8 @@ def main():
                                f"{decibels:.1f}", f"{channel.dark_shot_e(dark_current(channel.temp_c)):.2f}"])
 
     write_csv(os.path.join(args.out, "fpn.csv"),
-              ["corner", "channels", "fpn_fixed_code_pct", "fpn_calibrated_pct", "median_code", "fpn_median_code_pct",
-               "mean_calibrated_uv_e"],
+              ["corner", "channels", "fpn_fixed_code_pct", "fpn_fixed_code_bench_read_pct", "fpn_calibrated_pct",
+               "median_code", "fpn_median_code_pct", "mean_calibrated_uv_e"],
               fpn_rows, command)
     write_csv(os.path.join(args.out, "calibration.csv"),
               ["corner", "code_min", "code_max", "code_mean", "error_mean_pct", "error_sigma_pct",

@@ -186,3 +186,93 @@ def test_garbled_or_missing_corners_fail(tmp_path):
     (tmp_path / "empty.csv").write_text(HEADER)
     with pytest.raises(ValueError):
         load_corners(tmp_path / "empty.csv")
+
+
+# mismatch draw
+
+def drawn_spread(name, draws=20000, **changes):
+    rng = np.random.default_rng(5)
+    nominal = channel(**changes)
+    values = np.array([getattr(nominal.with_mismatch(rng, sigma_unit=0.01), name) for _ in range(draws)])
+    return float(np.std(values) / UNIT)
+
+
+@pytest.mark.parametrize("name, units", [("cinj", 1), ("cf", 6), ("c1", 6), ("c2_fixed", 30)])
+def test_group_spread_grows_with_the_square_root_of_its_units(name, units):
+    # 1% a unit: a group of n independent units spreads by sqrt(n)·1% of a unit in farads
+    assert drawn_spread(name) == pytest.approx(0.01 * math.sqrt(units), rel=0.03)
+
+
+def test_trim_bit_spread_follows_its_units_not_its_wiring():
+    rng = np.random.default_rng(6)
+    # each bit carries 3 fF of switch and wiring beside its units
+    nominal = channel(c2_bits=tuple(units * UNIT + 3e-15 for units in (1, 2, 4, 8, 16)))
+    bits = np.array([nominal.with_mismatch(rng, sigma_unit=0.01).c2_bits for _ in range(20000)])
+    spreads = np.std(bits, axis=0) / UNIT
+    assert spreads == pytest.approx([0.01 * math.sqrt(units) for units in (1, 2, 4, 8, 16)], rel=0.03)
+    assert np.mean(bits, axis=0) == pytest.approx(nominal.c2_bits, rel=1e-3)
+
+
+def test_fixed_code_fpn_from_units_known_answer():
+    # The gain goes as 56/(Cf·C1) in units at code 14, so one unit of Cf or C1 moves it by
+    # 1/56 - 1/6 and one of C2's 44 units by 1/56, each times the unit's 1%.
+    rng = np.random.default_rng(8)
+    nominal = channel()
+    gains = np.array([nominal.with_mismatch(rng, sigma_unit=0.01).gain_uv_e(14) for _ in range(20000)])
+    expected = 0.01 * math.sqrt(12 * (1 / 56 - 1 / 6) ** 2 + 44 * (1 / 56) ** 2)
+    assert np.std(gains) / np.mean(gains) == pytest.approx(expected, rel=0.04)
+
+
+def test_gm_spread_reaches_the_gain_only_through_settling():
+    rng = np.random.default_rng(9)
+    nominal = channel(flicker=0.0)
+    drawn = [nominal.with_mismatch(rng, sigma_unit=0.0, gm_sigma=0.05) for _ in range(4000)]
+    settled = np.array([one.gain_uv_e(14) for one in drawn])
+    read = np.array([one.read_gain_uv_e(14, 26e-6, 5e-6) for one in drawn])
+    assert np.std(settled) / np.mean(settled) < 1e-9
+    assert np.std(read) / np.mean(read) > 1e-4
+
+
+# settling
+
+def test_settling_error_known_answer():
+    model = channel()
+    tau = 1 / (2 * math.pi * model.bandwidth_hz(14))
+    # a ramp of one tau read at its end misses tau/T·(1 - 1/e); each further tau divides it by e
+    assert model.settling_error(14, tau, 0.0) == pytest.approx(1 - math.exp(-1), rel=1e-12)
+    assert model.settling_error(14, tau, 2 * tau) == pytest.approx((1 - math.exp(-1)) * math.exp(-2), rel=1e-12)
+    assert model.read_gain_uv_e(14, tau, 0.0) == pytest.approx(model.gain_uv_e(14) * math.exp(-1), rel=1e-12)
+
+
+def test_low_gain_bandwidth_uses_its_own_load():
+    assert channel(cl_low=5.6e-12).bandwidth_hz(14, high_gain=False) == pytest.approx(
+        channel().bandwidth_hz(14, high_gain=False) / 2, rel=1e-12)
+    assert channel(cl_low=5.6e-12).bandwidth_hz(14) == pytest.approx(channel().bandwidth_hz(14), rel=1e-12)
+
+
+# bench levels
+
+def test_levels_from_the_bench_deck():
+    from model.cinta import CINJ_DESIGN, INJECT_STEP_V, LEVELS
+    assert CINJ_DESIGN == LEVELS["cinj_design"] == pytest.approx(8.3232e-15)
+    assert INJECT_STEP_V == pytest.approx(LEVELS["inj_hi_level"] - LEVELS["inj_lo_level"])
+    assert REF_STEP_V == LEVELS["ref_step"]
+
+
+@pytest.mark.parametrize("text", [".param cinj_design=junk\n", ".param\n"])
+def test_garbled_levels_fail(tmp_path, text):
+    from model.cinta import read_levels
+    path = tmp_path / "levels.spice"
+    path.write_text("* levels\n" + text)
+    with pytest.raises(ValueError):
+        read_levels(path)
+
+
+def test_missing_level_fails(tmp_path):
+    from model.cinta import bench_level, read_levels
+    path = tmp_path / "levels.spice"
+    path.write_text("* levels\n.param ref_step=0.6\n")
+    with pytest.raises(ValueError):
+        bench_level(read_levels(path), "cinj_design")
+    with pytest.raises(FileNotFoundError):
+        read_levels(tmp_path / "none.spice")
