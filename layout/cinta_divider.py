@@ -152,17 +152,25 @@ def neighbours(grid, row, column):
 
 
 def tree(grid, root, members):
-    """Links of a breadth-first spanning tree over the members, from the root."""
-    seen, queue, links = {root}, deque([root]), []
-    while queue:
-        unit = queue.popleft()
-        for other in neighbours(grid, *unit):
-            if other in members and other not in seen:
-                seen.add(other)
-                queue.append(other)
-                links.append((unit, other))
-    if seen != members:
-        raise SystemExit(f"cinta_divider: units {sorted(members - seen)} cannot be reached from {root}")
+    """Links of a spanning tree over the members, taking every link between rows it can before any
+    across columns, because a link between rows loses the sheet under it."""
+    parent = {unit: unit for unit in members}
+
+    def find(unit):
+        while parent[unit] != unit:
+            parent[unit] = parent[parent[unit]]
+            unit = parent[unit]
+        return unit
+
+    vertical = [((row, column), (row + 1, column)) for row, column in sorted(members) if (row + 1, column) in members]
+    horizontal = [((row, column), (row, column + 1)) for row, column in sorted(members) if (row, column + 1) in members]
+    links = []
+    for first, second in vertical + horizontal:
+        if find(first) != find(second):
+            parent[find(first)] = find(second)
+            links.append((first, second))
+    if len({find(unit) for unit in members}) > 1 or root not in members:
+        raise SystemExit(f"cinta_divider: the units of {grid[root[0]][root[1]]} from {root} do not form one group")
     return links
 
 
@@ -764,14 +772,18 @@ def channel_spans(pins, drops):
 
 
 def draw_x(drawing, pins, riser):
-    """x stays out of the channel: its device contacts meet on a bar between the NMOS row and the vss rail."""
+    """x stays out of the channel: its device contacts meet on a met2 bar between the NMOS row and
+    the vss rail, which is farther from the substrate than met1."""
     xs = [x for x, _, _ in pins] + [riser[0]]
-    drawing.box("met1", min(xs) - 0.115, X_BAR - 0.15, max(xs) + 0.115, X_BAR + 0.15)
+    drawing.box("met2", min(xs) - 0.16, X_BAR - 0.1, max(xs) + 0.16, X_BAR + 0.1)
     for x, y, _ in pins:
-        drawing.box("met1", x - 0.115, y, x + 0.115, X_BAR)
+        drawing.box("met1", x - 0.115, y, x + 0.115, X_BAR + 0.16)
+        drawing.square("via", x, X_BAR, 0.075)
+        drawing.box("met1", x - 0.13, X_BAR - 0.16, x + 0.13, X_BAR + 0.16)
+        drawing.box("met2", x - 0.13, X_BAR - 0.16, x + 0.13, X_BAR + 0.16)
     x, top = riser
     drawing.box("met4", x - 0.15, X_BAR, x + 0.15, top)
-    via_stack(drawing, x, X_BAR, "met1", "met4")
+    via_stack(drawing, x, X_BAR, "met2", "met4")
 
 
 def draw_plates(drawing, pins, risers):
