@@ -795,6 +795,7 @@ def draw_plates(drawing, pins, risers):
             raise SystemExit(f"cinta_divider: the p{bit} switch is not under its riser")
         via_stack(drawing, x, y, "met1", "met4")
         drawing.path("met4", [(x, y), (track, y), (track, top)], 0.15)
+        drawing.label("met4", f"p{bit}", track, 0.0)
 
 
 def draw_channel(drawing, pins, drops):
