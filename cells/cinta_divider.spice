@@ -84,17 +84,18 @@ XC230 x vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 * An open bit's plate is held at vref, so its series switch sees about -0.45 V of gate-source
 * voltage and almost no drain-source voltage, and only its drain junction leaks into x. The
 * series source and the hold drain share one diffusion on the plate. Each bit's dummy shares
-* the series drains' diffusions on x, in rows x4 S4 x M4 x M3 x S3 x3 and x2 S2 x M2 x M1 x S1 x1
-* and x0 S0 x M0 x, and only its own diffusion numbers are given.
+* the series drains' diffusions on x, in rows vref H4 p4 S4 x M4 x M1 x S1 p1 H1 vref,
+* vref H3 p3 S3 x M3 x M2 x S2 p2 H2 vref and x M0 x S0 p0 H0 vref, and each diffusion is
+* given to one device only.
 
 * trim bit 4, 16 units
 XT4I1N trim4_b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum input load on the bridge
 XT4I1P trim4_b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XT4I2N trim4_t trim4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XT4I2P trim4_t trim4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XT4S x trim4_t p4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1 pd=1.42 ps=0.9 $ minimum, one drain on x per bit
+XT4S x trim4_t p4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.059 pd=1.42 ps=0.7 $ minimum, one drain on x per bit
 XT4M x trim4_b x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0 pd=1.42 ps=0 $ channel on x while the bit is open, so each bit's switch channel is on x at every code
-XT4H p4 trim4_b vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1 as=0.12 pd=0.9 ps=1.42 $ minimum, holds the open plate at vref
+XT4H p4 trim4_b vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.059 as=0.12 pd=0.7 ps=1.42 $ minimum, holds the open plate at vref
 XCT4_1 p4 vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 XCT4_2 p4 vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 XCT4_3 p4 vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
@@ -117,9 +118,9 @@ XT3I1N trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 XT3I1P trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XT3I2N trim3_t trim3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XT3I2P trim3_t trim3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XT3S x trim3_t p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1 pd=1.42 ps=0.9
-XT3M x trim3_b x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0 as=0 pd=0 ps=0
-XT3H p3 trim3_b vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1 as=0.12 pd=0.9 ps=1.42
+XT3S x trim3_t p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.059 pd=1.42 ps=0.7
+XT3M x trim3_b x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0 pd=1.42 ps=0
+XT3H p3 trim3_b vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.059 as=0.12 pd=0.7 ps=1.42
 XCT3_1 p3 vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 XCT3_2 p3 vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 XCT3_3 p3 vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
@@ -134,9 +135,9 @@ XT2I1N trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 XT2I1P trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XT2I2N trim2_t trim2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XT2I2P trim2_t trim2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XT2S x trim2_t p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1 pd=1.42 ps=0.9
-XT2M x trim2_b x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0 pd=1.42 ps=0
-XT2H p2 trim2_b vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1 as=0.12 pd=0.9 ps=1.42
+XT2S x trim2_t p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.059 pd=1.42 ps=0.7
+XT2M x trim2_b x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0 as=0 pd=0 ps=0
+XT2H p2 trim2_b vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.059 as=0.12 pd=0.7 ps=1.42
 XCT2_1 p2 vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 XCT2_2 p2 vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 XCT2_3 p2 vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
@@ -147,9 +148,9 @@ XT1I1N trim1_b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 XT1I1P trim1_b trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XT1I2N trim1_t trim1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XT1I2P trim1_t trim1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XT1S x trim1_t p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1 pd=1.42 ps=0.9
+XT1S x trim1_t p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.059 pd=1.42 ps=0.7
 XT1M x trim1_b x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0 as=0 pd=0 ps=0
-XT1H p1 trim1_b vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1 as=0.12 pd=0.9 ps=1.42
+XT1H p1 trim1_b vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.059 as=0.12 pd=0.7 ps=1.42
 XCT1_1 p1 vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 XCT1_2 p1 vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 
@@ -158,8 +159,8 @@ XT0I1N trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.
 XT0I1P trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XT0I2N trim0_t trim0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XT0I2P trim0_t trim0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XT0S x trim0_t p0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1 pd=1.42 ps=0.9
+XT0S x trim0_t p0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.059 pd=1.42 ps=0.7
 XT0M x trim0_b x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0 pd=1.42 ps=0
-XT0H p0 trim0_b vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1 as=0.12 pd=0.9 ps=1.42
+XT0H p0 trim0_b vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.059 as=0.12 pd=0.7 ps=1.42
 XCT0_1 p0 vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 .ends cinta_divider
