@@ -435,9 +435,13 @@ def x_top_exit(drawing, grid):
 # ---- transistors -------------------------------------------------------------------------
 
 SD = 0.47
-N_TOP = -4.3
-X_BAR = -3.55
-VSS_RAIL = (-2.95, -2.45)
+# Met3 off the sheet keeps 1.34 um from it (capm.11), which sets how close under the array
+# the plate contacts' via stacks, and so the switch rows, can sit.
+N_TOP = -4.8
+SWITCH_TOP = -2.0
+X_BAR = -1.72
+VSS_RAIL = (-4.15, -3.65)
+CROSSING = (-1.2, -2.45)
 CHANNEL_TOP = -7.0
 TRACK_PITCH = 0.5
 POCKET = {"XSGP"}
@@ -512,9 +516,10 @@ def switch_row(drawing, centre_x, bits, facing):
     shift = centre_x - sum(edges[anchor]) / 2
     edges = [(a + shift, b + shift) for a, b in edges]
 
-    y1, y2 = N_TOP - 0.42, N_TOP
+    y1, y2 = SWITCH_TOP - 0.42, SWITCH_TOP
     middle = (y1 + y2) / 2
     drawing.box("diff", edges[0][0], y1, edges[-1][1], y2)
+    drawing.box("nsdm", edges[0][0] - 0.125, y1 - 0.125, edges[-1][1] + 0.125, y2 + 0.125)
     pins = []
     for index, net in enumerate(nets):
         a, b = edges[index]
@@ -646,10 +651,10 @@ def pocket(drawing, x0, device):
     return tap_x + 0.385 + 0.34 - x0 - length
 
 
-def draw_transistors(drawing, x_start, rows):
+def draw_transistors(drawing, x_start, rows, keep_out=()):
     """Devices, rails and taps; the switch rows [(bits, middle, facing)] are fixed under their risers.
     Channel pins: {net: [(x, y, 'n' or 'p')]}; also the right end."""
-    pins, pockets, reserved = {}, [], []
+    pins, pockets, reserved = {}, [], list(keep_out)
     for bits, centre_x, facing in rows:
         row_pins, extent = switch_row(drawing, centre_x, bits, facing)
         reserved.append(extent)
@@ -712,7 +717,7 @@ def draw_transistors(drawing, x_start, rows):
         band -= db.Region(db.DBox(left - 0.125, N_TOP - w - 0.125, end + 0.125, N_TOP + 0.125).to_itype(0.001))
     drawing.regions["nsdm"].insert(band)
     drawing.box("psdm", x_start - 0.125, P_TOP - widest["p"] - 0.125, right - 0.185, P_TOP + 0.125)
-    drawing.box("met1", x_start - 0.5, VSS_RAIL[0], right + 0.5, VSS_RAIL[1])
+    # The vss rail is tap and li alone, so that the switch rows' met1 crosses it freely.
     drawing.box("met1", x_start - 0.5, VDD_RAIL[0], right + 0.5, VDD_RAIL[1])
     for rail, implant in ((VSS_RAIL, "psdm"), (VDD_RAIL, "nsdm")):
         y = sum(rail) / 2
@@ -722,7 +727,8 @@ def draw_transistors(drawing, x_start, rows):
         tx = x_start
         while tx < right:
             drawing.square("licon", tx, y, 0.085)
-            drawing.square("mcon", tx, y, 0.085)
+            if rail == VDD_RAIL:
+                drawing.square("mcon", tx, y, 0.085)
             tx += 0.6
     drawing.box("nwell", x_start - 0.6, VDD_RAIL[0] - 0.2, right + 0.6, P_TOP + 0.7)
     return pins, right
@@ -781,9 +787,12 @@ def draw_x(drawing, pins, riser):
         drawing.square("via", x, X_BAR, 0.075)
         drawing.box("met1", x - 0.13, X_BAR - 0.16, x + 0.13, X_BAR + 0.16)
         drawing.box("met2", x - 0.13, X_BAR - 0.16, x + 0.13, X_BAR + 0.16)
+    # The riser's via stack sits below the bar, 1.34 um clear of the sheet.
     x, top = riser
-    drawing.box("met4", x - 0.15, X_BAR, x + 0.15, top)
-    via_stack(drawing, x, X_BAR, "met2", "met4")
+    low = CROSSING[1]
+    drawing.box("met2", x - 0.1, low, x + 0.1, X_BAR)
+    drawing.box("met4", x - 0.15, low, x + 0.15, top)
+    via_stack(drawing, x, low, "met2", "met4")
 
 
 def draw_plates(drawing, pins, risers):
@@ -821,10 +830,14 @@ def draw_channel(drawing, pins, drops):
 
 
 def draw_out_drop(drawing, exit_point, track_y):
-    """out from the left island's gap down to its track, on met3 below the array."""
+    """out from the left island's gap down to its track: under the x bar on met1, then on met3."""
     x, y = exit_point
-    drop_y = -MARGIN - 1.2
-    drawing.path("met2", [(x, y), (x, drop_y)], 0.1)
+    upper, drop_y = CROSSING
+    drawing.path("met2", [(x, y), (x, upper)], 0.1)
+    for each in (upper, drop_y):
+        drawing.square("via", x, each, 0.075)
+        drawing.box("met2", x - 0.13, each - 0.16, x + 0.13, each + 0.16)
+    drawing.box("met1", x - 0.13, drop_y - 0.16, x + 0.13, upper + 0.16)
     drawing.square("via2", x, drop_y, 0.1)
     drawing.square("met2", x, drop_y, 0.185)
     drawing.box("met3", x - 0.19, drop_y + 0.19, x + 0.19, track_y)
@@ -861,9 +874,13 @@ def tie_sheet(drawing, grid, right):
         x = centre(0, column)[0]
         if x > right:
             continue
-        drawing.square("via2", x, -0.4, 0.1)
-        drawing.box("met2", x - 0.185, -0.215, x + 0.185, VSS_RAIL[0] + 0.1)
-        drawing.square("via", x, sum(VSS_RAIL) / 2, 0.075)
+        y = sum(VSS_RAIL) / 2
+        drawing.box("met3", x - 0.25, y - 0.25, x + 0.25, -MARGIN)
+        drawing.square("via2", x, y, 0.1)
+        drawing.square("met2", x, y, 0.185)
+        drawing.square("via", x, y, 0.075)
+        drawing.square("met1", x, y, 0.16)
+        drawing.square("mcon", x, y, 0.085)
 
 
 def port_stubs(drawing, pins, track_y, spans, avoid):
@@ -889,10 +906,13 @@ def port_stubs(drawing, pins, track_y, spans, avoid):
 def main(path):
     grid = placement()
     _, switches = riser_plan(grid)
+    # out passes the x bar on met1 in its own gap, clear of the devices' x contacts
+    out_x = gap_x(min(units[0][1] for net, units in islands(grid) if net == "out") - 1)
+    keep_out = [(out_x - 0.6, out_x + 0.6)]
 
     # The channel's depth sets the PMOS row, so the devices are placed once to count its tracks.
     trial = Drawing()
-    pins, _ = draw_transistors(trial, -1.5, switches)
+    pins, _ = draw_transistors(trial, -1.5, switches, keep_out)
     for net in ["x", "in"] + [f"p{bit}" for bit in range(5)]:
         pins.pop(net, None)
     spans, _ = channel_spans(pins, {})
@@ -904,12 +924,11 @@ def main(path):
     x_top = x_top_exit(drawing, grid)
     exits = draw_array(drawing, grid, risers | {"x": x_riser}, x_top[:2])
     tie_dummies(drawing, grid)
-    pins, right = draw_transistors(drawing, -1.5, switches)
+    pins, right = draw_transistors(drawing, -1.5, switches, keep_out)
     tie_sheet(drawing, grid, right)
     draw_plates(drawing, pins, risers)
     in_pins = {"in": pins.pop("in")}
     draw_x(drawing, pins.pop("x"), x_riser)
-    out_x = exits["out"][0]
     track_y, spans = draw_channel(drawing, pins, {"out": [out_x]})
     draw_out_drop(drawing, exits["out"], track_y["out"])
     spine_x = draw_in(drawing, grid, exits["in"], right)
