@@ -277,6 +277,44 @@ class Channel:
         )
 
 
+# FPN under uniform capacitor spread
+# Each capacitor is C0·(1 + a) with a uniform in [-r, r], independent of the others.
+
+def _inverse_mean(r):
+    """E[1/(1+a)]."""
+    return 1.0 if r == 0 else math.log((1 + r) / (1 - r)) / (2 * r)
+
+
+def _inverse_square_mean(r):
+    """E[1/(1+a)^2]."""
+    return 1.0 / (1 - r * r)
+
+
+def ctia_fpn(range_cf):
+    """Gain sigma/mean of a plain CTIA, gain 1/Cf."""
+    mean = _inverse_mean(range_cf)
+    return math.sqrt(_inverse_square_mean(range_cf) / mean**2 - 1)
+
+
+def divider_fpn(range_cf, range_c1, range_c2, cf=CF_UNITS, c1=C1_UNITS, c2=C2_FIXED_UNITS + 14, cx=0.0):
+    """Gain sigma/mean of the divider, gain 1/C1 + 1/Cf + (C2+Cx)/(C1·Cf)."""
+    inv_f, inv_f2 = _inverse_mean(range_cf) / cf, _inverse_square_mean(range_cf) / cf**2
+    inv_1, inv_12 = _inverse_mean(range_c1) / c1, _inverse_square_mean(range_c1) / c1**2
+    shunt = c2 + cx
+    shunt_sq = c2**2 * (1 + range_c2**2 / 3) + 2 * c2 * cx + cx**2
+
+    mean = inv_1 + inv_f + shunt * inv_1 * inv_f
+    square = (
+        inv_12
+        + inv_f2
+        + shunt_sq * inv_12 * inv_f2
+        + 2 * inv_1 * inv_f
+        + 2 * shunt * inv_12 * inv_f
+        + 2 * shunt * inv_1 * inv_f2
+    )
+    return math.sqrt(square / mean**2 - 1)
+
+
 # parameters from block runs
 
 # c2_bitN is what trim bit N adds at x, cf_bitN and c1_bitN what its plate wiring adds to Cf and

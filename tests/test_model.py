@@ -11,6 +11,8 @@ from model.cinta import (
     ELECTRON,
     REF_STEP_V,
     Channel,
+    ctia_fpn,
+    divider_fpn,
     load_corners,
     trim_units,
     unit_mismatch,
@@ -276,3 +278,39 @@ def test_missing_level_fails(tmp_path):
         bench_level(read_levels(path), "cinj_design")
     with pytest.raises(FileNotFoundError):
         read_levels(tmp_path / "none.spice")
+
+
+# FPN closed forms against direct integration
+
+def integrate(gain, ranges, points=24):
+    """Mean and sigma of gain(a_f, a_1, a_2) with each a uniform in its range, by Gauss-Legendre."""
+    nodes, weights = np.polynomial.legendre.leggauss(points)
+    grids = [nodes * r for r in ranges]
+    af, a1, a2 = np.meshgrid(*grids, indexing="ij")
+    weight = np.einsum("i,j,k->ijk", weights, weights, weights) / 8
+    values = gain(af, a1, a2)
+    mean = np.sum(weight * values)
+    return math.sqrt(np.sum(weight * values**2) - mean**2) / mean
+
+
+def test_ctia_fpn_matches_integration():
+    for r in (0.01, 0.1, 0.3):
+        numeric = integrate(lambda af, a1, a2: 1 / (1 + af), (r, 0.0, 0.0))
+        assert ctia_fpn(r) == pytest.approx(numeric, rel=1e-6)
+    assert ctia_fpn(0.01) == pytest.approx(0.01 / math.sqrt(3), rel=0.01)
+
+
+@pytest.mark.parametrize("ranges", [(0.02, 0.05, 0.1), (0.1, 0.05, 0.02), (0.2, 0.0, 0.3), (0.0, 0.2, 0.0)])
+def test_divider_fpn_matches_integration(ranges):
+    cf, c1, c2, cx = 6.0, 6.0, 44.0, 2.5
+
+    def gain(af, a1, a2):
+        return (c1 * (1 + a1) + c2 * (1 + a2) + cf * (1 + af) + cx) / (c1 * (1 + a1) * cf * (1 + af))
+
+    numeric = integrate(gain, ranges)
+    assert divider_fpn(*ranges, cx=cx) == pytest.approx(numeric, rel=1e-6)
+
+
+def test_divider_spreads_weigh_differently():
+    # C2 enters both numerator terms, so its spread counts less than Cf's
+    assert divider_fpn(0.1, 0.0, 0.0) > divider_fpn(0.0, 0.0, 0.1)
