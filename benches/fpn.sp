@@ -43,9 +43,11 @@ Rsamp samp_src samp 1k
 .control
 set num_threads=1
 save v(out)
-tran 20n 125u
+* The high-gain loop settles with a time constant of up to 10 us, so the signal is read
+* 100 us after the exposure ends.
+tran 20n 203u
 meas tran before find v(out) at=75.5u
-meas tran after find v(out) at=124.5u
+meas tran after find v(out) at=202u
 let hg_step_v = after - before
 let hg_gain_uv_e = hg_step_v*1.602177e-19/photo_charge*1e6
 print hg_step_v hg_gain_uv_e

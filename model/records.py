@@ -18,10 +18,10 @@ OFFSET_3SIGMA_V = 9e-3
 FULL_SCALE_V = 0.8
 # dark current 1 fA at 27 C doubling every 8 C, over the 1 ms integration
 DARK_27C_A = 1e-15
-# The fpn bench reads its output 22.5 us after a 26 us photocurrent ramp, about 3.5 time
-# constants, so its gain still carries the loop's settling and with it the spread of gm.
+# The fpn bench reads its output 100 us after a 26 us photocurrent ramp, ten or more loop time
+# constants; the settling term stays in the model for shorter reads.
 FPN_BENCH_RAMP_S = 26e-6
-FPN_BENCH_WAIT_S = 22.5e-6
+FPN_BENCH_WAIT_S = 100e-6
 
 
 def dark_current(temp_c):
