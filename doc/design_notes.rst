@@ -423,6 +423,47 @@ Trim bit weights
    A shorter series switch and plate routing that stays inside the array would bring the bits
    back towards their units. Neither was tried, because it needs a new divider layout.
 
+Binary trim
+-----------
+
+Each trim bit k holds 2^k units on its plate, one minimum series nfet from x to the plate and one
+minimum hold nfet from the plate to vref. The notes below come from scratch decks of the divider
+schematic alone on the kit's corner models (x, in and out held at 0.45 V by sources, one AC point
+at 10 kHz for the capacitance at x), unless they name a project bench.
+
+Switch overhead at the major carry
+   With minimum switches the first schematic still added 1.09 fF at x for every closed bit beyond
+   its units (tt), 0.84 fF of it the series switch's channel and overlap and 0.25 fF the plate
+   junction. At the 15-to-16 carry four overheads leave and one arrives, so the step there was
+   0.63 of a unit and the law's DNL read -0.41 LSB against the 0.5 LSB row. Each bit now has a
+   dummy nfet on x (XTkM), gated by the bit's inverted control, whose channel is on x while the
+   bit is open. The channel part of the overhead is then on x at every code, and the schematic's
+   DNL fell to -0.23 LSB. The dummies share the series switches' diffusions on x in the drawn
+   switch rows, so they add three diffusions on x rather than ten.
+
+Leakage into x
+   x carries the series drains, the dummies' diffusions and the gain switch, and every closed bit
+   adds its plate diffusion: at ff, 1.7 V and 70 C about +87 fA a bit on the schematic. Referred to
+   the input through Cf/(C1+C2+Cf), which falls from about 1/7 at code 0 to 1/12.5 at code 31, x
+   alone gave about +44 fA at code 0 before any balance. A pfet dummy (XLX) with both diffusions
+   on x and its body on vdd leaks the other way and sets x's own leakage so that codes 0 and 31
+   come out about equal and opposite.
+
+Drain leakage of a gate at vdd
+   XLX first had its gate on vdd. At ff, 1.9 V and 0 C it then drew 180 fA, against 3 fA with its
+   gate on x, because a gate 1.45 V above a p+ diffusion adds gate-induced drain leakage that
+   does not fall with temperature. Its gate is now on x. The reset switch's pfet has the same
+   stress on in while reset is open, and draws about -100 fA there at 1.9 V and 0 C (``dark``
+   bench, ff_cold). The leakage row at ff, 1.7 V and 70 C is met; the figure at the CI corners is
+   printed as a stretch row and stays in ``signoff/pending`` until the input side of the reset
+   switch is redesigned.
+
+Dummy diffusions counted twice
+   The first netlist with the dummies gave three of them both diffusions on x in ad and as, which
+   are shared diffusions in the drawing. The scratch deck then read x's leakage at -10 fA at
+   code 0 instead of about -220 fA, and XLX came out too small. Each shared diffusion is now given
+   to one device only.
+
 OTA layout
 ----------
 
