@@ -74,6 +74,7 @@ adac [d_trim4_low d_trim3_low d_trim2_low d_trim1_low d_trim0_low d_rst_low d_gs
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=5n t_fall=5n
 
 .csparam test_charge={cinj_design*(inj_hi_level-inj_lo_level)}
+.csparam electron={electron_charge}
 
 .control
 set num_threads=1
@@ -83,19 +84,19 @@ tran 20n 545u
 * channel low
 meas tran reset_low find v(col_low) at=475.5u
 meas tran signal_low find v(col_low) at=541.5u
-let low_gain_uv_e = (signal_low - reset_low)*1.602177e-19/test_charge*1e6
+let low_gain_uv_e = (signal_low - reset_low)*electron/test_charge*1e6
 print low_gain_uv_e
 
 * channel mid
 meas tran reset_mid find v(col_mid) at=475.5u
 meas tran signal_mid find v(col_mid) at=541.5u
-let mid_gain_uv_e = (signal_mid - reset_mid)*1.602177e-19/test_charge*1e6
+let mid_gain_uv_e = (signal_mid - reset_mid)*electron/test_charge*1e6
 print mid_gain_uv_e
 
 * channel high
 meas tran reset_high find v(col_high) at=475.5u
 meas tran signal_high find v(col_high) at=541.5u
-let high_gain_uv_e = (signal_high - reset_high)*1.602177e-19/test_charge*1e6
+let high_gain_uv_e = (signal_high - reset_high)*electron/test_charge*1e6
 print high_gain_uv_e
 .endc
 .end

@@ -64,6 +64,7 @@ Ccal_done cal_done 0 5f
 .csparam vsupply={vdd}
 .csparam test_charge={cinj_design*(inj_hi_level-inj_lo_level)}
 .csparam photo_charge={photo_current*26u}
+.csparam electron={electron_charge}
 
 .control
 set num_threads=1
@@ -89,13 +90,13 @@ meas tran test_reset find v(col) at=475.5u
 meas tran test_signal find v(col) at=541.5u
 let pedestal_mv = (out_reset - out_reset_on)*1e3
 let test_step_v = test_signal - test_reset
-let test_gain_uv_e = test_step_v*1.602177e-19/test_charge*1e6
+let test_gain_uv_e = test_step_v*electron/test_charge*1e6
 
 * photodiode charge through CDS
 meas tran photo_reset find v(col) at=565.5u
 meas tran photo_signal find v(col) at=641.5u
 let photo_step_v = photo_signal - photo_reset
-let photo_gain_uv_e = photo_step_v*1.602177e-19/photo_charge*1e6
+let photo_gain_uv_e = photo_step_v*electron/photo_charge*1e6
 
 * power while integrating
 meas tran supply_current avg i(vsup) from=568u to=639u

@@ -39,6 +39,7 @@ Vsamp samp_src 0 {vdd}
 Rsamp samp_src samp 1k
 
 .csparam photo_charge={photo_current*26u}
+.csparam electron={electron_charge}
 
 .control
 set num_threads=1
@@ -49,7 +50,7 @@ tran 20n 203u
 meas tran before find v(out) at=75.5u
 meas tran after find v(out) at=202u
 let hg_step_v = after - before
-let hg_gain_uv_e = hg_step_v*1.602177e-19/photo_charge*1e6
+let hg_gain_uv_e = hg_step_v*electron/photo_charge*1e6
 print hg_step_v hg_gain_uv_e
 .endc
 .end

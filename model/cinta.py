@@ -9,7 +9,6 @@ from pathlib import Path
 
 import numpy as np
 
-ELECTRON = 1.602176634e-19
 BOLTZMANN = 1.380649e-23
 LEVELS_PATH = Path(__file__).resolve().parent.parent / "benches" / "lib" / "levels.spice"
 
@@ -54,6 +53,7 @@ CINJ_DESIGN = bench_level(LEVELS, "cinj_design")
 INJECT_STEP_V = bench_level(LEVELS, "inj_hi_level") - bench_level(LEVELS, "inj_lo_level")
 TEST_CHARGE = CINJ_DESIGN * INJECT_STEP_V
 REF_STEP_V = bench_level(LEVELS, "ref_step")
+ELECTRON = bench_level(LEVELS, "electron_charge")
 
 # The kit's MIM mismatch is sw_mm_cmim / sqrt(area) with sw_mm_cmim = 4.7e-3 um, and its
 # edge growth sw_cap_mim_dw is 0.15 um at typical: about 0.23% for the 1.89 um unit.

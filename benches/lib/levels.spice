@@ -5,6 +5,7 @@
 .param cinj_design=8.3232e-15
 .param ref_lo_level=0.5
 .param ref_step=0.60536
+.param electron_charge=1.602176634e-19
 
 * Each level reaches the channel through 1 kOhm, as from a shared reference buffer.
 * The resistors are noiseless because the reader's reference noise is not the channel's read noise.
