@@ -48,7 +48,7 @@ XC14 x out sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 XC15 x out sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 XC16 x out sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 
-* C2 fixed part, thirty units from x to vss
+* C2 fixed part, twenty-eight units from x to vss
 XC201 x vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ bottom plate on vss
 XC202 x vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 XC203 x vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
@@ -77,8 +77,6 @@ XC225 x vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 XC226 x vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 XC227 x vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 XC228 x vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
-XC229 x vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
-XC230 x vss sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89
 
 * trim bits
 * An open bit's plate is held at vref, so its series switch sees about -0.45 V of gate-source

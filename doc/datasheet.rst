@@ -42,7 +42,7 @@ Block diagram
      - PMOS-input folded cascode, single-ended, with a 45-unit output load behind 57 kOhm
      - drawn, ``layout/cinta_ota.py``
    * - ``cinta_divider``
-     - Cf, C1, C2 (30 fixed units and a binary trim of 1 to 16 units), reset and gain switches
+     - Cf, C1, C2 (28 fixed units and a binary trim of 1 to 16 units), reset and gain switches
      - drawn, ``layout/cinta_divider.py``
    * - ``cinta_injector``
      - Cinj, one unit, with its plate switched from inj_hi to inj_lo

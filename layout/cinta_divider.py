@@ -12,15 +12,16 @@ PITCH_Y = 3.39
 MARGIN = 0.6
 
 # Active units, top row first; a ring of dummies is added around them. The seven middle
-# columns hold Cf, C1 and the fixed C2 point-symmetric about the array centre, and the
-# three columns on each side hold the trim bits, each with one unit in the bottom row.
+# columns hold Cf, C1 and the fixed C2 point-symmetric about the array centre, with dummies
+# in two opposite corners, and the three columns on each side hold the trim bits, each with
+# one unit in the bottom row.
 PLACEMENT = """
-T4 T4 T4 C2 C2 C2 C2 C2 C2 C2 T3 T3 D
+T4 T4 T4 D  C2 C2 C2 C2 C2 C2 T3 T3 D
 T4 T4 T4 C2 C2 C2 C2 CF C2 C1 T3 T3 D
 T4 T4 T4 C1 C2 CF C2 CF C2 C1 T3 T2 D
 T4 T4 T4 C1 C2 CF C2 CF C2 C1 T3 T2 D
 T4 T4 T1 C1 C2 CF C2 C2 C2 C2 T3 T2 D
-T4 T4 T1 C2 C2 C2 C2 C2 C2 C2 T3 T2 T0
+T4 T4 T1 C2 C2 C2 C2 C2 C2 D  T3 T2 T0
 """
 
 TOP_NET = {"CF": "x", "C1": "x", "C2": "x", "T4": "p4", "T3": "p3", "T2": "p2", "T1": "p1", "T0": "p0", "D": "vss"}

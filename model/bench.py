@@ -14,7 +14,7 @@ import numpy as np
 from measure.parasitics import between, on_net, read_capacitors
 from measure.rawfile import read_raw
 from measure.trim_steps import read_exposures, read_step
-from model.cinta import BIT_PAIRS, BOLTZMANN, ELECTRON, channel_from
+from model.cinta import BIT_PAIRS, BOLTZMANN, C2_FIXED_UNITS, ELECTRON, channel_from
 
 CODE = 14
 LAW_CODES = (0, 31)
@@ -25,7 +25,6 @@ CAPACITANCE_FREQUENCY = 10e3
 NOISE_BAND = (100.0, 1e6)
 NOISE_POINTS = 10
 LEVEL_TOLERANCE = 5e-3
-FIXED_C2_UNITS = 30
 BIT_CODES = (1, 2, 4, 8, 16)
 PAIR_CODES = tuple(1 << low | 1 << high for low, high in BIT_PAIRS)
 # The schematic has no capacitor from in to out, and its AC transcapacitance there is a few
@@ -130,7 +129,7 @@ def divider_groups(x_total, x_in, x_out, unit):
     A trim bit adds its units and plate wiring at x, and the coupling of its plate to in and to
     out adds to Cf and C1. Two set bits add at x what their lone runs add less the coupling
     between their plates, which loads x while one plate is held at vref and drops out when both
-    follow x. Cx is what stays at code 0 beyond Cf, C1 and the 30 fixed units.
+    follow x. Cx is what stays at code 0 beyond Cf, C1 and the fixed units.
     """
     needed = [0, *BIT_CODES, *PAIR_CODES]
     for name, values in (("at x", x_total), ("from x to in", x_in), ("from x to out", x_out)):
@@ -139,7 +138,7 @@ def divider_groups(x_total, x_in, x_out, unit):
             raise ValueError(f"no capacitance {name} for code {', '.join(map(str, missing))}")
     if min(unit, *x_total.values(), *x_in.values(), *x_out.values()) <= 0:
         raise ValueError("divider capacitances must be positive")
-    groups = {"cf": x_in[0], "c1": x_out[0], "c2_fixed": FIXED_C2_UNITS * unit}
+    groups = {"cf": x_in[0], "c1": x_out[0], "c2_fixed": C2_FIXED_UNITS * unit}
     for bit, code in enumerate(BIT_CODES):
         added = x_total[code] - x_total[0]
         if added <= 0:

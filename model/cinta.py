@@ -16,7 +16,7 @@ LEVELS_PATH = Path(__file__).resolve().parent.parent / "benches" / "lib" / "leve
 # capacitor array in units
 CF_UNITS = 6
 C1_UNITS = 6
-C2_FIXED_UNITS = 30
+C2_FIXED_UNITS = 28
 TRIM_UNITS = (1, 2, 4, 8, 16)
 BIT_PAIRS = tuple(combinations(range(len(TRIM_UNITS)), 2))
 CODES = range(32)

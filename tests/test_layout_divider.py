@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 
 SCRIPT = Path(__file__).parent.parent / "layout" / "cinta_divider.py"
-UNITS = {"CF": 6, "C1": 6, "C2": 30, "T4": 16, "T3": 8, "T2": 4, "T1": 2, "T0": 1}
+UNITS = {"CF": 6, "C1": 6, "C2": 28, "T4": 16, "T3": 8, "T2": 4, "T1": 2, "T0": 1}
 PORTS = ["vdd", "vss", "vref", "in", "x", "out", "rst", "gsw", "trim4", "trim3", "trim2", "trim1", "trim0"]
 GROUP = {("x", "in"): "CF", ("x", "out"): "C1", ("x", "vss"): "C2", ("vss", "vss"): "D",
          **{(f"p{bit}", "vss"): f"T{bit}" for bit in range(5)}}
@@ -259,7 +259,7 @@ def mutated(tmp_path, swap):
 
 
 @pytest.mark.parametrize("swap, expected", [
-    (((0, 2), (1, 3)), "C2 centroid"),   # a bit-4 unit and a fixed unit exchanged
+    (((0, 3), (0, 4)), "C2 centroid"),   # a corner dummy and a fixed unit exchanged
     (((4, 5), (1, 5)), "CF centroid"),   # a Cf unit and a fixed unit exchanged
 ])
 def test_a_mutated_table_is_caught(tmp_path, script, swap, expected):

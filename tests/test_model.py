@@ -32,11 +32,11 @@ def channel(**changes):
 
 def test_divider_gain_known_answer():
     ideal = channel()
-    # code 14 puts 44 units in C2: Cf_eff = 36/56 of a unit
-    assert trim_units(14) == 14
-    assert ideal.cf_eff(14) == pytest.approx(UNIT * 36 / 56)
-    assert ideal.gain_uv_e(14) == pytest.approx(ELECTRON / (UNIT * 36 / 56) * 1e6)
-    assert ideal.gain_uv_e(14) == pytest.approx(29.94, abs=0.01)
+    # code 16 puts 44 units in C2: Cf_eff = 36/56 of a unit
+    assert trim_units(16) == 16
+    assert ideal.cf_eff(16) == pytest.approx(UNIT * 36 / 56, rel=1e-9)
+    assert ideal.gain_uv_e(16) == pytest.approx(ELECTRON / (UNIT * 36 / 56) * 1e6)
+    assert ideal.gain_uv_e(16) == pytest.approx(29.94, abs=0.01)
     assert ideal.gain_uv_e(0, high_gain=False) == pytest.approx(3.208, abs=0.001)
 
 
@@ -49,15 +49,15 @@ def test_gain_rises_with_code_and_parasitics():
 
 
 def test_cio_costs_about_two_percent_a_tenth_femtofarad():
-    loss = 1 - channel(cio=0.1e-15).gain_uv_e(14) / channel().gain_uv_e(14)
+    loss = 1 - channel(cio=0.1e-15).gain_uv_e(16) / channel().gain_uv_e(16)
     assert loss == pytest.approx(0.1 / (5.35 + 0.1), rel=0.01)
 
 
 def test_finite_gain_loses_one_over_a_beta():
-    ideal, finite = channel(), channel(a_dc=4000)
-    beta = finite.beta(14)
+    ideal, finite = channel(), channel(a_dc=4000, ctot_code=16)
+    beta = finite.beta(16)
     assert beta == pytest.approx(UNIT * 36 / 56 / 230e-15)
-    assert finite.gain_uv_e(14) / ideal.gain_uv_e(14) == pytest.approx(1 / (1 + 1 / (4000 * beta)))
+    assert finite.gain_uv_e(16) / ideal.gain_uv_e(16) == pytest.approx(1 / (1 + 1 / (4000 * beta)))
 
 
 def test_plate_coupling_adds_to_cf_and_c1():
@@ -65,7 +65,7 @@ def test_plate_coupling_adds_to_cf_and_c1():
     coupled = channel(cf_bits=(0.0, 0.0, 1e-15, 0.0, 0.0), c1_bits=(0.0, 0.0, 0.0, 2e-15, 0.0))
     # code 12 sets bits 2 and 3
     cf, c1 = 6 * UNIT + 1e-15, 6 * UNIT + 2e-15
-    assert coupled.cf_eff(12) == pytest.approx(cf * c1 / (cf + c1 + (30 + 12) * UNIT))
+    assert coupled.cf_eff(12) == pytest.approx(cf * c1 / (cf + c1 + (28 + 12) * UNIT), rel=1e-9)
     assert coupled.cf_eff(3) == pytest.approx(plain.cf_eff(3))
     assert coupled.cf_eff(12, high_gain=False) == pytest.approx(cf)
 
@@ -105,8 +105,8 @@ def test_search_follows_offset_sign():
     assert model.search(offset_v=0.03) > model.search() > model.search(offset_v=-0.03)
 
 
-def test_lsb_near_two_percent_at_code_zero():
-    assert channel().lsb_pct(0) == pytest.approx(100 / 42, rel=0.01)
+def test_lsb_is_one_unit_in_forty_at_code_zero():
+    assert channel().lsb_pct(0) == pytest.approx(100 / 40, rel=0.01)
     with pytest.raises(ValueError):
         channel().lsb_pct(31)
 
@@ -199,7 +199,7 @@ def drawn_spread(name, draws=20000, **changes):
     return float(np.std(values) / UNIT)
 
 
-@pytest.mark.parametrize("name, units", [("cinj", 1), ("cf", 6), ("c1", 6), ("c2_fixed", 30)])
+@pytest.mark.parametrize("name, units", [("cinj", 1), ("cf", 6), ("c1", 6), ("c2_fixed", 28)])
 def test_group_spread_grows_with_the_square_root_of_its_units(name, units):
     # 1% a unit: a group of n independent units spreads by sqrt(n)·1% of a unit in farads
     assert drawn_spread(name) == pytest.approx(0.01 * math.sqrt(units), rel=0.03)
@@ -308,7 +308,7 @@ def test_divider_fpn_matches_integration(ranges):
         return (c1 * (1 + a1) + c2 * (1 + a2) + cf * (1 + af) + cx) / (c1 * (1 + a1) * cf * (1 + af))
 
     numeric = integrate(gain, ranges)
-    assert divider_fpn(*ranges, cx=cx) == pytest.approx(numeric, rel=1e-6)
+    assert divider_fpn(*ranges, c2=c2, cx=cx) == pytest.approx(numeric, rel=1e-6)
 
 
 def test_divider_spreads_weigh_differently():

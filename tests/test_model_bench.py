@@ -120,7 +120,7 @@ def synthetic_divider(cf=6 * UNIT + 2.2e-15, c1=6 * UNIT + 1.9e-15, shunt=20e-15
 
     A set plate sees the coupling to every plate held at vref, and none to a plate that is set too.
     """
-    base = cf + c1 + 30 * UNIT + shunt
+    base = cf + c1 + 28 * UNIT + shunt
     totals, x_in, x_out = {}, {}, {}
     for code in (0, *(1 << bit for bit in range(5)), *PAIR_CODES):
         bits = [bit for bit in range(5) if code >> bit & 1]
@@ -138,7 +138,7 @@ def test_divider_groups_known_answer():
     groups = divider_groups(totals, x_in, x_out, UNIT)
     assert groups["cf"] == x_in[0] and groups["c1"] == x_out[0]
     assert groups["cx"] == pytest.approx(20e-15, rel=1e-9)
-    assert groups["c2_fixed"] == pytest.approx(30 * UNIT)
+    assert groups["c2_fixed"] == pytest.approx(28 * UNIT, rel=1e-9)
     assert groups["c2_bit0"] == pytest.approx(UNIT + 1e-15, rel=1e-9)
     assert groups["c2_bit4"] == pytest.approx(16 * UNIT + 5e-15 + 0.5e-15, rel=1e-9)
     assert groups["cf_bit2"] == pytest.approx(0.3e-15, rel=1e-6)

@@ -19,8 +19,8 @@ def ideal(**changes):
 
 
 def ideal_gain(code):
-    # 6 units of Cf and C1 over 42 + code units at x
-    return ELECTRON * (42 + code) / (36 * UNIT) * 1e6
+    # 6 units of Cf and C1 over 40 + code units at x
+    return ELECTRON * (40 + code) / (36 * UNIT) * 1e6
 
 
 # spread
@@ -44,18 +44,18 @@ def test_spread_of_bad_values_fails(values):
 # calibration
 
 def test_search_codes_and_gains_known_answer():
-    # the reference 0.60536 V sits between the steps of codes 14 (0.59889 V) and 15 (0.60958 V)
+    # the reference 0.60536 V sits between the steps of codes 16 (0.59889 V) and 17 (0.60958 V)
     channels = [ideal()] * 3
     codes, gains, errors = calibrate(channels, [0.0, 0.0045, -0.007])
-    assert codes.tolist() == [14, 15, 13]
-    assert gains == pytest.approx([ideal_gain(14), ideal_gain(15), ideal_gain(13)], rel=1e-9)
-    assert errors == pytest.approx([(ideal_gain(code) / TARGET_UV_E - 1) * 100 for code in (14, 15, 13)], abs=1e-6)
+    assert codes.tolist() == [16, 17, 15]
+    assert gains == pytest.approx([ideal_gain(16), ideal_gain(17), ideal_gain(15)], rel=1e-9)
+    assert errors == pytest.approx([(ideal_gain(code) / TARGET_UV_E - 1) * 100 for code in (16, 17, 15)], abs=1e-6)
 
 
 def test_calibration_follows_the_channel():
     # a larger injector unit raises the test step, so the search stops lower
     codes, _, _ = calibrate([ideal(), ideal(cinj=1.03 * UNIT)], [0.0, 0.0])
-    assert codes.tolist() == [14, 12]
+    assert codes.tolist() == [16, 14]
 
 
 def test_calibration_needs_an_offset_for_each_channel():
