@@ -15,22 +15,24 @@ XGI2P gsw_t gsw_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 
 * reset switch, in to out
 * The dummies take back the channel charge that the switch leaves on in, because every
-* 0.1 fC there is 19 mV of high-gain pedestal.
-XSRN in rst_t out vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ about 3 kOhm at 0.45 V, twice the dummy
-XSRP in rst_b out vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ opposite charge partly cancels the n side
+* 0.1 fC there is 19 mV of high-gain pedestal. Every diffusion on in is drawn at the contacted
+* minimum except the pfet dummy's, whose 0.35 um ends make the p junctions on in leak as much
+* as the n ones at ff, 1.7 V and 70 C.
+XSRN in rst_t out vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.39 pd=2.26 ps=2.62 $ about 3 kOhm at 0.45 V, twice the dummy
+XSRP in rst_b out vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.39 pd=2.26 ps=2.62 $ opposite charge partly cancels the n side
 XDRN in rst_b in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half-size dummy
-XDRP in rst_t in vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half-size dummy
+XDRP in rst_t in vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.15 as=0.15 pd=1.54 ps=1.54 $ half-size dummy, longer ends for the leakage balance
 
 * gain switch, x to out
-XSGN x gsw_t out vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ conducts near the reset level
-XSGP x gsw_b out vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ conducts at the top of the low-gain swing
+XSGN x gsw_t out vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.39 as=0.39 pd=2.62 ps=2.62 $ conducts near the reset level
+XSGP x gsw_b out vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.79 as=0.79 pd=4.3 ps=4.3 $ conducts at the top of the low-gain swing
 
 * leakage balance on x
 * Each nfet diffusion on x leaks to the substrate and each pfet diffusion in an n-well at vdd
-* leaks in, about 70 fA apiece at 70 C. This dummy sets x's own leakage near -300 fA, so that
-* with the plates of every closed bit added the input-referred total stays inside the bench
-* photodiode's dark current at codes 0 and 31 alike.
-XLX x x x vdd sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ gate on x too, because a gate at vdd adds drain leakage at high supply
+* leaks in. Every closed bit adds about 51 fA of n junction at ff, 1.7 V and 70 C, so this
+* dummy is sized for about -90 fA on x at code 0 in the extracted layout. The input-referred
+* leakage at code 0 and at code 31 then comes out about equal and opposite.
+XLX x x x vdd sky130_fd_pr__pfet_01v8 w=3.45 l=0.15 ad=1.0 as=1.0 pd=7.48 ps=7.48 $ gate on x too, because a gate at vdd adds drain leakage at high supply
 
 * Cf, six units from x to in
 XCF1 x in sky130_fd_pr__cap_mim_m3_1 w=1.89 l=1.89 $ bottom plate on in keeps x clean

@@ -446,7 +446,11 @@ CROSSING = (-1.2, -2.45)
 CHANNEL_TOP = -7.0
 TRACK_PITCH = 0.5
 POCKET = {"XSGP"}
-SHORT_ENDS = {}
+# Diffusions on in are drawn at the contacted minimum, because their junctions leak into the
+# integrating node. The switches keep the wide end on out, where the contact's met1 must clear
+# the gate contact's.
+SHORT_ENDS = {"XSRN": (SD, 0.29), "XSRP": (SD, 0.29), "XDRN": (0.29, 0.29), "XDRP": (0.35, 0.35)}
+LEAK_WIDTH = 3.45
 P_TOP = -20.0
 VDD_RAIL = (-23.2, -22.7)
 
@@ -558,9 +562,9 @@ def switch_row(drawing, centre_x, bits, facing):
 
 
 def leak_dummy(drawing, x0):
-    """XLX on its side in an n-well pocket: two 0.29 um diffusions along a 6.4 um gate, all on x.
+    """XLX on its side in an n-well pocket: two 0.29 um diffusions along its gate, all on x.
     Pins [(net, x, y)] and its right end."""
-    width, end = 6.4, 0.29
+    width, end = LEAK_WIDTH, 0.29
     top, gate, bottom = (N_TOP - end, N_TOP), (N_TOP - end - 0.15, N_TOP - end), (N_TOP - 2 * end - 0.15, N_TOP - end - 0.15)
     left = x0 + 0.46
     right = left + width
@@ -605,8 +609,8 @@ def mos(drawing, x0, device, kind):
     """One transistor with its gate contact on the channel side: [(net, x, y)] of its contacts, and its length."""
     name, w, l, left, gate, right = device
     # Long gates leave room between the three contacts, so their ends are the minimum.
-    sd = SHORT_ENDS.get(name, SD if l < 0.5 else 0.29)
-    length = 2 * sd + l
+    left_end, right_end = ends(device)
+    length = left_end + l + right_end
     if kind in ("n", "pocket"):
         y1, y2 = N_TOP - w, N_TOP
         gate_y = y1 - 0.335
@@ -614,7 +618,7 @@ def mos(drawing, x0, device, kind):
         y1, y2 = P_TOP - w, P_TOP
         gate_y = y2 + 0.335
     drawing.box("diff", x0, y1, x0 + length, y2)
-    gx = x0 + sd + l / 2
+    gx = x0 + left_end + l / 2
     drawing.box("poly", gx - l / 2, min(y1 - 0.13, gate_y - 0.165), gx + l / 2, max(y2 + 0.13, gate_y + 0.165))
     drawing.box("poly", gx - max(l / 2, 0.165), gate_y - 0.165, gx + max(l / 2, 0.165), gate_y + 0.165)
     drawing.square("npc", gx, gate_y, 0.185)
@@ -630,9 +634,14 @@ def mos(drawing, x0, device, kind):
     return terminals, length
 
 
+def ends(device):
+    """Diffusion lengths left and right of the gate."""
+    sd = SD if device[2] < 0.5 else 0.29
+    return SHORT_ENDS.get(device[0], (sd, sd))
+
+
 def device_length(device):
-    sd = SHORT_ENDS.get(device[0], SD if device[2] < 0.5 else 0.29)
-    return 2 * sd + device[2]
+    return sum(ends(device)) + device[2]
 
 
 def pocket(drawing, x0, device):
@@ -665,11 +674,11 @@ def draw_transistors(drawing, x_start, rows, keep_out=()):
     for column in columns():
         if column == "XLX":
             # the pocket's well stays 0.34 from NMOS diffusion on either side
-            for low, high in reserved:
-                if x < high + 0.4 and x + 8.0 > low:
+            for low, high in sorted(reserved):
+                if x < high + 0.4 and x + LEAK_WIDTH + 1.6 > low:
                     x = high + 0.4
             leak_pins, end = leak_dummy(drawing, x)
-            pockets.append((x + 0.46, x + 6.86, 1.0))
+            pockets.append((x + 0.46, x + 0.46 + LEAK_WIDTH, 1.0))
             for net, tx, ty in leak_pins:
                 pins.setdefault(net, []).append((tx, ty, "n"))
             x = end + 0.34
