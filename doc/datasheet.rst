@@ -28,7 +28,7 @@ Block diagram
      Cpd  |   [+]    |   |               |   +--------------------------+        | trim[4:0],
     200fF |          |  C1 50f           |        ref_lo -> ref_hi (step up)    | rst, gsw, inj,
           |          |   |               +--> column sample switch + 2 pF MIM   | caz, cclk,
-          +--Cf 50f--+---x---C2 (250 fF + 5-bit trim of 8 fF units)--vss         | cal_done
+          +--Cf 50f--+---x---C2 (233 fF + 5-bit trim of 8 fF units)--vss         | cal_done
           |          S_rst (in-out)   S_gsw (x-out, gain and mid-node reset) <--+
           +--Cinj (one unit)--[inj_hi -> inj_lo (step down)]    bias (beta multiplier) --> OTA, bias_ok
 

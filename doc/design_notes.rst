@@ -556,6 +556,49 @@ Capacitance on in
    which is about 11 um of met2 and the 0.3 fF to vdd. Putting them in an n-well pocket in the
    NMOS row, as is done for the gain switch, was not tried.
 
+Fixed part of C2
+   With 30 fixed units the extracted divider gave 34.19% above and 20.39% below 30 uV/e- at tt,
+   so the lower margin was nearly gone. The fixed part now has 28 units, which moves the whole
+   trim law down by about 2.9%. The two freed places of the centred block are dummies in its
+   opposite corners (top left and bottom right of the seven middle columns), so the centroids of
+   Cf, C1 and C2 stay at the array centre. The trim bench at tt then gave 30.75% up and 23.85% down
+   before the leakage changes below.
+
+Leakage on in and x
+   The dark bench holds in, x and out at 0.45 V. In a scratch deck at ff, 1.7 V and 70 C, an nfet
+   diffusion at 0.45 V leaks about 200 fA/um2 of area and 45 fA/um of edge into the substrate,
+   and a pfet diffusion in a well at vdd about 64 fA/um of edge and almost nothing by area.
+   Magic writes a node's whole diffusion on one terminal of a dummy whose source and drain are on
+   that node, and the other terminals keep their own, so the simulated junctions on in and x are
+   1.6 to 1.8 times the drawn ones. The schematic carries the drawn values, which is why its dark
+   run reads x about 180 fA higher than the extracted one.
+
+   On in, every diffusion but the switches' out ends is drawn at the contacted minimum of 0.29 um.
+   The out ends keep 0.47 um, because the out contact's met1 must clear the gate contact beside
+   it. The pfet dummy's ends are 0.35 um, which adds just enough p edge to cancel the n side.
+   On x, the pfet dummy XLX went from 6.4 to 3.45 um, so that the input-referred leakage at
+   codes 0 and 31 comes out about equal and opposite. Dark bench at ff, 1.7 V and 70 C on the
+   extracted divider, in fA:
+
+   ===============================================  =======  ==========  ===========  ==========  ===========
+   Layout                                           in       x, code 0   x, code 31   in-ref. 0   in-ref. 31
+   ===============================================  =======  ==========  ===========  ==========  ===========
+   28 fixed units, layout before                    +97.6    -867        -612         -18.0       +50.3
+   minimum ends on in, XLX 3.9 um                   +23.4    -209        +46          -4.8        +27.0
+   pfet dummy ends 0.35 um, XLX 3.45 um (kept)      -0.3     -91         +165         -12.5       +12.6
+   ===============================================  =======  ==========  ===========  ==========  ===========
+
+   The schematic of the kept design reads +3.1 fA on in, +89 and +344 fA on x and +31.4 fA
+   input-referred at code 31. Cx fell to 23.02 fF.
+
+   The channel bench reads the reset pedestal 10 us after the release, while out is still settling
+   with a time constant of about 5.5 us. That row was already missed before this change, at
+   -46.2 mV (ff_cold, code 12) and -44.3 mV (tt, code 15 with 28 fixed units), and it now reads
+   -58.8 mV at ff_cold (code 15) and -54.4 mV at tt (code 16). The shift follows XLX and not the
+   in-side ends: with XLX at 6.4 um and the new ends, ff_cold gave -46.2 mV (code 14), and with
+   XLX at 3.45 um and the old ends -59.1 mV (code 15). XLX changes the calibrated code as well,
+   and the two were not separated.
+
 Shapes that meet at a corner
    One island of C1 bottom plates came out unconnected in LVS, though KLayout merged its met2.
    Two segments of its route met only at a corner, because each box had been widened on the

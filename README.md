@@ -16,7 +16,7 @@ matches a reference step. A beta-multiplier bias with start-up feeds the OTA.
   Cpd  |   [+]    |   |               |   +--------------------------+        | trim[4:0], rst,
  200fF |          |  C1 50f           |        ref_lo -> ref_hi (step up)    | gsw, inj, caz,
        |          |   |               +--> column sample switch + 2 pF MIM   | cclk, cal_done
-       +--Cf 50f--+---X---C2 (250 fF + 5-bit trim of 8 fF units)--vss         |
+       +--Cf 50f--+---X---C2 (233 fF + 5-bit trim of 8 fF units)--vss         |
        |          S_rst (in-out)   S_gsw (X-out, gain and mid-node reset) <--+
        +--Cinj (one unit)--[inj_hi -> inj_lo (step down)]    bias (beta multiplier) --> OTA, bias_ok
 ```
