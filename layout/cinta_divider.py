@@ -451,6 +451,9 @@ POCKET = {"XSGP"}
 # the gate contact's.
 SHORT_ENDS = {"XSRN": (SD, 0.29), "XSRP": (SD, 0.29), "XDRN": (0.29, 0.29), "XDRP": (0.35, 0.35)}
 LEAK_WIDTH = 3.45
+# XLX keeps the 6.4 um slot of its earlier size. Moving the devices to its right 3 um to the
+# left shifted the reset lines' coupling and took the reset pedestal from -46 to -59 mV at ff_cold.
+LEAK_SLOT = 6.4
 P_TOP = -20.0
 VDD_RAIL = (-23.2, -22.7)
 
@@ -675,9 +678,10 @@ def draw_transistors(drawing, x_start, rows, keep_out=()):
         if column == "XLX":
             # the pocket's well stays 0.34 from NMOS diffusion on either side
             for low, high in sorted(reserved):
-                if x < high + 0.4 and x + LEAK_WIDTH + 1.6 > low:
+                if x < high + 0.4 and x + LEAK_SLOT + 1.6 > low:
                     x = high + 0.4
             leak_pins, end = leak_dummy(drawing, x)
+            end = max(end, x + LEAK_SLOT + 1.35)
             pockets.append((x + 0.46, x + 0.46 + LEAK_WIDTH, 1.0))
             for net, tx, ty in leak_pins:
                 pins.setdefault(net, []).append((tx, ty, "n"))
