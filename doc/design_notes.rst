@@ -589,15 +589,17 @@ Leakage on in and x
    ===============================================  =======  ==========  ===========  ==========  ===========
 
    The schematic of the kept design reads +3.1 fA on in, +89 and +344 fA on x and +31.4 fA
-   input-referred at code 31. Cx fell to 23.02 fF.
+   input-referred at code 31. Cx fell to 23.03 fF.
 
-   The channel bench reads the reset pedestal 10 us after the release, while out is still settling
-   with a time constant of about 5.5 us. That row was already missed before this change, at
-   -46.2 mV (ff_cold, code 12) and -44.3 mV (tt, code 15 with 28 fixed units), and it now reads
-   -58.8 mV at ff_cold (code 15) and -54.4 mV at tt (code 16). The shift follows XLX and not the
-   in-side ends: with XLX at 6.4 um and the new ends, ff_cold gave -46.2 mV (code 14), and with
-   XLX at 3.45 um and the old ends -59.1 mV (code 15). XLX changes the calibrated code as well,
-   and the two were not separated.
+   The first drawing of the smaller XLX moved every device to its right 2.95 um to the left, and
+   the reset pedestal went from -46.2 to -58.8 mV at ff_cold. In a scratch deck of the channel at
+   fixed codes 14 and 15, swapping only the XLX device line between the two extracted netlists
+   left each pedestal where it was (-57.6 and -44.1 mV), so the shift came from the wiring. The
+   reset drivers and their lines had moved, and the coupling from rst_t to vref and from rst_b to
+   rst_t and out each rose by 0.22 to 0.25 fF. XLX now keeps its old 6.4 um slot, and the pedestal
+   is back at -45.9 mV (ff_cold, code 14). That row was already missed before this change, and
+   the channel bench reads it 10 us after the release, while out is still settling with a time
+   constant of about 5.5 us.
 
 Shapes that meet at a corner
    One island of C1 bottom plates came out unconnected in LVS, though KLayout merged its met2.
