@@ -28,7 +28,7 @@ Block diagram
      Cpd  |   [+]    |   |               |   +--------------------------+        | trim[4:0],
     200fF |          |  C1 50f           |        ref_lo -> ref_hi (step up)    | rst, gsw, inj,
           |          |   |               +--> column sample switch + 2 pF MIM   | caz, cclk,
-          +--Cf 50f--+---x---C2 (250 fF + 5-bit trim of 8 fF units)--vss         | cal_done
+          +--Cf 50f--+---x---C2 (233 fF + 5-bit trim of 8 fF units)--vss         | cal_done
           |          S_rst (in-out)   S_gsw (x-out, gain and mid-node reset) <--+
           +--Cinj (one unit)--[inj_hi -> inj_lo (step down)]    bias (beta multiplier) --> OTA, bias_ok
 
@@ -42,7 +42,7 @@ Block diagram
      - PMOS-input folded cascode, single-ended, with a 45-unit output load behind 57 kOhm
      - drawn, ``layout/cinta_ota.py``
    * - ``cinta_divider``
-     - Cf, C1, C2 (30 fixed units and a binary trim of 1 to 16 units), reset and gain switches
+     - Cf, C1, C2 (28 fixed units and a binary trim of 1 to 16 units), reset and gain switches
      - drawn, ``layout/cinta_divider.py``
    * - ``cinta_injector``
      - Cinj, one unit, with its plate switched from inj_hi to inj_lo

@@ -597,6 +597,51 @@ Capacitance on in
    which is about 11 um of met2 and the 0.3 fF to vdd. Putting them in an n-well pocket in the
    NMOS row, as is done for the gain switch, was not tried.
 
+Fixed part of C2
+   With 30 fixed units the extracted divider gave 34.19% above and 20.39% below 30 uV/e- at tt,
+   so the lower margin was nearly gone. The fixed part now has 28 units, which moves the whole
+   trim law down by about 2.9%. The two freed places of the centred block are dummies in its
+   opposite corners (top left and bottom right of the seven middle columns), so the centroids of
+   Cf, C1 and C2 stay at the array centre. The trim bench at tt then gave 30.75% up and 23.85% down
+   before the leakage changes below.
+
+Leakage on in and x
+   The dark bench holds in, x and out at 0.45 V. In a scratch deck at ff, 1.7 V and 70 C, an nfet
+   diffusion at 0.45 V leaks about 200 fA/um2 of area and 45 fA/um of edge into the substrate,
+   and a pfet diffusion in a well at vdd about 64 fA/um of edge and almost nothing by area.
+   Magic writes a node's whole diffusion on one terminal of a dummy whose source and drain are on
+   that node, and the other terminals keep their own, so the simulated junctions on in and x are
+   1.6 to 1.8 times the drawn ones. The schematic carries the drawn values, which is why its dark
+   run reads x about 180 fA higher than the extracted one.
+
+   On in, every diffusion but the switches' out ends is drawn at the contacted minimum of 0.29 um.
+   The out ends keep 0.47 um, because the out contact's met1 must clear the gate contact beside
+   it. The pfet dummy's ends are 0.35 um, which adds just enough p edge to cancel the n side.
+   On x, the pfet dummy XLX went from 6.4 to 3.45 um, so that the input-referred leakage at
+   codes 0 and 31 comes out about equal and opposite. Dark bench at ff, 1.7 V and 70 C on the
+   extracted divider, in fA:
+
+   ===============================================  =======  ==========  ===========  ==========  ===========
+   Layout                                           in       x, code 0   x, code 31   in-ref. 0   in-ref. 31
+   ===============================================  =======  ==========  ===========  ==========  ===========
+   28 fixed units, layout before                    +97.6    -867        -612         -18.0       +50.3
+   minimum ends on in, XLX 3.9 um                   +23.4    -209        +46          -4.8        +27.0
+   pfet dummy ends 0.35 um, XLX 3.45 um (kept)      -0.3     -91         +165         -12.5       +12.6
+   ===============================================  =======  ==========  ===========  ==========  ===========
+
+   The schematic of the kept design reads +3.1 fA on in, +89 and +344 fA on x and +31.4 fA
+   input-referred at code 31. Cx fell to 23.03 fF.
+
+   The first drawing of the smaller XLX moved every device to its right 2.95 um to the left, and
+   the reset pedestal went from -46.2 to -58.8 mV at ff_cold. In a scratch deck of the channel at
+   fixed codes 14 and 15, swapping only the XLX device line between the two extracted netlists
+   left each pedestal where it was (-57.6 and -44.1 mV), so the shift came from the wiring. The
+   reset drivers and their lines had moved, and the coupling from rst_t to vref and from rst_b to
+   rst_t and out each rose by 0.22 to 0.25 fF. XLX now keeps its old 6.4 um slot, and the pedestal
+   is back at -45.9 mV (ff_cold, code 14). That row was already missed before this change, and
+   the channel bench reads it 10 us after the release, while out is still settling with a time
+   constant of about 5.5 us.
+
 Shapes that meet at a corner
    One island of C1 bottom plates came out unconnected in LVS, though KLayout merged its met2.
    Two segments of its route met only at a corner, because each box had been widened on the
