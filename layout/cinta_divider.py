@@ -763,16 +763,21 @@ def via_stack(drawing, x, y, lower, upper):
 # ---- wiring between the array and the devices ----------------------------------------------
 
 def track_rows(spans):
-    """Channel row of each net, packed by left end; out takes the bottom row."""
+    """Channel row of each net, packed by left end; vref takes the row above out, and out the bottom.
+
+    vref is still while rst is released, and it screens out from the reset lines. With rst_b in
+    the row above out, out's coupling to the reset lines was 1.6 fF and took the reset pedestal to
+    -46 mV at ff_cold."""
     taken, rows = [], {}
-    for net in sorted(set(spans) - {"out"}, key=lambda net: spans[net][0]):
+    for net in sorted(set(spans) - {"out", "vref"}, key=lambda net: spans[net][0]):
         low, high = spans[net]
         row = next((row for row, used in enumerate(taken) if all(high + 0.8 < a or b + 0.8 < low for a, b in used)), len(taken))
         if row == len(taken):
             taken.append([])
         taken[row].append((low, high))
         rows[net] = row
-    rows["out"] = len(taken)
+    rows["vref"] = len(taken)
+    rows["out"] = len(taken) + 1
     return rows
 
 
