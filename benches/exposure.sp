@@ -5,7 +5,7 @@ CINTA exposure: one high-gain test-charge step at a fixed trim code
 .include benches/lib/levels.spice
 .include benches/lib/trim_code.spice
 
-.param code=14
+.param code=16
 
 * supply, settled before the exposure
 Vsup vdd 0 pwl(0 0 10u {vdd})

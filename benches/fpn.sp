@@ -13,7 +13,7 @@ Vgnd vss 0 0
 
 * bench levels and the untrimmed code (56 units against the 56.2 target)
 Xlevels vref vcm ref_lo ref_hi inj_lo inj_hi levels
-Xcode trim4 trim3 trim2 trim1 trim0 trim_code code=14
+Xcode trim4 trim3 trim2 trim1 trim0 trim_code code=16
 
 * channel
 Xdut vdd vss vref in out vcm ref_lo ref_hi inj_lo inj_hi

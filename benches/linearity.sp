@@ -19,7 +19,7 @@ Vgnd vss 0 0
 
 * bench levels and a mid-range code
 Xlevels vref vcm ref_lo ref_hi inj_lo inj_hi levels
-Xcode trim4 trim3 trim2 trim1 trim0 trim_code code=14
+Xcode trim4 trim3 trim2 trim1 trim0 trim_code code=16
 
 * channel
 Xdut vdd vss vref in out vcm ref_lo ref_hi inj_lo inj_hi

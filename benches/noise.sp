@@ -10,7 +10,7 @@ Vgnd vss 0 0
 
 * bench levels and a mid-range code
 Xlevels vref vcm ref_lo ref_hi inj_lo inj_hi levels
-Xcode trim4 trim3 trim2 trim1 trim0 trim_code code=14
+Xcode trim4 trim3 trim2 trim1 trim0 trim_code code=16
 
 * blocks in high gain, integrating onto the closed column
 Xota vdd vss vref in out nbias cinta_ota

@@ -4,9 +4,12 @@ Design review
 The channel plan was reviewed against the specification before any circuit was drawn, by readers
 who had no part in it and who worked concrete cases through it. A second reading of the plan
 added cases R1 and R2. A reading of the first cut's netlists, benches and waveforms at tt and
-ss_cold added cases R3 to R8, and the logic bench and the channel model added R9 and R10. Each finding below names its failing case, its severity, the fix that the
-design carries, and the bench or run that covers it. The figures in the failing cases are hand
-calculations from the plan, not simulations. The covering rows are judged by ``make test``, and
+ss_cold added cases R3 to R8, and the logic bench and the channel model added R9 and R10. The
+second release's changes were reviewed in the same way (DR15 to DR18), and a reading of the first
+release's extracted design, benches and model added R11 to R22. Each finding below names its
+failing case, its severity, the fix that the design carries, and the bench or run that covers
+it. The figures in the failing cases of DR1 to DR18 are hand calculations from the plan, and
+those of R11 onward come from the runs that they name. The covering rows are judged by ``make test``, and
 the README gives their figures with the run that made them.
 
 .. list-table::
@@ -114,6 +117,33 @@ the README gives their figures with the run that made them.
      - minor
      - Rewritten.
      - none
+   * - DR15
+     - A trim bit built from 2^k cells, each with its own series and hold switch, puts 31 to 93
+       diffusions on x, which leak 2.2 to 6.6 pA at 70 C against the 389 fA that x may leak.
+     - serious
+     - One minimum series nfet and one minimum hold nfet per bit, with an open bit's plate held
+       at vref (``cells/cinta_divider.spice``). A pfet dummy on x balances the nfet diffusions.
+     - Project row ``leakage`` (at most 41 fA input-referred, ff, 1.7 V, 70 C) on the extracted
+       divider.
+   * - DR16
+     - 31 series drains on x would add about 11 fF of Cx, and every fF costs about 0.3 points of
+       the range below the target at cap low.
+     - serious
+     - One switch per bit. Each bit's dummy channel shares the series drains' diffusions, so x
+       carries eight nfet diffusions.
+     - ``trim_range_down`` row at every corner on the extracted divider.
+   * - DR17
+     - RC filters on the bias lines either act in the CDS band, which starves the first trial or
+       delays cal_done, or do nothing there.
+     - medium
+     - Not built in this release: the bias lines carry no filter.
+     - none yet
+   * - DR18
+     - The noise basis "xi at most 2.8" accepts a design of 34.4 e- at ss_hot.
+     - medium
+     - Not built in this release. The noise bench prints its split by device group, and read
+       noise stays at about 34 e- against the 35 e- row.
+     - ``read_noise`` row at ss_hot on the extracted core.
    * - R1
      - Light on the photodiode during power-up calibration is trimmed into the gain. At 4.3 pA the
        gain lands about 3% low, and at 40 pA the code stops near 1.
@@ -208,3 +238,114 @@ the README gives their figures with the run that made them.
      - ``cal_gain`` row at every corner, the ``exposure`` sweep of ``make records`` and
        ``doc/records/calibration.csv``.
 
+   * - R11
+     - R10 was left unfixed in the first release. The bits weighed 18.1, 25.9, 43.1, 87.2 and
+       154.0 fF at tt, the law stepped back at five carries by up to 3.3% (4.3% at ff_cold), and
+       calibration spread the gains: 0.97% (tt) and 1.57% (ss_hot) after it against 0.13%
+       before (model), and 0.62% and 1.16% over 24 calibrated transistor samples.
+     - serious
+     - Minimum series switches, open plates held at vref, and each bit's units drawn together
+       beside its own switch pair. A dummy channel on x for each open bit (R13) keeps the
+       switch overhead on x at every code.
+     - Project row ``trim_dnl`` (within 0.5 LSB, from AC runs of the extracted divider at all 32
+       codes) at every corner. ``make records`` prints each step near the target and the
+       calibrated FPN.
+   * - R12
+     - At ff, 1.7 V and 70 C the first release drew 7.27 pA into x at code 0 through the five
+       open series switches (gate-source 0 V, drain-source 0.45 V), so a dark channel ramped
+       about 160 mV/ms. The design notes had blamed the integrating node, which drew 0.019 pA.
+     - serious
+     - Open plates sit at vref, so an open switch has almost no drain-source voltage. The
+       diffusions on in are drawn at the contacted minimum with the pfet dummies' ends sized to
+       cancel the nfet ones, and a pfet dummy with its gate on x (XLX) balances x, so that the
+       input-referred leakage at codes 0 and 31 comes out equal and opposite.
+     - Project row ``leakage`` (``dark`` bench, at most 41 fA, ff, 1.7 V, 70 C) on the extracted
+       divider, and the stretch row ``leakage_corners`` printed at the CI corners.
+   * - R13
+     - With minimum switches each closed bit still added about 1.1 fF beyond its units (0.84 fF
+       of switch channel and overlap). At the 15-to-16 carry four overheads leave and one
+       arrives, and the schematic's DNL read -0.41 LSB against the 0.5 LSB row.
+     - moderate
+     - A dummy nfet per bit on x, gated by the bit's inverted control, whose channel is on x
+       while the bit is open. The schematic then read -0.23 LSB.
+     - ``trim_dnl`` row at every corner on the extracted divider.
+   * - R14
+     - A pfet whose gate sits at vdd over a diffusion at 0.45 V adds gate-induced drain leakage
+       that does not fall with temperature. The first leakage dummy drew 180 fA at ff, 1.9 V and
+       0 C with its gate on vdd, and the reset switch's pfet draws about -100 fA into in there
+       while reset is open.
+     - moderate
+     - The leakage dummy's gate is on x. The reset switch is unchanged in this release: an
+       nfet-only input side of a T switch would remove the pfet from in, and is not built.
+     - Stretch row ``leakage_corners`` (``dark`` bench at the CI corners), listed in
+       ``signoff/pending`` with its figure.
+   * - R15
+     - The calibration had never been run at the crossings, where leakage and the OTA's gain
+       are worst.
+     - moderate
+     - ``make crossings`` runs calgain with the other benches, one parallel job per crossing.
+     - ``make crossings`` on the final design, figures in the design notes (Crossings).
+   * - R16
+     - The divider's placement tests read the layout script's own table. Swapping a C2 and a
+       bit-4 unit in the table left all 13 tests passing and the drawing unchanged, because the
+       top-plate routing hard-coded its chains by column.
+     - moderate
+     - The top-plate trees are built from the placement table. The tests rebuild each unit's
+       nets from the drawn GDS by connectivity and check them against the table, with the
+       centroids, neighbours and bit groups. Two tests draw mutated copies of the table and
+       expect the checks to fail.
+     - ``tests/test_layout_divider.py``.
+   * - R17
+     - Cf units carried two via pads each and C1 units one to three, a systematic ratio shift of
+       about 0.4% in Magic's accounting.
+     - minor
+     - Cf and C1 units hang off fixed units as leaves of the x tree, one pad each.
+     - ``tests/test_layout_divider.py`` counts the pads on every Cf and C1 unit from the GDS.
+   * - R18
+     - The model's agreement row agreed by construction: with the divider's own AC Cf_eff in
+       place of the composed one the agreement was 0.005%, and the OTA term is 0.5% of gain.
+     - moderate
+     - The model bench also runs transistor exposures at codes 0 and 31 and at the code that
+       the model's search picks, and the model takes pair terms of the trim plates' coupling
+       from two-bit AC runs.
+     - Project row ``model_law_agreement`` (at most 1% at codes 0 and 31) at every corner, and
+       the bench's step error at the searched code (within 1 mV).
+   * - R19
+     - The model's FPN at a fixed code was 0.13% against the fpn bench's 0.29%, and dropping the
+       square root of the unit count in the mismatch draw left every test passing.
+     - moderate
+     - The fpn bench read its output 22.5 us after the exposure, about 3.5 loop time constants,
+       so the OTA's gm spread reached the gain. The bench now reads 100 us after the exposure.
+       The model draws each group unit by unit and carries a gm spread and a settling term.
+     - ``tests/test_model.py`` (unit-count dependence of the draw, mutation tried on a copy),
+       ``tests/test_model_records.py``, and the fpn figures in the design notes (Channel model).
+   * - R20
+     - Cinj, the injection step and the reference step were retyped in the model from the
+       bench levels, and the electron charge was defined in three places.
+     - minor
+     - The model reads them, and the electron charge, from ``benches/lib/levels.spice``, and the
+       decks take the charge from the same file.
+     - ``tests/test_model.py`` reads the levels file and fails on a missing or garbled value.
+   * - R21
+     - In low gain the model used the high-gain load, although x tied to out adds about 0.4 pF.
+     - minor
+     - The model bench measures the low-gain load with gsw closed (3.01 pF against 2.62 pF at
+       tt, schematic), and the model uses it in low gain.
+     - ``model`` bench, ``tests/test_model.py``.
+   * - R22
+     - In the first release's 24-sample calibrated run at ss_hot, sample 8 logged "time reversal"
+       from the Icarus shim at 552.004 us, beside the host's gsw release, and that sample
+       counted as failed.
+     - moderate
+     - The shim reports an error when SPICE steps back by more than one Icarus time tick after
+       Icarus has advanced. The logic now runs at a 1 ns time precision instead of 1 ps, so a
+       rejected SPICE step shorter than 1 ns no longer counts as a reversal. The fault was not
+       reproduced on demand.
+     - ``make fpn-calibrated`` (24 samples at tt and ss_hot), figures in the design notes.
+   * - R23
+     - The redrawn divider ran out's channel track beside rst_b, 1.6 fF of coupling, and the
+       reset pedestal read -46 mV at ff_cold against the 30 mV row.
+     - serious
+     - vref, which is still at the release of rst, takes the channel track between out and the
+       reset lines. out's coupling to rst_b and rst_t is now 0.47 and 0.54 fF.
+     - ``reset_pedestal`` row at every corner on the extracted divider.

@@ -16,7 +16,7 @@ from measure.rawfile import read_raw
 from measure.trim_steps import read_exposures, read_step
 from model.cinta import BIT_PAIRS, BOLTZMANN, C2_FIXED_UNITS, ELECTRON, channel_from
 
-CODE = 14
+CODE = 16
 LAW_CODES = (0, 31)
 RESET_LEVEL = 0.45
 STEP_LEVELS = (0.45, 0.65, 0.85, 1.05)

@@ -11,7 +11,7 @@ from model.cinta import TARGET_UV_E, load_corners
 
 SEED = 20261223
 CHANNELS = 10000
-FIXED_CODE = 14
+FIXED_CODE = 16
 # comparator offset 3-sigma limit of the specification, as an output step
 OFFSET_3SIGMA_V = 9e-3
 # specified linear swing in both gains
@@ -179,7 +179,7 @@ def plot(out, histograms, gain_sets):
     figure, axes = plt.subplots(figsize=(6, 3.2))
     before, after = gain_sets["tt"] if "tt" in gain_sets else next(iter(gain_sets.values()))
     bins = np.linspace(TARGET_UV_E * 0.97, TARGET_UV_E * 1.03, 121)
-    axes.hist(before / np.mean(before) * TARGET_UV_E, bins, histtype="step", label="fixed code 14, scaled to 30")
+    axes.hist(before / np.mean(before) * TARGET_UV_E, bins, histtype="step", label="fixed code 16, scaled to 30")
     axes.hist(after, bins, histtype="step", label="after calibration")
     save(figure, axes, "high-gain gain (uV/e-)", "Gain over channels at tt (model)", "fpn.png")
 
