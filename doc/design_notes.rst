@@ -642,6 +642,20 @@ Leakage on in and x
    the channel bench reads it 10 us after the release, while out is still settling with a time
    constant of about 5.5 us.
 
+Reset pedestal from out's track
+   The -46 mV pedestal came from the channel's tracks. The first drawing gave out the bottom
+   track and rst_b the one above it over 15 um, 1.57 fF of coupling against 0.60 fF to rst_t. At
+   the release of rst, rst_b rises while the reset switch is still partly on, and the kick on out
+   reaches in. In a scratch copy of the fpn deck on the extracted netlist, deleting every
+   capacitor of the divider brought the output 11.5 us after the release back to +9 mV, as on the
+   schematic, and deleting the out-to-rst_b capacitor alone gave +23 mV. Moving out to the top
+   track gave -8 mV but raised C_io to 0.098 fF, because the XSRP drain's riser then crossed the
+   whole channel beside in. vref, which is still at the release, now takes the track between out
+   and the reset lines. out couples 0.47 fF to rst_b and 0.54 fF to rst_t, C_io is 0.066 fF, and
+   the channel bench reads a pedestal of +8.5 mV at ff_cold (``signoff sim signoff/cinta.toml
+   channel --corner ff_cold``, extracted divider). out couples 3.6 fF to vref, which the bench's
+   1 kOhm reference source holds.
+
 Shapes that meet at a corner
    One island of C1 bottom plates came out unconnected in LVS, though KLayout merged its met2.
    Two segments of its route met only at a corner, because each box had been widened on the
