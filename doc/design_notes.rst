@@ -371,17 +371,19 @@ Channel model
 -------------
 
 The ``model`` bench gives the channel model its parameters from block runs at one corner and
-compares the model's high-gain gain against the test charge with one transistor exposure at the
-same corner, all at trim code 14. You run it with ``signoff sim signoff/cinta.toml model --corner
-tt``, and it takes about a minute at each corner. The OTA and the divider are simulated as their
-extracted layouts, and the injector, comparator and bias as their schematics.
+compares the model's high-gain gain against the test charge with transistor exposures at the
+same corner: at trim code 16 (44 units, the locked agreement row), at codes 0 and 31 (the
+project row ``model_law_agreement``), and at the code that the model's own search picks, where it
+prints the step error in mV. You run it with ``signoff sim signoff/cinta.toml model --corner
+tt``, and it takes about two minutes at each corner. The OTA and the divider are simulated as
+their extracted layouts, and the injector, comparator and bias as their schematics.
 
 The OTA is held open loop by a servo with a pole near 1e-10 Hz and is fed by the bias cell. Its
 DC gain is read at 0.45, 0.65, 0.85 and 1.05 V and enters the model as the harmonic mean, because
 the error of a step is set by the mean of 1/A across it. The input-referred noise from 100 Hz to
 1 MHz is fitted with S_white + K/f, and xi is S_white·gm/(4kT). The capacitances come from AC runs
 at 10 kHz. The unit is a lone cap_mim_m3_1 instance, which is exactly what Cinj is. The transistor
-exposure uses the trim bench's timing and is read against the leakage ramp.
+exposures use the trim bench's timing and are read against the leakage ramp.
 
 Wiring inside Cf and C1
    The first cut took Cx as the capacitance at x less the units that are on (63.6 fF at tt). The
@@ -401,10 +403,19 @@ Plate coupling to in and out
    the AC figure, and its gain agrees with the transistor exposure within 0.16 to 0.21% at the
    four corners (``make records``, ``doc/records/runs.txt``).
 
-The coupling between trim plates (up to 2.4 fF between the plates of bits 3 and 4) is not in the
-model. It loads x while one of the two bits is set and drops out when both are, so the model
-reads up to 1.6% high where coupled bits are set together, at code 31 most. Over the 32 codes at
-tt it stays within 1.6% of the transistor exposures (``exposure`` bench, ``make records``).
+Coupling between trim plates
+   The first release's model left out the coupling between trim plates, which loads x while one
+   of two coupled bits is set and drops out when both are, and it read up to 1.6% high at code
+   31. The model now adds a pair term for every two bits, from AC runs of the divider at each
+   pair of lone bits. On the binary-trim divider the pair terms are -0.35 fF (bits 0 and 2),
+   -1.01 fF (1 and 4) and -1.21 fF (2 and 3), and the rest are below 1 aF (extracted, tt). The
+   model then agrees with the transistor exposures at codes 0 and 31 within 0.05% and its step at
+   the searched code (14) within 0.24 mV (``model`` bench, tt).
+
+Load in low gain
+   The model used the high-gain load in low gain. With gsw closed, x's capacitance hangs on out,
+   and the model bench's AC run with gsw closed reads 3.13 pF against 2.71 pF in high gain (tt, extracted).
+   The low-gain bandwidth and noise now use it.
 
 The planted fault ``tests/faults/injector_unit_size.patch`` draws Cinj 1.98 um wide instead of
 1.89 um. At tt the transistor gain rises to 32.08 uV/e- while the model, which takes Cinj as one
@@ -421,7 +432,8 @@ Trim bit weights
    2.94% at tt against the 4% row, and the calgain bench reads 2.69% at ss_hot on the
    transistors. The gain FPN after calibration is 0.33 to 1.57% (model), larger than before it.
    A shorter series switch and plate routing that stays inside the array would bring the bits
-   back towards their units. Neither was tried, because it needs a new divider layout.
+   back towards their units. Neither was tried in the first release; the binary-trim divider of
+   the second release does both (see Binary trim).
 
 Binary trim
 -----------
