@@ -463,7 +463,7 @@ Area
      - 21,893 um2 (112.5 x 194.6 um)
      - drawn, signoff's area figure
    * - ``cinta_divider``
-     - 2,395 um2 (44.9 x 53.4 um)
+     - 2,410 um2 (56.4 x 42.7 um)
      - drawn, signoff's area figure
    * - ``cinta_bias``
      - about 3,050 um2
@@ -504,8 +504,10 @@ The injector, comparator and bias are simulated from their schematics.
        ends. Folding sinks in two facing rows of interleaved left and right units. Matched
        resistor pairs side by side with dummy segments. Guard rings.
    * - ``cinta_divider``
-     - 73 MIM units in one point-symmetric common-centroid array inside a ring of dummy units.
-       Cf and C1 units never touch. Trim switches on the x side.
+     - Cf, C1 and the 28 fixed C2 units in a point-symmetric common-centroid block inside a ring
+       of dummy units, each Cf and C1 unit with one via pad. Cf and C1 units never touch. Each
+       trim bit's units together on a flank of the block, above its own switch pair, so that
+       its plate wiring grows with its unit count.
 
 .. image:: plots/cinta_ota_layout.png
    :width: 40%
@@ -527,7 +529,9 @@ Channel model
 ``model/cinta.py`` states the channel as equations. The high-gain conversion gain is
 q/Cf_eff with Cf_eff = Cf·C1/(C1+C2+Cf+Cx) + C_io, divided by 1 + 1/(A·beta) for the OTA's
 finite gain A and the feedback factor beta = Cf_eff/Ctot. Each trim bit adds its capacitance at
-x, and the coupling of its plate to in and out adds to Cf and C1. Read noise is the single-pole
+x, the coupling of its plate to in and out adds to Cf and C1, and every pair of set bits adds a
+pair term for the coupling between their plates. In low gain the load includes x's capacitance,
+which gsw hangs on out. Read noise is the single-pole
 form xi·kT·Cf_eff·Ctot/CL, doubled by CDS, with a flicker term K/f weighted by the CDS transfer.
 The model also gives the gain FPN under uniform capacitor spread in closed form for the divider
 and for a plain CTIA, which pytest checks against direct numerical integration.
@@ -535,8 +539,10 @@ and for a plain CTIA, which pytest checks against direct numerical integration.
 The ``model`` bench takes every parameter from block runs at the corner: the OTA's DC gain
 across the step, gm, input capacitance and noise from the extracted OTA, the unit and each
 capacitor group from AC runs of the extracted divider, and Ctot and CL from AC runs of the blocks
-together. It then compares the model's gain against the test charge with one transistor exposure
-at code 14. The agreement row allows 3%, and the results table gives the figure.
+together, each pair term from an AC run with two bits set. It then compares the model's gain
+against the test charge with transistor exposures at code 16 (the agreement row allows 3%), at
+codes 0 and 31 (the law agreement row allows 1%), and at the code that the model's search picks,
+where it prints the step error in mV. The results table gives the figures.
 
 Results
 -------
