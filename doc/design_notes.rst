@@ -180,10 +180,11 @@ Unsettled trim steps
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest bench, and the linearity bench, at the crossings
-that the specification's ranges allow beyond the CI corners. The figures below come from the
-extracted OTA and divider of commit fd310fb, with the injector, comparator and bias on their
-schematics. Every row of the channel's configuration held at every crossing, stretch rows apart.
+``make crossings`` runs each block's shortest bench, the linearity bench and the calibrated-gain
+bench at the crossings that the specification's ranges allow beyond the CI corners, one parallel
+job per crossing. The figures below come from the extracted OTA and binary-trim divider of
+commit aef6f46, with the injector, comparator and bias on their schematics. Every row of the
+channel's configuration held at every crossing, stretch rows apart.
 
 .. list-table::
    :header-rows: 1
@@ -214,40 +215,56 @@ schematics. Every row of the channel's configuration held at every crossing, str
      - -0.5 mV
      - 0.5 mV
    * - trim range above and below 30 uV/e-
-     - 31.3%, 26.1%
-     - 29.8%, 27.3%
-     - 31.8%, 26.5%
-     - 31.2%, 26.2%
+     - 29.1%, 25.3%
+     - 27.6%, 25.0%
+     - 30.3%, 23.7%
+     - 28.7%, 25.6%
+   * - trim law DNL
+     - -0.22 LSB
+     - -0.31 LSB
+     - -0.33 LSB
+     - -0.21 LSB
    * - leakage ramp of the output at code 0
-     - -0.4 mV/ms
-     - 189 mV/ms
-     - 102 mV/ms
-     - -11 mV/ms
+     - -0.5 mV/ms
+     - 6.0 mV/ms
+     - 6.0 mV/ms
+     - -12.5 mV/ms
+   * - calibrated gain error, reference shifted by -9, 0, +9 mV
+     - 2.58%
+     - 2.44%
+     - 2.53%
+     - 2.38%
    * - phase margin, low gain, high gain, reset
-     - 88.1, 90.2, 67.3 deg
-     - 88.6, 92.9, 64.2 deg
-     - 87.9, 90.5, 58.0 deg
-     - 88.5, 90.2, 71.8 deg
+     - 88.2, 90.2, 67.1 deg
+     - 88.7, 93.0, 63.9 deg
+     - 87.9, 90.5, 57.6 deg
+     - 88.5, 90.2, 71.7 deg
    * - read noise
-     - 31.6 e-
-     - 30.9 e-
-     - 29.1 e-
+     - 31.5 e-
+     - 30.3 e-
+     - 28.9 e-
      - 30.5 e-
    * - high-gain swing and INL
-     - 1.08 V, 0.57%
-     - 0.935 V, 0.75%
-     - 1.005 V, 0.58%
-     - 1.215 V, 0.38%
+     - 1.085 V, 0.84%
+     - 0.94 V, 0.96%
+     - 1.02 V, 0.88%
+     - 1.22 V, 0.52%
 
 The first crossing run, on the schematic, found the OTA gain at the fast crossings and the trim
-bench's leakage readings (see the notes above). On the final design two figures still fall short
-of a budget line without failing a row. The OTA's DC gain at ff, 1.7 V and 70 C is 69.3 dB
-against the 72 dB of its own row, which is judged at the CI corners only. The high-gain INL that
-the line protects is 0.75% there, and the project row ``hg_inl_fast_hot`` keeps that case in CI.
-The case stands in ``signoff/pending`` with its figure. The reset phase margin at ss, 1.7 V and
-70 C with low passives is 58.0 degrees, under the 60 degrees aimed for on the schematic and over
-the 55 degrees of the row. The likely cause is the zero of the series resistor and the load
-units, which moves up by about a third when both passives are low. That was not run apart.
+bench's leakage readings (see the notes above). The calibration holds at every crossing, with
+2.58% at ss_cold the worst. The leakage ramp at ff, 1.7 V and 70 C fell from 189 mV/ms in the
+first release to 6.0 mV/ms, because an open trim switch no longer has 0.45 V across it.
+
+Three figures fall short of a budget line or a margin without failing a row. The OTA's DC gain at
+ff, 1.7 V and 70 C is 69.3 dB against the 72 dB of its own row, which is judged at the CI corners
+only, and stays in ``signoff/pending``. The high-gain INL there is 0.96% against 1% (0.75% in the
+first release). A scratch analysis of the bench's waveform puts the whole residual in the first
+20 mV of the ramp: the loop's time constant, about 6.7 us there, delays the start of the output
+ramp by 8 mV against the fitted line, and beyond the first 20 mV the INL is 0.17%. The row
+``hg_inl_fast_hot`` keeps the case in CI. Starting the ramp 76 us after the reset release instead
+of 12 us read 1.005%, which shows that the pedestal's settling is not the cause; that bench
+change was not kept. The reset phase margin at ss, 1.7 V and 70 C with low passives is 57.6
+degrees, under the 60 degrees aimed for on the schematic and over the 55 degrees of the row.
 
 Leakage at the hot corners
    The leakage ramp at ff, 1.7 V and 70 C is 189 mV/ms at code 0. If all of it enters in, that is
