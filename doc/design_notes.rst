@@ -273,8 +273,10 @@ Leakage at the hot corners
    Over a 1 ms integration it takes about a quarter of the 0.8 V span. The linearity bench's
    5 pA ramp sees it as an offset current that changes with the output level, and the INL at that
    crossing moved from 0.94% to 0.75% between two divider layouts that differ in the route of in
-   and in a few x links (models runs of commits 1e48375 and fd310fb). Which junctions and switches
-   carry the leakage was not separated.
+   and in a few x links (models runs of commits 1e48375 and fd310fb). That note blamed the
+   integrating node. A later operating-point run of the divider alone found 96% of the leakage in
+   x, through the five open trim switches, and in drew 0.019 pA. The binary trim of the second
+   release holds open plates at vref (see Binary trim).
 
 Calibration
 -----------
