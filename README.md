@@ -104,6 +104,7 @@ make test       # pytest, then signoff run on every configuration in signoff/
 make logic      # the logic testbench and reset test around the channel model
 make flow       # the calibration logic through the kit's OpenROAD flow
 make records    # block-run parameters of the model, records over channels and the datasheet curves
+make fpn-calibrated  # 24 mismatch samples of the whole channel at tt and ss_hot, each calibrated by the logic
 make crossings  # each block's shortest bench at the crossing corners, outside CI
 make plots      # the layout pictures of the datasheet
 ```
