@@ -243,27 +243,24 @@ Calibration
 Gain against trim code
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The high-gain gain rises with the trim code from 22.1 uV/e- at code 0 to 39.5 uV/e- at code 31
-(against the test charge, tt). Each trim bit switches its units onto x through a series switch,
-and the switch's channel and the bit's plate wiring add 10 to 21 fF to the bit. The bits then
-weigh 18, 26, 43, 87 and 154 fF at tt instead of 8, 17, 33, 67 and 133 fF, so the step near the
-target is 3.2 to 3.8% of gain rather than the 1.8% of one unit, and the law steps back by 2.5%
-from code 15 to code 16. The search still converges, because no bit is larger than the bits
-below it plus the smallest one, but the gain after calibration lies anywhere within one such step
-below the reference.
+The high-gain gain rises with the trim code from 22.6 uV/e- at code 0 to 38.9 uV/e- at code 31
+(against the test charge, tt, ``trim`` bench). Each trim bit switches its units onto x through
+one minimum series switch, and an open bit's plate is held at vref. A dummy channel on x for each
+open bit keeps the switches' channel capacitance on x at every code, so the bits stay binary
+within a fraction of a unit and the law is monotonic. From AC runs of the extracted divider at
+all 32 codes the worst step lies 0.31 LSB from the mean step (ff_cold, at the 7-to-8 carry), and
+near the calibrated codes (13 to 15) each step is 1.86% of gain at every corner
+(``doc/records/trim_steps.csv``, ``make records``).
 
 .. image:: plots/trim_law.png
    :width: 80%
 
 The transistor points are one test-charge exposure at each code on the extracted OTA and divider
 (``make records``, the ``exposure`` bench at tt). The model line is ``model/cinta.py`` with the
-tt parameters of ``model/corner_params.csv``. It stays within 1.6% of the transistors at every
-code, and within 0.2% where no two coupled plates (bits 0 and 1, 0 and 2, 3 and 4) are set
-together. The model leaves out the coupling between trim plates, which drops out of x's load
-when both bits are set.
+tt parameters of ``model/corner_params.csv``, which include a pair term for the coupling between
+every two trim plates.
 
-The power-up calibration at tt is shown below (``channel`` bench, extracted OTA and divider). The
-five trials test codes 16, 8, 12, 14 and 13, and the code latches at 12.
+The power-up calibration at tt is shown below (``channel`` bench, extracted OTA and divider).
 
 .. image:: plots/calibration.png
    :width: 80%
@@ -272,9 +269,10 @@ Calibration over channels
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make records`` runs the channel model over 10,000 channels at each corner. Each channel draws
-its capacitor groups from the kit's MIM mismatch (0.23% for one unit), its OTA gain with a 10%
-sigma, and its comparator offset with a 2.32 mV sigma. The last two are the sigmas of 30
-mismatch samples of the OTA and comparator benches at tt. The figures come from the model.
+its capacitor units from the kit's MIM mismatch (0.23% for one unit), its OTA gain with a 10%
+sigma and its gm with a 4.8% sigma, and its comparator offset with a 2.32 mV sigma. The spreads
+of the OTA and comparator are those of mismatch samples of their benches at tt. The figures
+come from the model.
 
 .. list-table::
    :header-rows: 1
@@ -285,36 +283,58 @@ mismatch samples of the OTA and comparator benches at tt. The figures come from 
      - Gain error, sigma
      - Gain error, worst
    * - tt
-     - 12 to 16
-     - -1.61%
-     - 0.91%
-     - 2.94%
+     - 13 to 15
+     - 0.05%
+     - 0.44%
+     - 2.20%
    * - ss_hot
-     - 12 to 16
-     - -0.72%
-     - 1.48%
-     - 2.88%
+     - 13 to 15
+     - -0.20%
+     - 0.60%
+     - 2.06%
    * - ss_cold
-     - 12 to 16
-     - -0.80%
-     - 1.48%
-     - 2.89%
+     - 13 to 16
+     - -0.19%
+     - 0.59%
+     - 2.19%
    * - ff_cold
-     - 12 to 16
-     - -1.63%
-     - 0.37%
-     - 2.81%
+     - 13 to 14
+     - 0.08%
+     - 0.78%
+     - 1.74%
 
 .. image:: records/calibration_codes.png
    :width: 70%
 
-Calibration raises the gain FPN. Before calibration, at a fixed code, the gain spread over
-channels is 0.13% (model, MIM mismatch and OTA gain spread) and 0.29% (30 mismatch samples of
-the extracted channel at tt). After calibration every channel sits on one of two or three trim
-steps, so the spread is 0.97% at tt, 1.57% at ss_hot and ss_cold and 0.33% at ff_cold (model).
-This is larger than the untrimmed spread at every corner. If your application needs the
-untrimmed FPN more than the absolute gain, you can read the trim code after cal_done and
-correct each channel's gain in the reader from the trim law above.
+Calibration quantises each channel's gain to one trim step, so it spreads the gains more than
+the capacitor mismatch does. At a fixed code the gain spread over channels is 0.13% in the model
+and 0.26% over 30 mismatch samples of the extracted channel at tt (``fpn`` bench). After each
+channel's own calibration it is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model, 10,000 channels
+     - Extracted channel, 24 samples
+   * - tt
+     - 0.44%
+     - 0.61%
+   * - ss_hot
+     - 0.64%
+     - 0.83%
+   * - ss_cold
+     - 0.62%
+     - not run
+   * - ff_cold
+     - 0.84%
+     - not run
+
+The transistor figures come from ``make fpn-calibrated``, where the logic calibrates each sample
+of the whole channel. If your application needs the untrimmed spread more than the absolute
+gain, read every channel's code after cal_done (trim is a port) and correct each channel's gain in
+the reader from the trim law above. At one shared code, the array's median (14 at every corner),
+the model's spread is 0.13%.
 
 .. image:: records/fpn.png
    :width: 70%
@@ -374,7 +394,9 @@ Conversion gain and linearity
 The transfer and INL come from the ``linearity`` bench at tt on the extracted OTA and divider
 (``make records``). Each gain is driven by a photocurrent ramp, and INL is the deviation from a
 best-fit line over 0.8 V from the reset level. At tt the high-gain swing with INL within 1% is
-1.145 V and the INL over 0.8 V is 0.53%. In low gain they are 1.23 V and 0.10%. The worst corner
+1.155 V and the INL over 0.8 V is 0.79%. In low gain they are 1.225 V and 0.10%. The high-gain
+INL is set by the first 20 mV of the ramp, where the output lags the line by the loop's time
+constant; beyond them it is below 0.2%. The worst corner
 figures are in the results table.
 
 Noise
@@ -383,15 +405,16 @@ Noise
 The read noise is an estimate from .noise, because ngspice's devices are silent in transient
 and ngspice has no periodic noise analysis. The ``noise`` bench takes the output noise density of
 the high-gain integrator at the column capacitor and weighs it by the CDS transfer
-4 sin^2(pi f T) for T = 1 ms. At ss_hot it gives 34.26 e- rms, 24.3 e- thermal and 24.2 e- flicker.
+4 sin^2(pi f T) for T = 1 ms. At ss_hot it gives 34.13 e- rms, 24.2 e- thermal and 24.1 e- flicker
+(``make records``, extracted OTA and divider).
 
 .. image:: plots/noise_spectrum.png
    :width: 80%
 
 The model's single-pole estimate, xi·kT·Cf_eff·Ctot/CL doubled by CDS with the flicker term,
-gives 28.0 e- at tt, 32.7 e- at ss_hot, 30.4 e- at ss_cold and 24.5 e- at ff_cold, with xi about
-2.0 from the OTA's own .noise (``model`` bench). It reads 1.6 e- below the noise bench at
-ss_hot, because it leaves out the switches, the bias and the column. Dark-current shot noise
+gives 27.1 e- at tt, 31.9 e- at ss_hot, 29.9 e- at ss_cold and 23.4 e- at ff_cold at the
+calibrated code 14, with xi about 2.0 from the OTA's own .noise (``model`` bench). It reads
+2.2 e- below the noise bench at ss_hot, because it leaves out the switches, the bias and the column. Dark-current shot noise
 is not in either figure. Over 1 ms it is 2.5 e- rms at 27 C and 16 e- rms at 70 C (model).
 
 Dynamic range
@@ -411,33 +434,33 @@ calibrated code.
      - Low gain, noise
      - Low gain, range
    * - tt
-     - 27,200 e-
-     - 28.4 e-
-     - 59.6 dB
-     - 260,000 e-
-     - 69.5 e-
-     - 71.4 dB
+     - 26,600 e-
+     - 27.1 e-
+     - 59.8 dB
+     - 255,000 e-
+     - 62.8 e-
+     - 72.2 dB
    * - ss_hot
-     - 33,300 e-
-     - 33.1 e-
-     - 60.0 dB
-     - 315,000 e-
-     - 82.4 e-
-     - 71.6 dB
+     - 32,700 e-
+     - 31.9 e-
+     - 60.2 dB
+     - 311,000 e-
+     - 74.4 e-
+     - 72.4 dB
    * - ss_cold
-     - 33,300 e-
-     - 30.8 e-
-     - 60.7 dB
-     - 315,000 e-
-     - 74.0 e-
-     - 72.6 dB
+     - 32,700 e-
+     - 29.9 e-
+     - 60.8 dB
+     - 311,000 e-
+     - 67.4 e-
+     - 73.3 dB
    * - ff_cold
-     - 21,900 e-
-     - 24.8 e-
-     - 58.9 dB
-     - 212,000 e-
-     - 59.8 e-
-     - 71.0 dB
+     - 21,400 e-
+     - 23.4 e-
+     - 59.2 dB
+     - 208,000 e-
+     - 53.7 e-
+     - 71.8 dB
 
 The figures come from the model (``doc/records/dynamic_range.csv``, ``make records``). Switching
 between the gains on the same pixel would extend the range to about 79 dB (low-gain full scale
