@@ -29,6 +29,24 @@ Simulator leakage on the integrating node
    its dummies hang six junctions on in, two of them PMOS junctions biased 1.35 V to their well.
    The configuration sets gmin to 1e-15 S, which leaves 30 fA, the kit's own junction leakage.
 
+Time reversal in the Icarus shim
+   In the first release's 24-sample calibrated run at ss_hot, sample 8 logged "time reversal" from
+   the Icarus shim at 552.004 us, beside the host's gsw release, and signoff counted the sample as
+   failed. The shim reports it when ngspice steps back by more than one Icarus time tick after
+   Icarus has advanced, which a rejected step near a digital edge can do. The logic now runs at a
+   1 ns time precision instead of 1 ps. The fault was not reproduced on demand; the 48 calibrated
+   samples of ``make fpn-calibrated`` on the second release ran without it.
+
+An inductor that stalls the transient
+   The trim bench's copy of the divider for the AC law holds x at its DC level through a 5e12 H
+   inductor to out. In the transient at ff_cold it stopped ngspice with "timestep too small" on
+   the copy's gain switch driver. The deck sets the inductor to 1 uH for the transient and back to
+   5e12 H before the AC loop.
+
+Saved vectors and the AC loop
+   The trim deck's ``save v(out)`` kept the law copy's vectors out of the AC plots, and the loop's
+   expressions failed with "no such variable". The deck saves the copy's out and in current too.
+
 OTA
 ---
 
@@ -440,6 +458,26 @@ The planted fault ``tests/faults/injector_unit_size.patch`` draws Cinj 1.98 um w
 1.89 um. At tt the transistor gain rises to 32.08 uV/e- while the model, which takes Cinj as one
 unit, stays at 30.78 uV/e-, so the agreement of 4.05% misses the 3% limit (``signoff sim
 signoff/cinta.toml model --corner tt`` on a patched copy).
+
+Gain FPN at a fixed code
+   The model's FPN at a fixed code was 0.13% against 0.29 to 0.31% from 30 samples of the fpn
+   bench. Scratch runs of the fpn deck with mismatch on one kind of device at a time gave 0.100%
+   with the MIM capacitors alone, which the model matches, and 0.227% with the transistors alone.
+   Part of the transistor share was the bench's own reading: it read the output 22.5 us after the
+   exposure, about 3.5 loop time constants, while the output was still rising by 0.6%, so the
+   OTA's gm spread reached the gain. The bench now reads 100 us after the exposure, and gives
+   0.263% at tt (``signoff sim signoff/cinta.toml fpn --corner tt --samples 30``, extracted OTA and
+   divider). The model gives 0.129% at code 16 (``make records``). About 0.23% of the bench's
+   spread comes from transistor mismatch that the model does not carry. Its source was not found:
+   the model's OTA gain spread (10%) and gm spread (4.8%) account for under 0.06%.
+
+Calibrated FPN on the transistors
+   ``make fpn-calibrated`` calibrates 24 mismatch samples of the whole extracted channel by the
+   logic. At tt they land on codes 13 (3) and 14 (21) with a photodiode gain FPN of 0.61%, and at
+   ss_hot on codes 14 and 15 (about half each) with 0.83%. The model reads 0.44% and 0.64% over
+   10,000 channels at the same corners. A sigma from 24 samples carries about 15% of statistical
+   uncertainty, so the model reads low by about 0.1 point beyond it, which fits the transistor
+   share that it lacks at a fixed code. The run took 33 minutes on 8 cores.
 
 Trim bit weights
    Each trim bit reaches x through a series switch of 0.42 by 1 um, whose channel adds about
