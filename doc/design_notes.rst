@@ -459,6 +459,10 @@ The planted fault ``tests/faults/injector_unit_size.patch`` draws Cinj 1.98 um w
 unit, stays at 30.78 uV/e-, so the agreement of 4.05% misses the 3% limit (``signoff sim
 signoff/cinta.toml model --corner tt`` on a patched copy).
 
+Couplings that the schematic lacks
+   On the schematic the divider has no capacitor from in to out, and the AC reading there was
+   -7.3e-20 F, which the bench refused as not positive. Couplings under 1 aF now read as zero.
+
 Gain FPN at a fixed code
    The model's FPN at a fixed code was 0.13% against 0.29 to 0.31% from 30 samples of the fpn
    bench. Scratch runs of the fpn deck with mismatch on one kind of device at a time gave 0.100%
@@ -724,6 +728,17 @@ Reset pedestal from out's track
    the channel bench reads a pedestal of +8.5 mV at ff_cold (``signoff sim signoff/cinta.toml
    channel --corner ff_cold``, extracted divider). out couples 3.6 fF to vref, which the bench's
    1 kOhm reference source holds.
+
+Binary-trim drawing
+   The first drawing for the binary trim met these faults on its way to a clean DRC and LVS. The
+   vss sheet's tie to the rail stopped short of its via2, so the substrate and every nfet body
+   floated in LVS. The narrower leakage dummy landed on the gap kept free for out's crossing of
+   the x bar and shorted x to out, because the placement loop checked its reserved ranges
+   unsorted. With minimum ends on both sides of the reset switches, out's contact met1 overlapped
+   the gate contact's. The bit rows first paired bits 4 and 3, whose 24 units do not fit one
+   18-unit flank, and now pair bits 4 and 1 and bits 3 and 2. KLayout's and Magic's rules on met3
+   beside a MIM plate (capm.2b, capm.11 at 1.2 and 1.34 um) ruled out notching the sheet near the
+   switch rows, so the via stacks sit 1.36 um below it.
 
 Shapes that meet at a corner
    One island of C1 bottom plates came out unconnected in LVS, though KLayout merged its met2.
