@@ -359,24 +359,24 @@ the capacitor corner: by calculation from about 24.6 uV/e- (30/1.22) at high cap
      - Against the photodiode charge
    * - tt
      - typical
-     - 12
-     - 29.52 uV/e-
-     - 29.55 uV/e-
+     - 14
+     - 30.03 uV/e-
+     - 30.02 uV/e-
    * - ss_hot
      - high
-     - 13
-     - 30.38 uV/e-
-     - 24.99 uV/e-
+     - 14
+     - 29.84 uV/e-
+     - 24.42 uV/e-
    * - ss_cold
      - high
-     - 13
-     - 30.24 uV/e-
-     - 24.79 uV/e-
+     - 15
+     - 30.36 uV/e-
+     - 24.84 uV/e-
    * - ff_cold
      - low
-     - 12
-     - 29.60 uV/e-
-     - 36.57 uV/e-
+     - 13
+     - 29.66 uV/e-
+     - 36.64 uV/e-
 
 The figures come from the ``channel`` bench on the extracted OTA and divider (CI run named in
 the README). If your reader needs an absolute gain in electrons, calibrate it once against a
@@ -539,8 +539,8 @@ The injector, comparator and bias are simulated from their schematics.
    :width: 45%
 
 The pictures are made from the GDS by ``make plots`` (``doc/plots/layout.py``). The extracted
-divider has 20.6 fF on x against its 10 fF budget. That budget protects the trim range, which is
-met with 26.1% below and 31.3% above 30 uV/e- at the worst corner.
+divider has 23.0 fF on x against its 10 fF budget. That budget protects the trim range, which is
+met with 24.1% below and 29.1% above 30 uV/e- at the worst corner.
 
 The calibration logic is placed and routed by the kit's stock OpenROAD flow on sky130hd
 (``make flow``). At the slow and fast corners with a 5% derate its worst setup slack is 798 ns
@@ -570,199 +570,6 @@ where it prints the step error in mV. The results table gives the figures.
 Results
 -------
 
-The table gives every row of the specification and the project's own rows, from ``make test``
-on commit 1a51b82 run by ``.ci/run`` in a clean clone. "Extracted" means the extracted OTA and
-divider with the injector, comparator and bias on their schematics. Worst is the worst of the
-four CI corners (tt, ss_hot, ss_cold, ff_cold) unless the row names its corners. The open items,
+The results table of every row of the specification and the project's own rows, from ``make
+test`` on commit f66245b run by ``.ci/run`` in a clean clone, is in the README. The open items,
 each with its reason, are listed in ``signoff/pending``.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 16 14 12 14 10
-
-   * - Row
-     - Limit
-     - Figure (worst)
-     - Where
-     - Source
-     - Status
-   * - Gain against photodiode charge, whole channel from power-up
-     - 28.8 to 31.2 uV/e-
-     - 29.55 uV/e-
-     - tt
-     - extracted
-     - met
-   * - Gain against the test charge, whole channel from power-up
-     - 28.8 to 31.2 uV/e-
-     - 29.52 to 30.38 uV/e-
-     - all
-     - extracted
-     - met
-   * - Bias start-up and latched trim code after the ramp's start
-     - at most 500 us
-     - 423.5 us
-     - all
-     - extracted
-     - met
-   * - Power during integration
-     - at most 11 uW
-     - 7.63 uW
-     - tt
-     - extracted
-     - met
-   * - Calibrated gain error, reference shifted by -9, 0, +9 mV
-     - at most 4%
-     - 2.69%
-     - ss_hot
-     - extracted
-     - met
-   * - Comparator offset as an output step, 3 sigma of 30
-     - at most 9 mV
-     - 6.96 mV
-     - tt
-     - schematic
-     - met
-   * - Trim range above 30 uV/e- (code 31)
-     - at least 20%
-     - 31.27%
-     - ss_hot
-     - extracted
-     - met
-   * - Trim range below 30 uV/e- (code 0)
-     - at least 20%
-     - 26.10%
-     - ss_hot
-     - extracted
-     - met
-   * - Settling of each trim step, less the leakage ramp
-     - at most 0.1%
-     - 0.0094%
-     - ss_cold
-     - extracted
-     - met
-   * - Gain FPN before trim, sigma/mean of 30
-     - at most 1.5% (stretch 0.7%)
-     - 0.29%
-     - tt
-     - extracted
-     - met, stretch met
-   * - Read noise with CDS over 1 ms
-     - at most 35 e- (stretch 22 e-)
-     - 34.26 e-
-     - ss_hot
-     - extracted, .noise estimate
-     - met, stretch missed
-   * - High-gain linear swing, INL within 1%
-     - at least 0.8 V
-     - 1.03 V
-     - ss_hot
-     - extracted
-     - met
-   * - High-gain INL over 0.8 V
-     - at most 1% FS
-     - 0.57%
-     - ss_cold
-     - extracted
-     - met
-   * - High-gain INL over 0.8 V at ff, 1.7 V and 70 C
-     - at most 1% FS
-     - 0.75%
-     - ff_cold at 1.7 V, 70 C
-     - extracted
-     - met
-   * - Low-gain linear swing, INL within 1%
-     - at least 0.8 V
-     - 1.115 V
-     - ss_hot
-     - extracted
-     - met
-   * - Low-gain INL over 0.8 V
-     - at most 1% FS
-     - 0.11%
-     - ss_cold
-     - extracted
-     - met
-   * - Phase margin, low gain
-     - at least 55 deg
-     - 88.1 deg
-     - ff_cold
-     - extracted
-     - met
-   * - Phase margin, high gain
-     - at least 55 deg
-     - 90.2 deg
-     - ss_cold
-     - extracted
-     - met
-   * - Phase margin, reset with the sample switch open
-     - at least 55 deg
-     - 62.1 deg
-     - ff_cold
-     - extracted
-     - met
-   * - Bias start-up, 100 us ramp
-     - at most 150 us
-     - 93.0 us
-     - ss_cold
-     - schematic
-     - met
-   * - Bias start-up, 10 ms ramp
-     - at most 10050 us
-     - 9135 us
-     - ss_cold
-     - schematic
-     - met
-   * - High-gain reset pedestal
-     - within 30 mV
-     - 20.2 mV
-     - ff_cold
-     - extracted
-     - met
-   * - Decision noise in a calibration trial, 3 sigma
-     - at most 3.6 mV
-     - 2.55 mV
-     - ff_cold
-     - extracted, .noise estimate
-     - met
-   * - Model's gain against the test charge, against one transistor exposure at code 14
-     - at most 3%
-     - 0.21%
-     - ff_cold
-     - model and extracted
-     - met
-   * - Logic bench failures, 352 cases around the model
-     - 0
-     - 0
-     - RTL, Icarus
-     - model
-     - met
-   * - Outputs unknown after reset
-     - 0
-     - 0
-     - RTL, Icarus
-     - RTL
-     - met
-   * - Worst setup slack of the routed logic, slow and fast, 5% derate
-     - at least 0 ns
-     - 798.43 ns
-     - sky130hd
-     - routed layout (OpenROAD)
-     - met
-   * - Worst hold slack of the routed logic, slow and fast, 5% derate
-     - at least 0 ns
-     - 0.094 ns
-     - sky130hd
-     - routed layout (OpenROAD)
-     - met
-   * - Detailed-route DRC, antenna and unrouted nets
-     - 0
-     - 0
-     - sky130hd
-     - routed layout (OpenROAD)
-     - met
-
-Three planted faults are caught by the models configuration (a start-up device left unconnected,
-Cinj drawn 1.98 um wide, and the calibration decision inverted), and one by the divider's LVS (the
-top unit of each Cf and C1 stack left off its island of bottom plates). The divider's Cx of 20.65 fF
-misses its 10 fF budget after three layouts and stays open, with the trim range that it protects met
-at every corner.

@@ -10,6 +10,13 @@ extraction by ``signoff extract``.
 Simulation set-up
 -----------------
 
+Bench wall times in CI
+   The clean-clone CI run of commit f66245b took 22 minutes on 8 cores. The longest single run of
+   each bench, from the file times of its run folder, was: calgain 923 s (the longest), model
+   176 s, channel 163 s, flow 94 s, trim 65 s, comparator 35 s, fpn 31 s, linearity 22 s, noise
+   14 s, stability 11 s, dark 4 s, logic 3 s, bias 1 s. The spec group took 925 s and the planted
+   faults 362 s.
+
 One Icarus engine per ngspice process
    A deck with two d_cosim instances stopped with "This VVP simulation has already run and can
    not be reused", even with two copies of the compiled design. ngspice loads one Icarus engine

@@ -26,52 +26,56 @@ the failures met on the way are in `doc/design_notes.rst`.
 
 ## Results
 
-Every figure below was made by `make test` on commit 1a51b82, run by `.ci/run` in a clean clone
-with an empty HOME in 19 minutes on 8 cores. The models configuration (`signoff/cinta.toml`)
-ended in SIGNOFF PASS, the OTA's in SIGNOFF PASS and the divider's in SIGNOFF OPEN. The OTA and
-the divider are drawn, and every channel row simulates their extracted netlists (Magic,
-capacitance only) with the injector, comparator and bias on their schematics: the Source column
-calls this "extracted". Worst means the worst of the four CI corners (tt, ss_hot, ss_cold,
-ff_cold) unless the row names its corners. Read noise is an estimate from .noise, because ngspice
-transients carry no device noise.
+Every figure below was made by `make test` on commit f66245b, run by `.ci/run` in a clean clone
+with an empty HOME in 22 minutes on 8 cores. The models configuration (`signoff/cinta.toml`)
+ended in SIGNOFF PASS, the OTA's in SIGNOFF PASS and the divider's in SIGNOFF OPEN on its Cx row
+alone. Pytest gave 281 passed. The commits after it change documents only. The OTA and the
+divider are drawn, and every channel row simulates their extracted netlists (Magic, capacitance
+only) with the injector, comparator and bias on their schematics: the Source column calls this
+"extracted". Worst means the worst of the four CI corners (tt, ss_hot, ss_cold, ff_cold) unless
+the row names its corners. Read noise is an estimate from .noise, because ngspice transients
+carry no device noise.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Gain against photodiode charge, whole channel from power-up | 28.8 to 31.2 uV/e- | 29.55 uV/e- | tt | extracted | met |
-| Gain against the test charge, whole channel from power-up | 28.8 to 31.2 uV/e- | 29.52 to 30.38 uV/e- | all | extracted | met |
+| Gain against photodiode charge, whole channel from power-up | 28.8 to 31.2 uV/e- | 30.02 uV/e- | tt | extracted | met |
+| Gain against the test charge, whole channel from power-up | 28.8 to 31.2 uV/e- | 29.66 to 30.36 uV/e- | all | extracted | met |
 | Bias start-up and latched trim code after the ramp's start | at most 500 us | 423.5 us | all | extracted | met |
 | Power during integration | at most 11 uW | 7.63 uW | tt | extracted | met |
 | Calibrated gain error, reference shifted by -9, 0, +9 mV | at most 4% | 2.69% | ss_hot | extracted | met |
 | Comparator offset as an output step, 3 sigma of 30 | at most 9 mV | 6.96 mV | tt | schematic | met |
-| Trim range above 30 uV/e- (code 31) | at least 20% | 31.27% | ss_hot | extracted | met |
-| Trim range below 30 uV/e- (code 0) | at least 20% | 26.10% | ss_hot | extracted | met |
-| Settling of each trim step, less the leakage ramp | at most 0.1% | 0.0094% | ss_cold | extracted | met |
-| Gain FPN before trim, sigma/mean of 30 | at most 1.5% (stretch 0.7%) | 0.29% | tt | extracted | met, stretch met |
-| Read noise with CDS over 1 ms | at most 35 e- (stretch 22 e-) | 34.26 e- | ss_hot | extracted, .noise estimate | met, stretch missed |
-| High-gain linear swing, INL within 1% | at least 0.8 V | 1.03 V | ss_hot | extracted | met |
-| High-gain INL over 0.8 V | at most 1% FS | 0.57% | ss_cold | extracted | met |
-| High-gain INL over 0.8 V at ff, 1.7 V and 70 C | at most 1% FS | 0.75% | ff_cold at 1.7 V, 70 C | extracted | met |
-| Low-gain linear swing, INL within 1% | at least 0.8 V | 1.115 V | ss_hot | extracted | met |
+| Trim range above 30 uV/e- (code 31) | at least 20% | 29.08% | ss_hot | extracted | met |
+| Trim range below 30 uV/e- (code 0) | at least 20% | 24.13% | ff_cold | extracted | met |
+| Settling of each trim step, less the leakage ramp | at most 0.1% | 0.0022% | ff_cold | extracted | met |
+| Trim law DNL, AC runs at all 32 codes | within 0.5 LSB | -0.31 LSB | ff_cold | extracted | met |
+| Input-referred leakage into in and x, codes 0, 31 and nearest 30 uV/e- | within 41 fA | 12.6 fA | ff_cold at 1.7 V, 70 C | extracted | met |
+| Same leakage at the CI corners (stretch) | within 41 fA | -110 fA | ff_cold | extracted | missed, in `signoff/pending` |
+| Gain FPN before trim, sigma/mean of 30 | at most 1.5% (stretch 0.7%) | 0.26% | tt | extracted | met, stretch met |
+| Read noise with CDS over 1 ms | at most 35 e- (stretch 22 e-) | 34.13 e- | ss_hot | extracted, .noise estimate | met, stretch missed |
+| High-gain linear swing, INL within 1% | at least 0.8 V | 1.04 V | ss_hot | extracted | met |
+| High-gain INL over 0.8 V | at most 1% FS | 0.85% | ss_hot | extracted | met |
+| High-gain INL over 0.8 V at ff, 1.7 V and 70 C | at most 1% FS | 0.96% | ff_cold at 1.7 V, 70 C | extracted | met |
+| Low-gain linear swing, INL within 1% | at least 0.8 V | 1.11 V | ss_hot | extracted | met |
 | Low-gain INL over 0.8 V | at most 1% FS | 0.11% | ss_cold | extracted | met |
 | Phase margin, low gain | at least 55 deg | 88.1 deg | ff_cold | extracted | met |
 | Phase margin, high gain | at least 55 deg | 90.2 deg | ss_cold | extracted | met |
-| Phase margin, reset with the sample switch open | at least 55 deg | 62.1 deg | ff_cold | extracted | met |
+| Phase margin, reset with the sample switch open | at least 55 deg | 61.7 deg | ff_cold | extracted | met |
 | Bias start-up, 100 us ramp | at most 150 us | 93.0 us | ss_cold | schematic | met |
 | Bias start-up, 10 ms ramp | at most 10050 us | 9135 us | ss_cold | schematic | met |
-| High-gain reset pedestal | within 30 mV | 20.2 mV | ff_cold | extracted | met |
-| Decision noise in a calibration trial, 3 sigma | at most 3.6 mV | 2.55 mV | ff_cold | extracted, .noise estimate | met |
-| Model's gain against the test charge, against one transistor exposure at code 14 | at most 3% | 0.21% | ff_cold | model and extracted | met |
+| High-gain reset pedestal | within 30 mV | 8.5 mV | ff_cold | extracted | met |
+| Decision noise in a calibration trial, 3 sigma | at most 3.6 mV | 2.57 mV | ff_cold | extracted, .noise estimate | met |
+| Model's gain against the test charge, against one transistor exposure at code 16 | at most 3% | 0.037% | ff_cold | model and extracted | met |
+| Model's gain at codes 0 and 31 against transistor exposures | at most 1% | 0.080% | ff_cold | model and extracted | met |
 | Logic bench failures, 352 cases around the model | 0 | 0 | RTL, Icarus | model | met |
 | Outputs unknown after reset | 0 | 0 | RTL, Icarus | RTL | met |
 | Worst setup slack of the routed logic, slow and fast, 5% derate | at least 0 ns | 798.43 ns | sky130hd | routed layout (OpenROAD) | met |
 | Worst hold slack of the routed logic, slow and fast, 5% derate | at least 0 ns | 0.094 ns | sky130hd | routed layout (OpenROAD) | met |
 | Detailed-route DRC, antenna and unrouted nets | 0 | 0 | sky130hd | routed layout (OpenROAD) | met |
 
-The model agreement is 0.18% at tt, 0.16% at ss_hot, 0.20% at ss_cold and 0.21% at ff_cold. The
-three planted faults of the models configuration are caught: `bias_startup_open` (the bias
+The three planted faults of the models configuration are caught: `bias_startup_open` (the bias
 start-up device left unconnected, fails the 100 us start-up row), `injector_unit_size` (Cinj drawn
-1.98 um wide, fails the model agreement) and `cal_keep_on_exceed` (the calibration decision
-inverted, fails the logic bench).
+1.98 um wide, fails the model agreement at 4.0 to 4.4%) and `cal_keep_on_exceed` (the calibration
+decision inverted, fails the logic bench).
 
 The drawn blocks have configurations of their own, judged on their extracted layouts in the
 same run. DRC is clean in the KLayout and Magic decks and LVS matches for both.
@@ -79,22 +83,26 @@ same run. DRC is clean in the KLayout and Magic decks and LVS matches for both.
 | Block and row | Limit | Figure | Status |
 |---|---|---|---|
 | OTA open-loop DC gain over 0.45 to 1.25 V | at least 72 dB | 76.8 dB (ss_hot) | met |
-| Divider capacitance on x (Cx) | at most 10 fF | 20.65 fF | missed, out of reach after three layouts, in `signoff/pending` |
-| Divider capacitance from in to out, extracted | at most 0.1 fF | 0.085 fF | met |
-| Divider capacitance from in to out, AC run | at most 0.1 fF | 0.085 fF (all corners) | met |
+| Divider capacitance on x (Cx) | at most 10 fF | 23.03 fF | missed, out of reach after five layouts, in `signoff/pending` |
+| Divider capacitance from in to out, extracted | at most 0.1 fF | 0.066 fF | met |
+| Divider capacitance from in to out, AC run | at most 0.1 fF | 0.066 fF (all corners) | met |
 | Planted layout fault (`tests/faults/divider_island_short.patch`) | caught by LVS | caught | met |
-| Area of the OTA, of the divider | | 21893 um2, 2395 um2 | |
+| Area of the OTA, of the divider | | 21893 um2, 2410 um2 | |
 
-Cx misses its budget because Magic extracts each met4 link between the top plates of x's 42
-units at about 0.37 fF. The trim rows that the budget protects are met with at least 26.1% below
-and 31.3% above 30 uV/e-. The layouts tried are in `doc/design_notes.rst`.
+Cx misses its budget because Magic extracts each met4 link between x's top plates at about
+0.37 fF and each via3 pad on a top plate as coupling to that unit's own bottom plate (about
+7 fF of the 23 fF). The trim rows that the budget protects are met with at least 24.1% below and
+29.1% above 30 uV/e-. The layouts tried are recorded in `doc/records/cx/` and
+`doc/design_notes.rst`.
 
 The records too long for CI are made by `make records` and committed: the model's parameters at
 each corner (`model/corner_params.csv`), FPN, calibration and dynamic range over 10,000 model
-channels (`doc/records/`), and the datasheet's curves (`doc/plots/`). The crossings outside CI
-(`make crossings`) were run once on the circuits and layouts of commit fd310fb, which are the same
-as here, and their figures are in `doc/design_notes.rst`. The open items, each with its reason,
-are listed in `signoff/pending`, which `make test` prints.
+channels and the trim law at each corner (`doc/records/`), and the datasheet's curves
+(`doc/plots/`). `make fpn-calibrated` calibrated 24 mismatch samples of the whole channel at tt
+and ss_hot (gain FPN 0.61% and 0.83%). The crossings outside CI (`make crossings`) were run once
+on the circuits and layouts of commit aef6f46, which are the same as here, and their figures are
+in `doc/design_notes.rst`. The open items, each with its reason, are listed in `signoff/pending`,
+which `make test` prints.
 
 ## Commands
 
