@@ -12,10 +12,13 @@ Vsup sup 0 pwl(0 0 100u {vdd})
 Rsup sup vdd 10
 Vgnd vss 0 0
 
-* reader clock and power-on reset
-Vclk clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 0.495u 1u)
-Rclk clk_src clk 1k
-Cclk clk 0 5f
+* reader clock, 1 MHz with its first rising edge at 0.5 us, made on the digital side: an analog
+* clock source put a breakpoint on every edge and those set the time step of the whole channel
+Vosc osc_ctl 0 1
+aosc osc_ctl d_clk reader_clock
+.model reader_clock d_osc cntl_array=[0 2] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=0
+
+* power-on reset
 Vrst_n rst_n_src 0 pwl(0 0 100u 0 100.005u {vdd})
 Rrst_n rst_n_src rst_n 1k
 Crst_n rst_n 0 5f
@@ -55,16 +58,19 @@ Xcol_high vdd vss out_high samp col_high column
 Iphoto_high in_high vss pwl(0 {dark_light} 450u {dark_light} 450.01u 0)
 
 * three calibrators in one co-simulation
-aadc [clk rst_n host_rst host_gsw host_inj bias_ok_low cmp_low bias_ok_mid cmp_mid bias_ok_high cmp_high]
-+ [d_clk d_rst_n d_host_rst d_host_gsw d_host_inj d_bias_ok_low d_cmp_low d_bias_ok_mid d_cmp_mid
+aadc [rst_n host_rst host_gsw host_inj bias_ok_low cmp_low bias_ok_mid cmp_mid bias_ok_high cmp_high]
++ [d_rst_n d_host_rst d_host_gsw d_host_inj d_bias_ok_low d_cmp_low d_bias_ok_mid d_cmp_mid
 + d_bias_ok_high d_cmp_high] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
+* The logic's outputs follow its clock by 120 ns, longer than the 100 ns longest time step, so
+* the co-simulation never cuts back a step that ngspice has accepted; a cut step could land
+* before Icarus's time and void the run ("time reversal" in the Icarus shim).
 acal [d_clk d_rst_n d_host_rst d_host_gsw d_host_inj d_bias_ok_low d_cmp_low d_bias_ok_mid d_cmp_mid
 + d_bias_ok_high d_cmp_high]
 + [d_trim4_low d_trim3_low d_trim2_low d_trim1_low d_trim0_low d_rst_low d_gsw_low d_inj_low d_caz_low d_cclk_low d_cal_done_low
 + d_trim4_mid d_trim3_mid d_trim2_mid d_trim1_mid d_trim0_mid d_rst_mid d_gsw_mid d_inj_mid d_caz_mid d_cclk_mid d_cal_done_mid
 + d_trim4_high d_trim3_high d_trim2_high d_trim1_high d_trim0_high d_rst_high d_gsw_high d_inj_high d_caz_high d_cclk_high d_cal_done_high] cal
-.model cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_three.vvp"]
+.model cal d_cosim simulation="ivlng" delay=120n sim_args=["$ROOT/build/rtl/cal_three.vvp"]
 adac [d_trim4_low d_trim3_low d_trim2_low d_trim1_low d_trim0_low d_rst_low d_gsw_low d_inj_low d_caz_low d_cclk_low d_cal_done_low
 + d_trim4_mid d_trim3_mid d_trim2_mid d_trim1_mid d_trim0_mid d_rst_mid d_gsw_mid d_inj_mid d_caz_mid d_cclk_mid d_cal_done_mid
 + d_trim4_high d_trim3_high d_trim2_high d_trim1_high d_trim0_high d_rst_high d_gsw_high d_inj_high d_caz_high d_cclk_high d_cal_done_high]
@@ -79,7 +85,7 @@ adac [d_trim4_low d_trim3_low d_trim2_low d_trim1_low d_trim0_low d_rst_low d_gs
 .control
 set num_threads=1
 save v(col_low) v(col_mid) v(col_high) v(cal_done_low) v(cal_done_mid) v(cal_done_high)
-tran 20n 545u
+tran 20n 545u 0 100n
 
 * channel low
 meas tran reset_low find v(col_low) at=475.5u

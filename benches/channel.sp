@@ -25,13 +25,16 @@ Xcol vdd vss out samp col column
 Iphoto in vss pwl(0 {dark_light} 450u {dark_light} 450.01u 0
 + 568u 0 568.01u {photo_current} 594u {photo_current} 594.01u 0)
 
-* reader clock and power-on reset
-Vclk clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 0.495u 1u)
-Rclk clk_src clk 1k
-Crst_n rst_n 0 5f
+* reader clock, 1 MHz with its first rising edge at 0.5 us, made on the digital side: an analog
+* clock source put a breakpoint on every edge and those set the time step of the whole channel
+Vosc osc_ctl 0 1
+aosc osc_ctl d_clk reader_clock
+.model reader_clock d_osc cntl_array=[0 2] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=0
+
+* power-on reset
 Vrst_n rst_n_src 0 pwl(0 0 100u 0 100.005u {vdd})
 Rrst_n rst_n_src rst_n 1k
-Cclk clk 0 5f
+Crst_n rst_n 0 5f
 
 * host readout: test charge, then photodiode, both in high gain
 Vhrst hrst_src 0 pwl(0 {vdd} 464u {vdd} 464.005u 0 550u 0 550.005u {vdd} 554u {vdd} 554.005u 0)
@@ -49,12 +52,15 @@ Vsamp samp_src 0 pwl(0 {vdd} 474u {vdd} 474.005u 0 476u 0 476.005u {vdd}
 Rsamp samp_src samp 1k
 
 * calibration logic
-aadc [clk rst_n bias_ok cmp host_rst host_gsw host_inj]
-+ [d_clk d_rst_n d_bias_ok d_cmp d_host_rst d_host_gsw d_host_inj] to_logic
+aadc [rst_n bias_ok cmp host_rst host_gsw host_inj]
++ [d_rst_n d_bias_ok d_cmp d_host_rst d_host_gsw d_host_inj] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
+* The logic's outputs follow its clock by 120 ns, longer than the 100 ns longest time step, so
+* the co-simulation never cuts back a step that ngspice has accepted; a cut step could land
+* before Icarus's time and void the run ("time reversal" in the Icarus shim).
 acal [d_clk d_rst_n d_bias_ok d_cmp d_host_rst d_host_gsw d_host_inj]
 + [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_rst d_gsw d_inj d_caz d_cclk d_cal_done] cal
-.model cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cinta_cal.vvp"]
+.model cal d_cosim simulation="ivlng" delay=120n sim_args=["$ROOT/build/rtl/cinta_cal.vvp"]
 adac [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_rst d_gsw d_inj d_caz d_cclk d_cal_done]
 + [trim4 trim3 trim2 trim1 trim0 rst gsw inj caz cclk cal_done] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=5n t_fall=5n
@@ -70,7 +76,7 @@ Ccal_done cal_done 0 5f
 set num_threads=1
 set filetype=ascii
 save v(out) v(col) v(cal_done) i(vsup) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 20n 645u
+tran 20n 645u 0 100n
 write channel.raw v(out) v(col) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 * calibration

@@ -51,7 +51,7 @@ set num_threads=1
 set filetype=ascii
 save v(out)
 let tstop = inj0 + hold + 2u
-tran 20n $&tstop
+tran 20n $&tstop 0 100n
 echo "simulated one exposure at code $&code"
 
 * write the waveform and the test charge with the step's baseline and sample times

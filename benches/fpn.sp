@@ -46,7 +46,7 @@ set num_threads=1
 save v(out)
 * The high-gain loop settles with a time constant of up to 10 us, so the signal is read
 * 100 us after the exposure ends.
-tran 20n 203u
+tran 20n 203u 0 100n
 meas tran before find v(out) at=75.5u
 meas tran after find v(out) at=202u
 let hg_step_v = after - before

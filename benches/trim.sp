@@ -79,7 +79,7 @@ let tstop = inj1 + hold + 2u
 * The law copy's inductor is cut to 1 uH for the transient, because at ff_cold its 5e12 H
 * stalls the timestep on the copy's nodes. The law loop puts it back.
 alter llaw = 1u
-tran 20n $&tstop
+tran 20n $&tstop 0 100n
 echo "simulated two exposures"
 
 * write the waveform and the test charge, with each step's baseline and sample times

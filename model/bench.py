@@ -508,7 +508,7 @@ def transistor_figures(run, code=CODE):
         "set num_threads=1",
         "set filetype=ascii",
         "save v(out)",
-        f"tran 20n {stop:.9g}",
+        f"tran 20n {stop:.9g} 0 100n",
         f"write transistor_{name}.raw v(out)",
         f'echo "# test_charge in C, then name before_s sample_s" > exposures_{name}.txt',
         f'echo "test_charge $&test_charge" >> exposures_{name}.txt',
