@@ -77,6 +77,8 @@ signoff: rtl gds
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
+	echo "== bench wall times"; \
+	$(PYTHON) -m measure.wall_times $(CONFIGS) || status=1; \
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status
@@ -117,8 +119,7 @@ records: rtl gds
 	$(PYTHON) doc/plots/area_estimate.py > doc/records/area_estimate.txt
 
 # Calibrated gain FPN of the whole channel: mismatch samples, each calibrated by the logic, at
-# tt and ss_hot. Each sample is a full power-up run of about 2 minutes at tt on the schematic,
-# so the target takes about 1.5 hours on one core. FPN_FLAGS can add --schematic.
+# tt and ss_hot. Each sample is a full power-up run of the channel bench. FPN_FLAGS can add --schematic.
 FPN_CORNERS := tt ss_hot
 FPN_SAMPLES ?= 24
 FPN_FLAGS ?=

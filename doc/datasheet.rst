@@ -308,7 +308,8 @@ come from the model.
 
 Calibration quantises each channel's gain to one trim step, so it spreads the gains more than
 the capacitor mismatch does. At a fixed code the gain spread over channels is 0.13% in the model
-and 0.26% over 30 mismatch samples of the extracted channel at tt (``fpn`` bench). After each
+and 0.27% over 30 mismatch samples of the extracted channel at tt (``fpn`` bench, the CI run
+named in the README). After each
 channel's own calibration it is:
 
 .. list-table::
@@ -319,10 +320,10 @@ channel's own calibration it is:
      - Extracted channel, 24 samples
    * - tt
      - 0.44%
-     - 0.61%
+     - 0.68%
    * - ss_hot
      - 0.64%
-     - 0.83%
+     - 0.82%
    * - ss_cold
      - 0.62%
      - not run
@@ -330,10 +331,11 @@ channel's own calibration it is:
      - 0.84%
      - not run
 
-The transistor figures come from ``make fpn-calibrated``, where the logic calibrates each sample
-of the whole channel. If your application needs the untrimmed spread more than the absolute
-gain, read every channel's code after cal_done (trim is a port) and correct each channel's gain in
-the reader from the trim law above. At one shared code, the array's median (14 at every corner),
+The transistor figures come from ``make fpn-calibrated`` on commit b06ebc5, where the logic
+calibrates each sample of the whole channel. The 0.82% at ss_hot misses the 0.7% aim. If your
+application needs the untrimmed spread more than the absolute gain, read every channel's code
+after cal_done (trim is a port) and correct each channel's gain in the reader from the trim law
+above. At one shared code, the array's median (14 at every corner),
 the model's spread is 0.13%.
 
 .. image:: records/fpn.png

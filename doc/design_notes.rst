@@ -11,11 +11,34 @@ Simulation set-up
 -----------------
 
 Bench wall times in CI
-   The clean-clone CI run of commit f66245b took 22 minutes on 8 cores. The longest single run of
-   each bench, from the file times of its run folder, was: calgain 923 s (the longest), model
-   176 s, channel 163 s, flow 94 s, trim 65 s, comparator 35 s, fpn 31 s, linearity 22 s, noise
-   14 s, stability 11 s, dark 4 s, logic 3 s, bias 1 s. The spec group took 925 s and the planted
-   faults 362 s.
+   The clean-clone CI run of commit COMMIT took MINUTES on 8 cores. ``make test`` prints
+   each bench's longest run against its time-out (``measure/wall_times.py``, from the times of
+   the files in each run folder: the launch's command line to the last write of the run's log or
+   of its post script's log). In that run: WALLTIMES. No run took more than a third of its
+   time-out, and calgain, the longest, took SHARE of its 30 minutes. The spec group took SPEC and
+   the planted faults FAULTS. The second release's CI run (commit f66245b, 22 minutes) gave
+   calgain 923 s, model 176 s and channel 163 s.
+
+Calibrated-gain bench near its time-out
+   On a machine of CI's kind about 1.4 times slower than CI's, the calgain bench of the second
+   release took 22 min 10 s alone, three quarters of its 30-minute time-out, and a clean-clone CI
+   with a small scratch job beside it timed out on it. ``rusage`` in scratch copies of the channel
+   deck at tt found 160,000 Newton iterations over 65,000 accepted time points in 645 us, about
+   100 points per microsecond. Two things set the step. The analog clock source put a breakpoint on
+   each of its 1,290 edges, after which ngspice restarts with a short step, and ``tran 20n`` made
+   20 ns the longest step, because ngspice takes the print step as the longest step when none is
+   given. With the clock made on the digital side, the iterations halved (85,000); with the
+   longest step also at 100 ns, the deck took 10,400 time points and 47 s. Its figures at tt moved
+   by 0.003% in the test-charge gain (30.0305 to 30.0313 uV/e-), 0.01% in the photodiode gain
+   (30.0245 to 30.0214 uV/e-) and 0.05 mV in the pedestal, and the calgain bench read 1.865% at
+   tt before and after. The waveforms of out, col, the trim code and cal_done at tt lie on each
+   other. Both decks now take the clock from a digital oscillator (``d_osc``) into the logic, and
+   the longest step is 100 ns; the calgain bench keeps its three channels in one deck (205 s at
+   tt alone). The exposure runs of the model bench and of ``make records``, and the trim and fpn
+   benches, also take a 100 ns longest step: the model bench's exposure at code 16 ran in 6.6 s
+   instead of 22 s, and its step moved by 0.0016% (0.6201712 to 0.6201810 V at tt).
+   The committed records (``doc/records/``, ``doc/plots/`` and ``model/corner_params.csv``) were
+   made by ``make records`` on commit c9b2bb4, with the 20 ns step, and were not made again.
 
 One Icarus engine per ngspice process
    A deck with two d_cosim instances stopped with "This VVP simulation has already run and can
@@ -39,10 +62,21 @@ Simulator leakage on the integrating node
 Time reversal in the Icarus shim
    In the first release's 24-sample calibrated run at ss_hot, sample 8 logged "time reversal" from
    the Icarus shim at 552.004 us, beside the host's gsw release, and signoff counted the sample as
-   failed. The shim reports it when ngspice steps back by more than one Icarus time tick after
-   Icarus has advanced, which a rejected step near a digital edge can do. The logic now runs at a
-   1 ns time precision instead of 1 ps. The fault was not reproduced on demand; the 48 calibrated
-   samples of ``make fpn-calibrated`` on the second release ran without it.
+   failed. The shim reports it when ngspice asks Icarus for a time more than one Icarus tick
+   before the time that Icarus has reached. The logic then moved to a 1 ns time precision, which
+   did not remove the cause. With the digital clock and a 100 ns longest step (see above) the
+   channel deck voided at ss_hot (six reversals) and ss_cold (four), each at an edge of the
+   clock. The cause, read in ngspice's d_cosim code model as published: after ngspice accepts a
+   step, the code model runs the logic to the step's end; when an output of the logic changes
+   earlier than the step's end by more than the model's output delay (1 ns by default), the code
+   model cuts the accepted step back to just after that change, and a retried step that lands
+   short of it asks Icarus for an earlier time. The channel and calgain decks now give d_cosim an
+   output delay of 120 ns, longer than the longest step, so the code model schedules each output
+   directly and never cuts a step. The same ss_hot and ss_cold decks with an output delay of
+   100 ns ran without a reversal. The logic's outputs now reach the analog side 120 ns after the
+   clock edge, and cal_done comes 0.12 us later (423.62 us at tt). No reversal appeared in the
+   eight channel and calgain runs of the clean-clone CI run or in the 48 runs of
+   ``make fpn-calibrated`` (see Calibrated FPN below).
 
 An inductor that stalls the transient
    The trim bench's copy of the divider for the AC law holds x at its DC level through a 5e12 H
@@ -484,11 +518,15 @@ Gain FPN at a fixed code
 
 Calibrated FPN on the transistors
    ``make fpn-calibrated`` calibrates 24 mismatch samples of the whole extracted channel by the
-   logic. At tt they land on codes 13 (3) and 14 (21) with a photodiode gain FPN of 0.61%, and at
-   ss_hot on codes 14 and 15 (about half each) with 0.83%. The model reads 0.44% and 0.64% over
-   10,000 channels at the same corners. A sigma from 24 samples carries about 15% of statistical
-   uncertainty, so the model reads low by about 0.1 point beyond it, which fits the transistor
-   share that it lacks at a fixed code. The run took 33 minutes on 8 cores.
+   logic. On the second release it found codes 13 (3) and 14 (21) at tt with a photodiode gain
+   FPN of 0.61%, and codes 14 and 15 (about half each) at ss_hot with 0.83%, in 33 minutes on
+   8 cores. Rerun on the decks with the digital clock, the 100 ns longest step and the 120 ns
+   output delay (commit b06ebc5), it found codes 13 (4) and 14 (20) at tt with 0.68%, and 14 (12)
+   and 15 (12) at ss_hot with 0.82%, in 8 minutes, with no time reversal in its 50 runs. One tt
+   sample moved from code 14 to 13; with the calibration a mixture of two codes, a 24-sample
+   sigma moves by that much when one channel changes its code. The model reads 0.44% and 0.64%
+   over 10,000 channels at the same corners. The 0.7% aim is missed at ss_hot, and the miss
+   stands in ``signoff/pending``.
 
 Trim bit weights
    Each trim bit reaches x through a series switch of 0.42 by 1 um, whose channel adds about

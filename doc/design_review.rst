@@ -6,7 +6,8 @@ who had no part in it and who worked concrete cases through it. A second reading
 added cases R1 and R2. A reading of the first cut's netlists, benches and waveforms at tt and
 ss_cold added cases R3 to R8, and the logic bench and the channel model added R9 and R10. The
 second release's changes were reviewed in the same way (DR15 to DR18), and a reading of the first
-release's extracted design, benches and model added R11 to R22. Each finding below names its
+release's extracted design, benches and model added R11 to R23, and a clean-clone run of the
+second release on a slower machine added T1. Each finding below names its
 failing case, its severity, the fix that the design carries, and the bench or run that covers
 it. The figures in the failing cases of DR1 to DR18 are hand calculations from the plan, and
 those of R11 onward come from the runs that they name. The covering rows are judged by ``make test``, and
@@ -339,9 +340,13 @@ the README gives their figures with the run that made them.
      - moderate
      - The shim reports an error when SPICE steps back by more than one Icarus time tick after
        Icarus has advanced. The logic now runs at a 1 ns time precision instead of 1 ps, so a
-       rejected SPICE step shorter than 1 ns no longer counts as a reversal. The fault was not
-       reproduced on demand.
-     - ``make fpn-calibrated`` (24 samples at tt and ss_hot), figures in the design notes.
+       rejected SPICE step shorter than 1 ns no longer counts as a reversal. That did not remove
+       the cause, which T1's longer steps reproduced and its reading of d_cosim found: the code
+       model cuts an accepted step back when the logic's output changes more than its output
+       delay before the step's end. The channel and calgain decks now give d_cosim an output
+       delay of 120 ns, longer than their 100 ns longest step.
+     - ``make fpn-calibrated`` (24 samples at tt and ss_hot), the channel and calgain runs of CI,
+       figures in the design notes.
    * - R23
      - The redrawn divider ran out's channel track beside rst_b, 1.6 fF of coupling, and the
        reset pedestal read -46 mV at ff_cold against the 30 mV row.
@@ -349,3 +354,20 @@ the README gives their figures with the run that made them.
      - vref, which is still at the release of rst, takes the channel track between out and the
        reset lines. out's coupling to rst_b and rst_t is now 0.47 and 0.54 fF.
      - ``reset_pedestal`` row at every corner on the extracted divider.
+   * - T1
+     - On a machine of CI's kind about 1.4 times slower than CI's, the calgain bench took
+       22 min 10 s alone, three quarters of its 30-minute time-out, and a clean-clone
+       ``.ci/run`` with a scratch job beside it ended in SIGNOFF FAIL with no cal_gain value at
+       any corner. In the second release's CI log calgain took 923 s of the spec group's 925 s,
+       and the whole run 22 minutes.
+     - serious
+     - The reader clock of the channel and calgain decks comes from a digital oscillator into
+       the logic instead of an analog source with a breakpoint on every edge, and the longest
+       time step is 100 ns instead of the print step's 20 ns. d_cosim's output delay is 120 ns,
+       longer than that step, so that the co-simulation never cuts an accepted step (the cause
+       of R22's time reversal). The exposure runs of the model bench and the trim and fpn
+       benches also take a 100 ns longest step. No time-out was raised. The figures moved by at
+       most 0.01% in gain (design notes, Calibrated-gain bench near its time-out).
+     - The clean-clone CI run named in the README: calgain's longest run and every other
+       bench's against its time-out, printed by ``make test`` (``measure/wall_times.py``,
+       ``tests/test_wall_times.py``) and recorded in the design notes.

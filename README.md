@@ -26,31 +26,33 @@ the failures met on the way are in `doc/design_notes.rst`.
 
 ## Results
 
-Every figure below was made by `make test` on commit f66245b, run by `.ci/run` in a clean clone
-with an empty HOME in 22 minutes on 8 cores. The models configuration (`signoff/cinta.toml`)
+Every figure below was made by `make test` on commit COMMIT, run by `.ci/run` in a clean clone
+with an empty HOME in MINUTES on 8 cores. The models configuration (`signoff/cinta.toml`)
 ended in SIGNOFF PASS, the OTA's in SIGNOFF PASS and the divider's in SIGNOFF OPEN on its Cx row
-alone. Pytest gave 281 passed. The commits after it change documents only. The OTA and the
-divider are drawn, and every channel row simulates their extracted netlists (Magic, capacitance
-only) with the injector, comparator and bias on their schematics: the Source column calls this
-"extracted". Worst means the worst of the four CI corners (tt, ss_hot, ss_cold, ff_cold) unless
-the row names its corners. Read noise is an estimate from .noise, because ngspice transients
-carry no device noise.
+alone. Pytest gave PYTEST passed. The OTA and the divider are drawn, and every channel row simulates
+their extracted netlists (Magic, capacitance only) with the injector, comparator and bias on their
+schematics: the Source column calls this "extracted". Worst means the worst of the four CI
+corners (tt, ss_hot, ss_cold, ff_cold) unless the row names its corners. Read noise is an
+estimate from .noise, because ngspice transients carry no device noise. `make test` also prints
+each bench's longest run against its time-out; in that run the longest was calgain's, CALGAIN
+(SHARE of its 30 minutes), and no run took more than a third of its time-out (design notes,
+Bench wall times in CI).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Gain against photodiode charge, whole channel from power-up | 28.8 to 31.2 uV/e- | 30.02 uV/e- | tt | extracted | met |
 | Gain against the test charge, whole channel from power-up | 28.8 to 31.2 uV/e- | 29.66 to 30.36 uV/e- | all | extracted | met |
-| Bias start-up and latched trim code after the ramp's start | at most 500 us | 423.5 us | all | extracted | met |
+| Bias start-up and latched trim code after the ramp's start | at most 500 us | 423.6 us | all | extracted | met |
 | Power during integration | at most 11 uW | 7.63 uW | tt | extracted | met |
 | Calibrated gain error, reference shifted by -9, 0, +9 mV | at most 4% | 2.69% | ss_hot | extracted | met |
 | Comparator offset as an output step, 3 sigma of 30 | at most 9 mV | 6.96 mV | tt | schematic | met |
-| Trim range above 30 uV/e- (code 31) | at least 20% | 29.08% | ss_hot | extracted | met |
+| Trim range above 30 uV/e- (code 31) | at least 20% | 29.07% | ss_cold | extracted | met |
 | Trim range below 30 uV/e- (code 0) | at least 20% | 24.13% | ff_cold | extracted | met |
-| Settling of each trim step, less the leakage ramp | at most 0.1% | 0.0022% | ff_cold | extracted | met |
+| Settling of each trim step, less the leakage ramp | at most 0.1% | 0.0025% | ss_hot | extracted | met |
 | Trim law DNL, AC runs at all 32 codes | within 0.5 LSB | -0.31 LSB | ff_cold | extracted | met |
 | Input-referred leakage into in and x, codes 0, 31 and nearest 30 uV/e- | within 41 fA | 12.6 fA | ff_cold at 1.7 V, 70 C | extracted | met |
 | Same leakage at the CI corners (stretch) | within 41 fA | -110 fA | ff_cold | extracted | missed, in `signoff/pending` |
-| Gain FPN before trim, sigma/mean of 30 | at most 1.5% (stretch 0.7%) | 0.26% | tt | extracted | met, stretch met |
+| Gain FPN before trim, sigma/mean of 30 | at most 1.5% (stretch 0.7%) | 0.27% | tt | extracted | met, stretch met |
 | Read noise with CDS over 1 ms | at most 35 e- (stretch 22 e-) | 34.13 e- | ss_hot | extracted, .noise estimate | met, stretch missed |
 | High-gain linear swing, INL within 1% | at least 0.8 V | 1.04 V | ss_hot | extracted | met |
 | High-gain INL over 0.8 V | at most 1% FS | 0.85% | ss_hot | extracted | met |
@@ -62,10 +64,10 @@ carry no device noise.
 | Phase margin, reset with the sample switch open | at least 55 deg | 61.7 deg | ff_cold | extracted | met |
 | Bias start-up, 100 us ramp | at most 150 us | 93.0 us | ss_cold | schematic | met |
 | Bias start-up, 10 ms ramp | at most 10050 us | 9135 us | ss_cold | schematic | met |
-| High-gain reset pedestal | within 30 mV | 8.5 mV | ff_cold | extracted | met |
+| High-gain reset pedestal | within 30 mV | 7.8 mV | ff_cold | extracted | met |
 | Decision noise in a calibration trial, 3 sigma | at most 3.6 mV | 2.57 mV | ff_cold | extracted, .noise estimate | met |
 | Model's gain against the test charge, against one transistor exposure at code 16 | at most 3% | 0.037% | ff_cold | model and extracted | met |
-| Model's gain at codes 0 and 31 against transistor exposures | at most 1% | 0.080% | ff_cold | model and extracted | met |
+| Model's gain at codes 0 and 31 against transistor exposures | at most 1% | 0.078% | ff_cold | model and extracted | met |
 | Logic bench failures, 352 cases around the model | 0 | 0 | RTL, Icarus | model | met |
 | Outputs unknown after reset | 0 | 0 | RTL, Icarus | RTL | met |
 | Worst setup slack of the routed logic, slow and fast, 5% derate | at least 0 ns | 798.43 ns | sky130hd | routed layout (OpenROAD) | met |
@@ -99,8 +101,10 @@ The records too long for CI are made by `make records` and committed: the model'
 each corner (`model/corner_params.csv`), FPN, calibration and dynamic range over 10,000 model
 channels and the trim law at each corner (`doc/records/`), and the datasheet's curves
 (`doc/plots/`). `make fpn-calibrated` calibrated 24 mismatch samples of the whole channel at tt
-and ss_hot (gain FPN 0.61% and 0.83%). The crossings outside CI (`make crossings`) were run once
-on the circuits and layouts of commit aef6f46, which are the same as here, and their figures are
+and ss_hot on commit b06ebc5 (gain FPN 0.68% and 0.82%; the 0.7% aim is missed at ss_hot and
+stands in `signoff/pending`). The crossings outside CI (`make crossings`) were run once
+on the circuits and layouts of commit aef6f46, which are the same as here (the benches have
+since changed their clock source and longest time step only), and their figures are
 in `doc/design_notes.rst`. The open items, each with its reason, are listed in `signoff/pending`,
 which `make test` prints.
 
