@@ -11,13 +11,38 @@ Simulation set-up
 -----------------
 
 Bench wall times in CI
-   The clean-clone CI run of commit COMMIT took MINUTES on 8 cores. ``make test`` prints
+   The clean-clone CI run of commit 79df08a took 11 min 38 s on 8 cores. ``make test`` prints
    each bench's longest run against its time-out (``measure/wall_times.py``, from the times of
    the files in each run folder: the launch's command line to the last write of the run's log or
-   of its post script's log). In that run: WALLTIMES. No run took more than a third of its
-   time-out, and calgain, the longest, took SHARE of its 30 minutes. The spec group took SPEC and
-   the planted faults FAULTS. The second release's CI run (commit f66245b, 22 minutes) gave
-   calgain 923 s, model 176 s and channel 163 s.
+   of its post script's log). In that run:
+
+   =========== ========== ======== ========= ======
+   Bench       Longest    Where    Time-out  Share
+   =========== ========== ======== ========= ======
+   calgain     329 s      ss_hot   30 min    18%
+   flow        87 s       tt       10 min    15%
+   model       86 s       ss_hot   10 min    14%
+   channel     82 s       ff_cold  20 min    7%
+   comparator  50 s       sample   30 min    3%
+   trim        35 s       ss_cold  30 min    2%
+   linearity   26 s       ff_cold  30 min    1%
+   noise       16 s       ss_hot   30 min    1%
+   fpn         12 s       sample   30 min    1%
+   stability   10 s       ss_cold  30 min    1%
+   logic       3 s        tt       30 min    0%
+   dark        2 s        ss_hot   30 min    0%
+   bias        1 s        ss_cold  30 min    0%
+   ota         37 s       ss_cold  30 min    2%
+   =========== ========== ======== ========= ======
+
+   The ota bench is the OTA configuration's; the divider configuration's two benches took under
+   a second. The planted faults' runs took at most 71 s (the model bench under
+   ``injector_unit_size``, 12% of its 10 minutes). The spec group took 508 s and the planted
+   faults 134 s. An earlier clean-clone run of commit b06ebc5, with the same benches, took
+   9 min 29 s, with calgain at 242 s and channel at 43 s. The two runs printed the same figures;
+   the second's processes took 70 minutes of CPU against 54, with nothing else of this project
+   running beside it, so the machine itself ran slower. The second release's
+   CI run (commit f66245b, 22 minutes) gave calgain 923 s, model 176 s and channel 163 s.
 
 Calibrated-gain bench near its time-out
    On a machine of CI's kind about 1.4 times slower than CI's, the calgain bench of the second
