@@ -119,7 +119,8 @@ records: rtl gds
 	$(PYTHON) doc/plots/area_estimate.py > doc/records/area_estimate.txt
 
 # Calibrated gain FPN of the whole channel: mismatch samples, each calibrated by the logic, at
-# tt and ss_hot. Each sample is a full power-up run of the channel bench. FPN_FLAGS can add --schematic.
+# tt and ss_hot. Each sample is a full power-up run of the channel bench. FPN_FLAGS can add
+# --schematic.
 FPN_CORNERS := tt ss_hot
 FPN_SAMPLES ?= 24
 FPN_FLAGS ?=

@@ -59,7 +59,7 @@ Calibrated-gain bench near its time-out
    tt before and after. The waveforms of out, col, the trim code and cal_done at tt lie on each
    other. Both decks now take the clock from a digital oscillator (``d_osc``) into the logic, and
    the longest step is 100 ns; the calgain bench keeps its three channels in one deck (205 s at
-   tt alone). The exposure runs of the model bench and of ``make records``, and the trim and fpn
+   tt under ``signoff sim``). The exposure runs of the model bench and of ``make records``, and the trim and fpn
    benches, also take a 100 ns longest step: the model bench's exposure at code 16 ran in 6.6 s
    instead of 22 s, and its step moved by 0.0016% (0.6201712 to 0.6201810 V at tt).
    The committed records (``doc/records/``, ``doc/plots/`` and ``model/corner_params.csv``) were
@@ -100,7 +100,7 @@ Time reversal in the Icarus shim
    directly and never cuts a step. The same ss_hot and ss_cold decks with an output delay of
    100 ns ran without a reversal. The logic's outputs now reach the analog side 120 ns after the
    clock edge, and cal_done comes 0.12 us later (423.62 us at tt). No reversal appeared in the
-   eight channel and calgain runs of the clean-clone CI run or in the 48 runs of
+   eight channel and calgain runs of the clean-clone CI run or in the 50 runs of
    ``make fpn-calibrated`` (see Calibrated FPN below).
 
 An inductor that stalls the transient

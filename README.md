@@ -29,14 +29,14 @@ the failures met on the way are in `doc/design_notes.rst`.
 Every figure below was made by `make test` on commit 79df08a, run by `.ci/run` in a clean clone
 with an empty HOME in 11 min 38 s on 8 cores. The models configuration (`signoff/cinta.toml`)
 ended in SIGNOFF PASS, the OTA's in SIGNOFF PASS and the divider's in SIGNOFF OPEN on its Cx row
-alone. Pytest gave 288 passed. The commits after it change documents only. The OTA and the divider are drawn, and every channel row simulates
-their extracted netlists (Magic, capacitance only) with the injector, comparator and bias on their
-schematics: the Source column calls this "extracted". Worst means the worst of the four CI
-corners (tt, ss_hot, ss_cold, ff_cold) unless the row names its corners. Read noise is an
-estimate from .noise, because ngspice transients carry no device noise. `make test` also prints
-each bench's longest run against its time-out; in that run the longest was calgain's, 329 s at ss_hot
-(18% of its 30 minutes), and no run took more than a third of its time-out (design notes,
-Bench wall times in CI).
+alone. Pytest gave 288 passed. The commits after it change documents only. The OTA and the
+divider are drawn, and every channel row simulates their extracted netlists (Magic, capacitance
+only) with the injector, comparator and bias on their schematics: the Source column calls this
+"extracted". Worst means the worst of the four CI corners (tt, ss_hot, ss_cold, ff_cold) unless
+the row names its corners. Read noise is an estimate from .noise, because ngspice transients
+carry no device noise. `make test` also prints each bench's longest run against its time-out;
+in that run the longest was calgain's, 329 s at ss_hot (18% of its 30 minutes), and no run took
+more than a third of its time-out (design notes, Bench wall times in CI).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
