@@ -10,6 +10,10 @@ CROSSING_CORNERS := ss_cold ff_hot_low ss_rc_low ff_rc_high
 CROSSING_BENCHES := bias ota comparator trim calgain stability noise linearity
 
 LOGIC_DIR ?= build/logic
+# The kit's standard-cell models, for the clock gate that the RTL instantiates
+CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+CELL_MODELS := $(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v
+IVERILOG := iverilog -g2012 -Wall -DFUNCTIONAL -DUNIT_DELAY=\#1
 CORNER_PARAMS ?= model/corner_params.csv
 
 .PHONY: all rtl gds plots bench test pytest signoff crossings logic logic-build flow records fpn-calibrated clean
@@ -21,11 +25,11 @@ rtl: build/rtl/cinta_cal.vvp build/rtl/cal_three.vvp
 
 build/rtl/cinta_cal.vvp: rtl/cinta_cal.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -s cinta_cal -o $@ $^
+	$(IVERILOG) -s cinta_cal -o $@ $(CELL_MODELS) $^
 
 build/rtl/cal_three.vvp: benches/lib/cal_three.sv rtl/cinta_cal.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -s cal_three -o $@ $^
+	$(IVERILOG) -s cal_three -o $@ $(CELL_MODELS) $^
 
 # Calibration logic testbench and reset test
 logic:
@@ -39,11 +43,11 @@ $(LOGIC_DIR)/cases.txt: model/logic_table.py model/cinta.py $(CORNER_PARAMS)
 
 $(LOGIC_DIR)/cal_bench.vvp: benches/logic/cal_bench.sv rtl/cinta_cal.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -s cal_bench -o $@ $^
+	$(IVERILOG) -s cal_bench -o $@ $(CELL_MODELS) $^
 
 $(LOGIC_DIR)/reset_test.vvp: benches/logic/reset_test.sv rtl/cinta_cal.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -s reset_test -o $@ $^
+	$(IVERILOG) -s reset_test -o $@ $(CELL_MODELS) $^
 
 gds: build/gds/cinta_ota.gds build/gds/cinta_divider.gds
 

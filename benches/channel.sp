@@ -52,19 +52,23 @@ Vsamp samp_src 0 pwl(0 {vdd} 474u {vdd} 474.005u 0 476u 0 476.005u {vdd}
 Rsamp samp_src samp 1k
 
 * calibration logic
-aadc [rst_n bias_ok cmp host_rst host_gsw host_inj]
-+ [d_rst_n d_bias_ok d_cmp d_host_rst d_host_gsw d_host_inj] to_logic
+* The host keeps the channel's own code (host_trim_en and host_trim held low).
+aadc [rst_n bias_ok cmp host_rst host_gsw host_inj vss vss vss vss vss vss]
++ [d_rst_n d_bias_ok d_cmp d_host_rst d_host_gsw d_host_inj
++ d_host_trim_en d_host_trim4 d_host_trim3 d_host_trim2 d_host_trim1 d_host_trim0] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
 * The logic's outputs follow its clock by 120 ns, longer than the 100 ns longest time step, so
 * the co-simulation never cuts back a step that ngspice has accepted; a cut step could land
 * before Icarus's time and void the run ("time reversal" in the Icarus shim).
-acal [d_clk d_rst_n d_bias_ok d_cmp d_host_rst d_host_gsw d_host_inj]
-+ [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_rst d_gsw d_inj d_caz d_cclk d_cal_done] cal
+acal [d_clk d_rst_n d_bias_ok d_cmp d_host_rst d_host_gsw d_host_inj
++ d_host_trim_en d_host_trim4 d_host_trim3 d_host_trim2 d_host_trim1 d_host_trim0]
++ [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_rst d_gsw d_inj d_caz d_cclk d_cal_done d_cal_sat] cal
 .model cal d_cosim simulation="ivlng" delay=120n sim_args=["$ROOT/build/rtl/cinta_cal.vvp"]
-adac [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_rst d_gsw d_inj d_caz d_cclk d_cal_done]
-+ [trim4 trim3 trim2 trim1 trim0 rst gsw inj caz cclk cal_done] to_analog
+adac [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_rst d_gsw d_inj d_caz d_cclk d_cal_done d_cal_sat]
++ [trim4 trim3 trim2 trim1 trim0 rst gsw inj caz cclk cal_done cal_sat] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=5n t_fall=5n
 Ccal_done cal_done 0 5f
+Ccal_sat cal_sat 0 5f
 
 .csparam vhalf={vdd/2}
 .csparam vsupply={vdd}

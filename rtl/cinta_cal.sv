@@ -16,13 +16,16 @@ module cinta_cal #(
     input  logic       host_rst,
     input  logic       host_gsw,
     input  logic       host_inj,
+    input  logic       host_trim_en,
+    input  logic [4:0] host_trim,
     output logic [4:0] trim,
     output logic       rst,
     output logic       gsw,
     output logic       inj,
     output logic       caz,
     output logic       cclk,
-    output logic       cal_done
+    output logic       cal_done,
+    output logic       cal_sat
 );
 
   typedef enum logic [1:0] {
@@ -32,7 +35,9 @@ module cinta_cal #(
   } state_t;
 
   state_t     state;
+  logic       gclk;
   logic [1:0] bias_sync;
+  logic [1:0] bias_seen;
   logic [1:0] cmp_sync;
   logic [5:0] cycle;
   logic [2:0] bit_index;
@@ -47,19 +52,34 @@ module cinta_cal #(
   logic       gsw_q;
   logic       inj_q;
 
+  // Stop every flip-flop's clock once the code is latched; rst_n clears cal_done and restarts it.
+  // The kit's gate latches its enable while clk is low, so gclk has no short pulse.
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (
+      .CLK (clk),
+      .GATE(!cal_done),
+      .GCLK(gclk)
+  );
+
   // Resynchronise the analog inputs
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge gclk or negedge rst_n) begin
     if (!rst_n) begin
       bias_sync <= '0;
+      bias_seen <= '0;
       cmp_sync  <= '0;
     end else begin
       bias_sync <= {bias_sync[0], bias_ok};
+      bias_seen <= {bias_seen[0], bias_sync[1]};
       cmp_sync  <= {cmp_sync[0], cmp};
     end
   end
 
+  // A search starts only on bias_ok seen high at three edges in a row, so a pulse shorter than
+  // two clock cycles never starts one.
+  logic bias_held;
+  assign bias_held = bias_sync[1] && bias_seen == 2'b11;
+
   // Step the search one trial at a time
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge gclk or negedge rst_n) begin
     if (!rst_n) begin
       state     <= WAIT_BIAS;
       cycle     <= '0;
@@ -68,7 +88,7 @@ module cinta_cal #(
     end else begin
       case (state)
         WAIT_BIAS: begin
-          if (bias_sync[1]) state <= TRIAL;
+          if (bias_held) state <= TRIAL;
         end
 
         TRIAL: begin
@@ -104,7 +124,7 @@ module cinta_cal #(
   end
 
   // Register the outputs so that no decode glitch reaches the switches
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge gclk or negedge rst_n) begin
     if (!rst_n) begin
       code_q   <= '0;
       rst_q    <= 1'b1;
@@ -113,6 +133,7 @@ module cinta_cal #(
       caz      <= 1'b1;
       cclk     <= 1'b0;
       cal_done <= 1'b0;
+      cal_sat  <= 1'b0;
     end else if (state == TRIAL) begin
       code_q <= code;
       rst_q  <= trial_rst;
@@ -125,11 +146,26 @@ module cinta_cal #(
       caz      <= 1'b0;
       cclk     <= 1'b0;
       cal_done <= 1'b1;
+      // A search that ends at either end of the range has found no code that matches
+      cal_sat  <= code == 5'd0 || code == 5'd31;
     end
   end
 
-  // Hand the integrator to the host once calibrated
-  assign trim = code_q;
+`ifndef SYNTHESIS
+  // An unknown decision input or bias_ok would read as low where it is used
+  always @(posedge gclk) begin
+    if (rst_n === 1'b1 && state == WAIT_BIAS)
+      // Icarus 13 reads $isunknown of a concatenation with a bit-select as unknown, so each signal is tested alone
+      assert (!$isunknown(bias_sync[1]) && !$isunknown(bias_seen))
+      else $display("ASSERT %m: bias_ok unknown while waiting for it");
+    if (rst_n === 1'b1 && state == TRIAL && cycle == 6'(DECIDE))
+      assert (!$isunknown(cmp_sync[1]))
+      else $display("ASSERT %m: cmp unknown at the decision");
+  end
+`endif
+
+  // Hand the integrator to the host once calibrated; the host may replace the code after that
+  assign trim = cal_done && host_trim_en ? host_trim : code_q;
   assign rst  = cal_done ? host_rst : rst_q;
   assign gsw  = cal_done ? host_gsw : gsw_q;
   assign inj  = cal_done ? host_inj : inj_q;

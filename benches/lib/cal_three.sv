@@ -36,23 +36,27 @@ module cal_three (
     output logic       cal_done_high
 );
 
-  // ngspice runs one Icarus engine per process, so the three channels share it.
+  // ngspice runs one Icarus engine per process, so the three channels share it. The bench reads
+  // each channel's own code, so the host override stays off and cal_sat is left unread.
   cinta_cal low (
       .clk, .rst_n, .host_rst, .host_gsw, .host_inj,
       .bias_ok(bias_ok_low), .cmp(cmp_low), .trim(trim_low), .rst(rst_low), .gsw(gsw_low),
-      .inj(inj_low), .caz(caz_low), .cclk(cclk_low), .cal_done(cal_done_low)
+      .inj(inj_low), .caz(caz_low), .cclk(cclk_low), .cal_done(cal_done_low), .cal_sat(),
+      .host_trim_en(1'b0), .host_trim(5'd0)
   );
 
   cinta_cal mid (
       .clk, .rst_n, .host_rst, .host_gsw, .host_inj,
       .bias_ok(bias_ok_mid), .cmp(cmp_mid), .trim(trim_mid), .rst(rst_mid), .gsw(gsw_mid),
-      .inj(inj_mid), .caz(caz_mid), .cclk(cclk_mid), .cal_done(cal_done_mid)
+      .inj(inj_mid), .caz(caz_mid), .cclk(cclk_mid), .cal_done(cal_done_mid), .cal_sat(),
+      .host_trim_en(1'b0), .host_trim(5'd0)
   );
 
   cinta_cal high (
       .clk, .rst_n, .host_rst, .host_gsw, .host_inj,
       .bias_ok(bias_ok_high), .cmp(cmp_high), .trim(trim_high), .rst(rst_high), .gsw(gsw_high),
-      .inj(inj_high), .caz(caz_high), .cclk(cclk_high), .cal_done(cal_done_high)
+      .inj(inj_high), .caz(caz_high), .cclk(cclk_high), .cal_done(cal_done_high), .cal_sat(),
+      .host_trim_en(1'b0), .host_trim(5'd0)
   );
 
 endmodule

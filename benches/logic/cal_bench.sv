@@ -11,9 +11,9 @@ module cal_bench;
   localparam int RESET_CYCLES = 4;
   localparam int AFTER_DONE = 100;
 
-  // Count from the first clock edge that samples bias_ok high: two synchroniser edges, one to
-  // enter the search, and one more for the registered cal_done.
-  localparam int FIRST_TRIAL = 3;
+  // Count from the first clock edge that samples bias_ok high: two synchroniser edges, two more
+  // that see it held, one to enter the search, and one more for the registered cal_done.
+  localparam int FIRST_TRIAL = 5;
   localparam int DONE_AT = FIRST_TRIAL + TRIALS * TRIAL_CYCLES;
   localparam int CASE_LIMIT = 4 * RESET_CYCLES + 2000 + 2 * (DONE_AT + AFTER_DONE);
 
@@ -24,6 +24,8 @@ module cal_bench;
   logic       host_rst;
   logic       host_gsw;
   logic       host_inj;
+  logic       host_trim_en = 1'b0;
+  logic [4:0] host_trim = '0;
   logic [4:0] trim;
   logic       rst;
   logic       gsw;
@@ -31,6 +33,7 @@ module cal_bench;
   logic       caz;
   logic       cclk;
   logic       cal_done;
+  logic       cal_sat;
 
   cinta_cal dut (.*);
 

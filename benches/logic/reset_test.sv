@@ -19,6 +19,8 @@ module reset_test;
   logic       host_rst;
   logic       host_gsw;
   logic       host_inj;
+  logic       host_trim_en = 1'b0;
+  logic [4:0] host_trim = '0;
   logic [4:0] trim;
   logic       rst;
   logic       gsw;
@@ -26,6 +28,7 @@ module reset_test;
   logic       caz;
   logic       cclk;
   logic       cal_done;
+  logic       cal_sat;
 
   cinta_cal dut (.*);
 
