@@ -3,6 +3,7 @@ CINTA channel from power-up: calibration, test charge and photodiode exposure
 .include benches/lib/photodiode.spice
 .include benches/lib/column.spice
 .include benches/lib/levels.spice
+.include benches/lib/cal_ports.spice
 
 .param photo_current=100e-12
 .param dark_light=0.2e-12
@@ -17,7 +18,7 @@ Xlevels vref vcm ref_lo ref_hi inj_lo inj_hi levels
 
 * channel
 Xdut vdd vss vref in out vcm ref_lo ref_hi inj_lo inj_hi
-+ rst gsw inj caz cclk trim4 trim3 trim2 trim1 trim0 cmp bias_ok cinta_core
++ rst gsw inj caz cclk trim4 trim3 trim2 trim1 trim0 cmp bias_ok boost cinta_core
 Xpd in vss photodiode
 Xcol vdd vss out samp col column
 
@@ -44,8 +45,9 @@ Rhgsw hgsw_src host_gsw 1k
 Vhinj hinj_src 0 pwl(0 0 478u 0 478.005u {vdd} 548u {vdd} 548.005u 0)
 Rhinj hinj_src host_inj 1k
 
-* The column switch stays closed through calibration and opens only to hold a sample.
-Vsamp samp_src 0 pwl(0 {vdd} 474u {vdd} 474.005u 0 476u 0 476.005u {vdd}
+* The column switch stays open through calibration, closes for the readout and opens only to
+* hold a sample.
+Vsamp samp_src 0 pwl(0 0 455u 0 455.005u {vdd} 474u {vdd} 474.005u 0 476u 0 476.005u {vdd}
 + 540u {vdd} 540.005u 0 542u 0 542.005u {vdd}
 + 564u {vdd} 564.005u 0 566u 0 566.005u {vdd}
 + 640u {vdd} 640.005u 0)
@@ -53,7 +55,7 @@ Rsamp samp_src samp 1k
 
 * calibration logic
 * The host keeps the channel's own code (host_trim_en and host_trim held low).
-aadc [rst_n bias_ok cmp host_rst host_gsw host_inj vss vss vss vss vss vss]
+aadc [rst_n logic_bias_ok logic_cmp host_rst host_gsw host_inj vss vss vss vss vss vss]
 + [d_rst_n d_bias_ok d_cmp d_host_rst d_host_gsw d_host_inj
 + d_host_trim_en d_host_trim4 d_host_trim3 d_host_trim2 d_host_trim1 d_host_trim0] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
@@ -62,11 +64,19 @@ aadc [rst_n bias_ok cmp host_rst host_gsw host_inj vss vss vss vss vss vss]
 * before Icarus's time and void the run ("time reversal" in the Icarus shim).
 acal [d_clk d_rst_n d_bias_ok d_cmp d_host_rst d_host_gsw d_host_inj
 + d_host_trim_en d_host_trim4 d_host_trim3 d_host_trim2 d_host_trim1 d_host_trim0]
-+ [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_rst d_gsw d_inj d_caz d_cclk d_cal_done d_cal_sat] cal
++ [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_rst d_gsw d_inj d_caz d_cclk d_boost d_cal_done d_cal_sat] cal
 .model cal d_cosim simulation="ivlng" delay=120n sim_args=["$ROOT/build/rtl/cinta_cal.vvp"]
-adac [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_rst d_gsw d_inj d_caz d_cclk d_cal_done d_cal_sat]
-+ [trim4 trim3 trim2 trim1 trim0 rst gsw inj caz cclk cal_done cal_sat] to_analog
+adac [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_rst d_gsw d_inj d_caz d_cclk d_boost d_cal_done d_cal_sat]
++ [logic_trim4 logic_trim3 logic_trim2 logic_trim1 logic_trim0 logic_rst logic_gsw logic_inj logic_caz logic_cclk
++ logic_boost logic_cal_done logic_cal_sat] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=5n t_fall=5n
+
+* logic port cells
+Xports vdd vss logic_trim4 logic_trim3 logic_trim2 logic_trim1 logic_trim0
++ logic_rst logic_gsw logic_inj logic_caz logic_cclk logic_boost logic_cal_done
++ trim4 trim3 trim2 trim1 trim0 rst gsw inj caz cclk boost cal_done
++ cmp bias_ok logic_cmp logic_bias_ok cal_ports
+Xcal_sat logic_cal_sat vss vss vdd vdd cal_sat sky130_fd_sc_hd__clkdlybuf4s15_1
 Ccal_done cal_done 0 5f
 Ccal_sat cal_sat 0 5f
 

@@ -17,7 +17,7 @@ Xcode trim4 trim3 trim2 trim1 trim0 trim_code code={code}
 
 * channel
 Xdut vdd vss vref in out vcm ref_lo ref_hi inj_lo inj_hi
-+ rst gsw inj caz cclk trim4 trim3 trim2 trim1 trim0 cmp bias_ok cinta_core
++ rst gsw inj caz cclk trim4 trim3 trim2 trim1 trim0 cmp bias_ok boost cinta_core
 Xpd in vss photodiode
 Xcol vdd vss out samp col column
 
@@ -43,6 +43,10 @@ Vcclk cclk_src 0 0
 Rcclk cclk_src cclk 1k
 Vsamp samp_src 0 {vdd}
 Rsamp samp_src samp 1k
+
+* integration state: trial load off
+Vboost boost_src 0 0
+Rboost boost_src boost 1k
 
 .csparam test_charge={cinj_design*(inj_hi_level-inj_lo_level)}
 

@@ -1,4 +1,4 @@
-CINTA loop stability by a Tian probe at the OTA output: low gain, high gain, reset
+CINTA loop stability by a Tian probe at the OTA output: low gain, high gain, reset, and the trial's high gain and reset
 .include cells/cinta_core.spice
 .include benches/lib/photodiode.spice
 .include benches/lib/column.spice
@@ -8,6 +8,7 @@ CINTA loop stability by a Tian probe at the OTA output: low gain, high gain, res
 .param rst_level=0
 .param gsw_level=1
 .param samp_level=1
+.param boost_level=0
 .param vprobe=1
 .param iprobe=0
 
@@ -24,6 +25,7 @@ Xdivider vdd vss vref in x out rst gsw trim4 trim3 trim2 trim1 trim0 cinta_divid
 Xinjector vdd vss in inj inj_lo inj_hi cinta_injector
 Xcomparator vdd vss out ref_lo ref_hi vcm caz inj cclk cmp cinta_comparator
 Xbias vdd vss nbias bias_ok cinta_bias
+Xload vdd vss out boost cinta_load
 Xpd in vss photodiode
 Xcol vdd vss out samp col column
 
@@ -43,6 +45,8 @@ Vgsw gsw_src 0 {gsw_level*vdd}
 Rgsw gsw_src gsw 1k
 Vsamp samp_src 0 {samp_level*vdd}
 Rsamp samp_src samp 1k
+Vboost boost_src 0 {boost_level*vdd}
+Rboost boost_src boost 1k
 
 * injector and comparator idle
 Vinj inj_src 0 0
@@ -118,6 +122,53 @@ meas ac reset_ugf_hz when loop_db=0 fall=1
 meas ac reset_phase find loop_deg when loop_db=0 fall=1
 let reset_pm_deg = 180 + reset_phase
 print reset_pm_deg
+
+* trial high gain: trial load on, column open
+alterparam rst_level=0
+alterparam gsw_level=0
+alterparam samp_level=0
+alterparam boost_level=1
+alterparam vprobe=1
+alterparam iprobe=0
+reset
+op
+let trial_op_error_mv = (v(out) - v(vref))*1e3
+print trial_op_error_mv
+ac dec 20 100 1g
+let tv = -v(out_ota)/v(out)
+alterparam vprobe=0
+alterparam iprobe=1
+reset
+ac dec 20 100 1g
+let ti = -i(vprobe)/(i(vprobe) + 1)
+let loop = (ac7.tv*ti - 1)/(ac7.tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac trial_ugf_hz when loop_db=0 fall=1
+meas ac trial_phase find loop_deg when loop_db=0 fall=1
+let trial_pm_deg = 180 + trial_phase
+print trial_pm_deg
+
+* trial reset: rst and gsw closed, trial load on, column open
+alterparam rst_level=1
+alterparam gsw_level=1
+alterparam vprobe=1
+alterparam iprobe=0
+reset
+ac dec 20 100 1g
+let tv = -v(out_ota)/v(out)
+alterparam vprobe=0
+alterparam iprobe=1
+reset
+ac dec 20 100 1g
+let ti = -i(vprobe)/(i(vprobe) + 1)
+let loop = (ac9.tv*ti - 1)/(ac9.tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac trial_reset_ugf_hz when loop_db=0 fall=1
+meas ac trial_reset_phase find loop_deg when loop_db=0 fall=1
+let trial_reset_pm_deg = 180 + trial_reset_phase
+print trial_reset_pm_deg
 
 .endc
 .end

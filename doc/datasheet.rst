@@ -111,6 +111,9 @@ an inverter made of the kit's transistors, so you drive it with full-swing logic
    * - cclk
      - digital in
      - fires one comparator decision on its rising edge
+   * - boost
+     - digital in
+     - connects the 1.2 pF trial load to out (the calibration trials' state)
    * - cmp
      - digital out
      - comparator decision, high when the output step exceeds the reference step
@@ -128,7 +131,7 @@ The calibration logic ``cinta_cal`` sits between the host and the channel.
      - Function
    * - clk
      - in
-     - 1 MHz reader clock
+     - reader clock, 0.98 to 1.02 MHz
    * - rst_n
      - in
      - asynchronous reset, low active; its release starts a calibration
@@ -138,15 +141,21 @@ The calibration logic ``cinta_cal`` sits between the host and the channel.
    * - host_rst, host_gsw, host_inj
      - in
      - your readout controls, passed to rst, gsw and inj once cal_done is high
+   * - host_trim_en, host_trim[4:0]
+     - in
+     - while host_trim_en is high after cal_done, trim follows host_trim (ignored before)
    * - trim[4:0]
      - out
      - trim code, to trim4 to trim0
-   * - rst, gsw, inj, caz, cclk
+   * - rst, gsw, inj, caz, cclk, boost
      - out
      - channel controls
    * - cal_done
      - out
      - high once the trim code is latched
+   * - cal_sat
+     - out
+     - high with cal_done when the search ended at code 0 or 31
 
 Bench levels
 ------------
@@ -169,7 +178,7 @@ The levels reach the channel through 1 kOhm each in every bench, as from a share
      - 0.500 V, 1.10536 V
      - reference step of 0.60536 V, the 0.6 V target plus half an LSB
    * - clk
-     - 1 MHz, 5 ns edges
+     - 1 MHz, 5 ns edges (0.98 and 1.02 MHz at the ends of the range)
      - calibration clock
 
 Operation
@@ -197,29 +206,43 @@ difference of the two samples. In low gain gsw stays asserted through the integr
 Power-up and calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Hold rst_n low until the supply is up. After rst_n is released and bias_ok is asserted, the logic
-runs five trials of 64 clock cycles, one for each trim bit from the most significant down. Each
-trial sets the trial code (the bit under test set), asserts rst, gsw and caz with inj low, then
-releases them in turn. inj rises at cycle 17, which steps the injector plate down and draws the
-test charge from in, and the comparator reference steps up at the same time. cclk fires once at
-cycle 59, which leaves the output 42 us to settle. A bit is kept while the output step is still
-below the reference step, because a larger code gives a larger gain. After the fifth trial the code
-is latched, cal_done is asserted, and rst, gsw and inj follow host_rst, host_gsw and host_inj.
-From then on no register of the logic changes state, so you can stop clk.
+Hold rst_n low until the supply is up. After rst_n is released, the logic waits until it has seen
+bias_ok high at three clock edges in a row, so a pulse shorter than two cycles starts nothing. It
+then asserts boost, which connects the trial load to out, and runs five trials of 64 clock
+cycles, one for each trim bit from the most significant down. Each trial sets the trial code (the
+bit under test set), asserts rst, gsw and caz with inj low, and releases gsw at cycle 2, rst at
+cycle 3 and caz at cycle 13. inj rises at cycle 14, which steps the injector plate down and draws
+the test charge from in, and the comparator reference steps up at the same time. cclk fires once
+at cycle 60, which leaves the output 46 cycles to settle (45.1 us at 1.02 MHz), and the decision
+is latched at cycle 63. A bit is kept while the output step is still below the reference step,
+because a larger code gives a larger gain. After the fifth trial the code is latched, boost
+falls, cal_done is asserted, and rst, gsw and inj follow host_rst, host_gsw and host_inj. cal_sat
+is asserted with cal_done when the code ends at 0 or 31, which a channel whose gain lies outside
+the trim range, or whose comparator is stuck, gives. The kit's clock gate then stops the clock of
+every flip-flop, so the logic draws only the gate's clock pin and leakage, and you need not stop
+clk. A low pulse on rst_n at any time restarts the calibration from its start.
 
 ::
 
-    cycle     0   4   6         16  17                                  59  63
-    rst       ‾‾‾‾‾‾‾‾\______________________________________________________
-    gsw       ‾‾‾‾\__________________________________________________________
-    caz       ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________________________________
-    inj       ______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-    cclk      ___________________________________________________/‾\_________
-    out       ___________/‾\_______________/‾‾‾‾‾‾‾‾‾‾‾‾‾ step ‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-                                                          decision read at 63
+    cycle     0 2 3        13 14                                          60  63
+    boost     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+    rst       ‾‾‾‾‾\_________________________________________________________________
+    gsw       ‾‾‾\___________________________________________________________________
+    caz       ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________________________________________________
+    inj       ___________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+    cclk      ____________________________________________________________/‾\________
+    out       _______/‾\_______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ step ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+                                                                     decision read at 63
 
-With bias_ok at 93 us after the start of a 100 us supply ramp (slowest corner), cal_done follows at
-about 424 us, within the 500 us that the specification allows.
+cal_done comes 325 clock edges after the first edge that samples bias_ok high. With bias_ok at
+93 us after the start of a 100 us supply ramp (slowest corner) and a 1 MHz clock, cal_done
+follows at about 426 us, within the 500 us that the specification allows. With bias_ok at its
+150 us limit the clock must stay above 0.93 MHz, and the step's settling at ss_cold sets the
+top of the range, so the clock range is 0.98 to 1.02 MHz.
+
+After cal_done you can replace the code: while host_trim_en is high, trim follows host_trim, and
+when it falls trim returns to the channel's own code. In an array you can read every channel's
+code and write one shared code, for example the median.
 
 Interface rules during calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -227,14 +250,15 @@ Interface rules during calibration
 Two rules hold until cal_done is asserted:
 
 - The photodiode must stay dark, at most 0.2 pA. A photocurrent adds to the test charge during the
-  43 us that each trial integrates, and 0.2 pA moves the calibrated gain by about 0.27% (by
-  calculation: 8.6 aC against the 3.2 fC test charge).
-- The column sample switch must stay closed on its 2 pF capacitor. With the switch open the OTA
-  drives about 0.2 pF, and the decision noise of a trial grows about threefold (by calculation,
-  as the square root of the load ratio).
+  47 us from the release of caz to cclk, and 0.2 pA moves the calibrated gain by about 0.29% (by
+  calculation: 9.4 aC against the 3.2 fC test charge).
+- The column sample switch must stay open. The trial's loop is set by the 1.2 pF trial load,
+  which settles the step in time at the slow corners and keeps the decision noise under 3.6 mV.
+  With the 2 pF column capacitor also on out, the step settles in about 52 us at ss_cold,
+  longer than the 45 us that a trial gives. Close the switch after cal_done and before your
+  first reset sample (the benches close it at 455 us).
 
-Your host controls have no effect before cal_done. A low pulse on rst_n at any time restarts the
-calibration from the first trial.
+Your host controls have no effect before cal_done.
 
 
 Calibration
@@ -471,9 +495,12 @@ over the high-gain noise at tt), which a per-pixel gain-select bit would make po
 Power
 ~~~~~
 
-The channel draws 7.63 uW from 1.8 V at 27 C while it integrates (``channel`` bench at tt, mean
-supply power over the integration). The OTA takes about 3.5 uA of it (``ota`` bench at tt). The
-calibration logic is not in this figure.
+The channel draws 7.66 uW from 1.8 V at 27 C while it integrates: 7.63 uW in the transistors
+(``channel`` bench at tt, mean supply power over the integration, extracted OTA and divider) and
+0.031 uW in the calibration logic with its clock gated (``flow`` bench, the routed netlist's
+gate-level activity over one 100 us readout frame at tt). The OTA takes about 3.5 uA of it
+(``ota`` bench at tt). During the search the logic takes 3.14 uW, and 2.92 uW would flow in
+integration with the clock left running.
 
 Area
 ~~~~
@@ -499,11 +526,14 @@ Area
    * - ``cinta_injector``
      - about 80 um2
      - estimate from the schematic
+   * - ``cinta_load``
+     - about 2,580 um2 (its MIM alone is 640 um2)
+     - estimate from the schematic
    * - ``cinta_cal``
-     - 1,863 um2 of cells in a 4,444 um2 core
+     - 2,128 um2 of cells in a 5,172 um2 core
      - OpenROAD flow on sky130hd
    * - Channel
-     - about 29,600 um2 of analog blocks and 1,900 um2 of logic
+     - about 32,200 um2 of analog blocks and 2,100 um2 of logic
      - sum
 
 The estimate for a schematic block is the footprint of its devices with their contacts, times

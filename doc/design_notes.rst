@@ -10,6 +10,11 @@ extraction by ``signoff extract``.
 Simulation set-up
 -----------------
 
+Vectors of a finished analysis
+   A ``.control`` loop keeps its counters in the const plot, because each AC run leaves its own
+   plot behind. A vector of that AC plot is then out of sight from the const plot, so the trim
+   bench saves the plot's name from ``$curplot`` and reads the vector as ``{$law_plot}.cf_eff``.
+
 Bench wall times in CI
    The clean-clone CI run of commit 79df08a took 11 min 38 s on 8 cores. ``make test`` prints
    each bench's longest run against its time-out (``measure/wall_times.py``, from the times of
@@ -261,6 +266,14 @@ Unsettled trim steps
    figure fell to 0.006% at ss_hot (``signoff sim signoff/cinta.toml trim --corner ss_hot``,
    schematic).
 
+Code nearest the target
+   The first settling runs took the code nearest 30 uV/e- by the divider's absolute gain, which
+   gave code 27 at ss and code 2 at ff_cold. Calibration aims at the test step, and the unit,
+   and with it Cinj, is 22% larger at cap high and 19% smaller at cap low, so the search lands
+   on codes 13 to 15 at every corner. The bench now weighs its injector with an AC run of a copy
+   on the law copy's input and picks the code by the gain against the test charge, and the law's
+   post script checks that the settling step is at that code.
+
 Crossings
 ---------
 
@@ -380,56 +393,148 @@ Search length against the power-up budget
    at the slowest corner, which leaves cal_done at 424 us against 500 us. A bias that started
    later than about 176 us after the ramp's start would break the row.
 
+Trial settling against the clock range
+   The trim bench's third exposure measures the time from inj until the step at the code that
+   calibration aims at stays within 0.3% of its value 130 us later, with the leakage ramp taken
+   out. With the trial as it was, in the integration state (column switch closed, 2.7 pF on
+   out), it read 39.5 us at tt, 47.2 us at ss_hot, 51.8 us at ss_cold and 32.3 us at ff_cold
+   (code 14, 13 at ff_cold), against the 42 us that 42 cycles give at 1 MHz. The power-up budget
+   fixes the bottom of the clock range: with bias_ok at its 150 us limit, 325 cycles must fit in
+   350 us, so the clock must stay above 0.93 MHz. At ss_cold the step needs 52 us, which 42
+   cycles give only below 0.81 MHz, so no trial length serves both ends. The trial loop was
+   made faster instead.
+
+   The first means was the column switch held open through the trials. The step then settled in
+   12.9 us at ss_cold, but the decision noise rose from 2.6 to 4.07 mV at ss_hot against the
+   3.6 mV row (``noise`` bench in a scratch copy with the switch open). An ideal load on out
+   with the switch open gave 23.0 us and 3.15 mV at 0.6 pF, and 27.1 to 29.7 us at the slow
+   corners and 2.55 to 3.05 mV over the four corners at 1.0 pF. The channel now carries a
+   1.2 pF MIM trial load behind a transmission gate (``cells/cinta_load.spice``), which the
+   logic's boost output switches onto out from the first trial to cal_done, and the column
+   switch is held open until cal_done. The trial phases were also rearranged: gsw and rst are
+   released at cycles 2 and 3 instead of 4 and 6, caz at 13, inj rises at 14 and cclk at 60,
+   so the step has 46 cycles (45.1 us at 1.02 MHz) and the pedestal keeps its 10 cycles. With
+   the trial load the step settles in 36.4 us at ss_cold and 33.2 us at ss_hot, and the
+   decision noise in the trial's state is 2.98 mV at ff_cold, the worst corner (trim, noise and
+   stability benches at the four corners on the extracted OTA and divider). The phase margin
+   in the trial's state is 90 deg in high gain and at least 73 deg in reset.
+
+Clock range
+   The clock range is 0.98 to 1.02 MHz. Its ends were run outside CI on scratch copies of the
+   calgain deck, with only the clock frequency, the release of rst_n and the host readout times
+   changed (not kept). At 0.98 MHz and ss_cold, with rst_n released at 145 us so that the search
+   starts at 150 us as with bias_ok at its limit, cal_done came at 477.2 us and the calibrated
+   gains read 29.60, 29.60 and 30.14 uV/e- (worst 1.33%, as at 1 MHz). At 1.02 MHz and ss_hot
+   cal_done came at 419.2 us and the gains read 29.17, 29.70 and 30.25 uV/e- (worst 2.78%). The
+   runs took 511 s and 409 s of wall time with other runs beside them. No trial length served
+   both ends with the column capacitor on out (see above), so the trial loop was made faster
+   and the range was not narrowed further.
+
+Logic port cells in the channel benches
+   The routed logic has sky130_fd_sc_hd__clkdlybuf4s15_1 on every port but rst_n (read from the
+   flow's routed netlist), so in the channel and calgain benches each logic output drives the
+   analog inverters through that cell from the kit's SPICE netlist, and cmp and bias_ok drive
+   its input (``benches/lib/cal_ports.spice``). The cells draw from the channel's supply, 43 pA
+   in integration and 2.5 nA on average during calibration. Their edges are 0.03 to 0.1 ns
+   against the bridge's 5 ns, and the divider's reset drivers switch in 0.25 ns instead of 1 ns.
+   The half-size dummies of the reset switch were balanced against the slower edge, so about
+   0.06 fC now stays on in, and the pedestal moved from 0.2 to −12.1 mV at tt and from 8.2 to
+   −16.0 mV at ff_cold (channel bench). The same deck with an ideal bridge of 0.1 ns edges gave
+   −11.4 mV, so the edge rate is the cause, not the cell's drive. The pedestal's tail, about
+   3.5 mV at tt, is still settling when the reset sample is held 10 us after the release, which
+   lowers every CDS gain by about 0.6% at the same code. The reset switch and its dummies are
+   redrawn with the input node's T switch, and the reset wait is lengthened with it. With 39
+   port cells calgain runs about 1.37 times longer.
+
 Calibration logic bench
 -----------------------
 
-The logic bench runs ``rtl/cinta_cal.sv`` in Icarus inside a self-checking testbench,
-``benches/logic/cal_bench.sv``. A behavioural comparator decides every trial from the channel
-model. At the rising edge of cclk its output goes high when the test-charge step at the present
-trim code, plus the photocurrent drift, exceeds the reference step plus the comparator offset.
-The output becomes unknown when caz is asserted again, so that the search cannot use it outside
-its decision window.
+The logic bench runs ``rtl/cinta_cal.sv`` with the kit's clock-gate model in Icarus inside a
+self-checking testbench, ``benches/logic/cal_bench.sv``. A behavioural comparator decides every
+trial from the channel model. At the rising edge of cclk its output goes high when the part of
+the test-charge step settled by then, step·(1 − exp(−t/tau)), plus the photocurrent drift,
+exceeds the reference step plus the comparator offset. t is timed in the simulation from the
+rise of inj to the rise of cclk, and tau is the one-pole time constant 1/(2·pi·bandwidth) of the
+case's channel at the trial code, from the corner parameters. That is the integration state's
+loop, slower than the trial's, so the bench's decisions carry more settling error than the
+channel's. The output becomes unknown when caz is asserted again, so that the search cannot use
+it outside its decision window.
 
-``model/logic_table.py`` writes the cases from the corner parameters with a fixed seed. Each case
-is its own mismatch draw of the channel at one corner, and there are 88 cases at each of tt,
-ss_hot, ss_cold and ff_cold.
+The bench holds its own table of the trial phases and never reads the design's parameters. In
+every cycle it compares each output with that table and with the phase of the search. In every
+trial it also checks the order on the outputs (gsw released before rst, rst before caz, caz
+before inj), cclk at least three edges before the edge that latches the bit, and at least 46
+cycles from inj to cclk, which at the 1.02 MHz top of the clock range outlast the 45 us bound
+that the trim bench's ``trim_settle`` row holds the channel to. It refuses a table of its own
+that breaks these rules. boost must be high from the first trial to cal_done, cal_sat must rise
+with cal_done exactly when the code ends at 0 or 31, and after cal_done trim must follow
+host_trim while host_trim_en is high and return to the code when it falls.
 
-=============== ========== ==============================================================
-Group           Per corner What varies
-=============== ========== ==============================================================
-Offset ends     4          offset of -9 and +9 mV, with no photocurrent and at 0.2 pA
-Plain           56         offset within 9 mV either way, photocurrent up to 0.2 pA
-Late bias_ok    10         bias_ok 100 to 799 cycles after the release of rst_n
-Restart         10         rst_n low for 4 cycles at a random cycle of the search
-Reference sweep 8          reference step midway to the next code's step, so that the four
-                           corners reach every code from 0 to 31 once
-=============== ========== ==============================================================
+``model/logic_table.py`` writes the cases from the corner parameters with a fixed seed, 124 at
+each of tt, ss_hot, ss_cold and ff_cold. Each case is its own mismatch draw.
 
-The 0.2 pA is the most that the datasheet allows on the photodiode until cal_done. The drift is
-that current over the 43 us from the release of caz to cclk, divided by Cf_eff at code 14. The
-host controls come from a 16-bit LFSR seeded for each case and change in every cycle before and
-after cal_done. The table holds each step in whole nanovolts, because rounding to microvolts
-flipped about one decision in three thousand against the model's own search. The generator
-refuses any case in which the rounding would flip a decision.
+================ ========== =============================================================
+Group            Per corner What varies
+================ ========== =============================================================
+Offset ends      4          offset of -9 and +9 mV, with no photocurrent and at 0.2 pA
+Plain            56         offset within 9 mV either way, photocurrent up to 0.2 pA
+Late bias_ok     10         bias_ok 100 to 799 cycles after the release of rst_n
+Restart          14         rst_n low for 4 cycles during the search (10), while waiting for
+                            bias_ok (2) and after cal_done (2)
+bias_ok glitch   3          pulses shorter than two cycles, sampled on 0, 1 and 2 edges
+Stuck comparator 2          cmp stuck high (code 0) and stuck low (code 31), cal_sat set
+Host code        3          host_trim_en during the search, after cal_done and across it
+Reference sweep  32         reference midway between the settled steps of the search's own
+                            trials on the way to each code
+================ ========== =============================================================
 
-In every cycle the testbench compares each output with the phase of the search. Before cal_done,
-trim must hold the trial code, and rst, gsw, inj, caz and cclk must follow the trial phases.
-cal_done must rise 323 clock edges after the first edge that samples bias_ok high, and not before.
-The final code must equal the model's search, and trim must then hold while rst, gsw and inj
-follow host_rst, host_gsw and host_inj. After a restart every output must return to its reset
-value and the search must begin again at code 10000. Without the reference sweep the cases reach
-codes 11 to 14 only, and bit 3 is never cleared, so a stuck bit 3 would pass.
+The generator checks that every sweep case reaches its target and prints any code that no
+reference reaches as a listed miss (``logic table: MISS code N``). None is listed at the four
+corners. The 0.2 pA is the most that the datasheet allows on the photodiode until cal_done, and
+the drift is that current over the 47 us from the release of caz to cclk, divided by Cf_eff at
+code 14. The host controls come from a 16-bit LFSR seeded for each case and change in every cycle
+before and after cal_done. The table holds each step in whole nanovolts and each time constant in
+picoseconds, and the generator refuses any case whose rounding would flip a decision of the
+model's own search.
 
-The reset test, ``benches/logic/reset_test.sv``, starts from the power-up X state and asserts
-rst_n while bias_ok, cmp and the host controls are unknown. It then waits 40 cycles with bias_ok
-low and runs one calibration, with cmp unknown outside its decision window and the host controls
-unknown until cal_done. In each cycle it counts the outputs that are X or Z, 435 cycles of 7
-outputs in all.
+The RTL's immediate assertions print an ``ASSERT`` line when cmp is unknown at a decision or the
+synchronised bias_ok is unknown while the logic waits for it. ``measure/logic_report.py`` counts
+each such line as a failure in the bench log and as an unknown in the reset log. The reset test,
+``benches/logic/reset_test.sv``, starts from the power-up X state with every input unknown and
+asserts rst_n. It then waits 40 cycles with bias_ok low, runs one calibration with cmp unknown
+outside its decision window and the host controls unknown until cal_done, steps the host
+controls, and integrates one readout frame. In each cycle it counts the outputs that are X or Z,
+9 outputs over 538 cycles. The flow bench runs the same test on the routed netlist.
 
-The planted fault ``tests/faults/cal_keep_on_exceed.patch`` inverts the comparator's sense at the
-decision. On a patched copy, with development corner parameters in place of the block runs, the
-bench gave 704 failures, because every case missed its trial codes and its final code. The
-figures of the unchanged logic with the block-run parameters are in the README.
+Three planted faults guard the logic. ``cal_keep_on_exceed`` inverts the comparator's sense,
+``cal_caz_after_inj`` releases caz one cycle after inj (992 failures on a patched copy), and
+``clock_gate_enable_held`` ties the clock gate's enable high, which the flow bench's power row
+catches. Scratch mutations on copies gave 992 failures with rst released before gsw, 2920 with
+cclk one cycle after inj (484 of them final codes moved by the settled comparator), and 211
+failures and 4 unknowns with bias_sync's reset removed. Before these changes the bench gave 0 on
+each of the first three.
+
+Search start taken as a decision
+   The first order check took trim's move from 00000 to 10000 at the first trial for a
+   decision, and every case failed. The first change of trim after bias_ok now starts trial 0,
+   and only the changes after it count as decisions.
+
+Sweep reference on unsettled steps
+   Placed midway between the unsettled steps of the target and the next code, the sweep's
+   reference was crossed once the comparator decided on the settled step, and seven targets at
+   ss_hot and ss_cold landed one code high. The reference now lies midway between the settled
+   steps of the highest kept and the lowest dropped trial on the path to the target.
+
+Unknown in the synchroniser
+   With its reset removed, bias_sync is unknown after power-up, which the assertion now
+   reports. It also carries the previous case's high across a rst_n pulse, so 69 searches
+   started early in that mutation.
+
+Icarus 13
+   ``$isunknown`` of a concatenation that holds a bit-select returns true for known values, so
+   each assertion tests its signals one at a time. ``string.atoi()`` returns 0 for a negative
+   number and ``getc`` is not supported, so the bench splits each case line into integers with a
+   character loop.
 
 Logic flow
 ----------
@@ -469,6 +574,50 @@ the routing log. It fails when a report is missing or unreadable, or when detail
 not complete. The hold repair reached 0.1 ns with placement parasitics, and routing brought the
 fast corner back to 0.094 ns, which is still met with the 0.2 ns uncertainty included. The
 detailed router needed six passes to clear the 59 faults of its first pass.
+
+Logic power and the clock gate
+   Every flip-flop of the logic runs from the kit's clock gate, sky130_fd_sc_hd__dlclkp_1, whose
+   enable is the inverse of cal_done. The flow keeps the gate and builds the clock tree after
+   it, and OpenSTA times its enable as a clock-gating check. After the flow, ``flow/run.sh``
+   compiles the routed netlist with the kit's cell models and runs the reset test on it from
+   power-up through cal_done and one 100 us readout frame. The host controls of that frame are
+   those of a readout: rst and gsw start asserted, gsw is released at cycle 2 and rst at
+   cycle 4, and both are asserted again at cycle 98, so the frame starts and ends in the same
+   state. One VCD dump holds the whole run, and ``measure/flow_power.py`` cuts out the search
+   (bias_ok to cal_done) and the frame, each with its values at the start and every change
+   inside it. OpenSTA's ``read_vcd`` takes activity over a file's first to last time and does
+   not count first values as transitions, so each cut gives that window's own activity.
+   OpenSTA then reads the routed database and parasitics with the tt_025C_1v80 Liberty, and
+   the bench fails unless every pin is annotated from the simulation, the power report has
+   every section, and every flip-flop's clock comes from a dlclkp cell through buffers alone.
+
+   ``flow/run.sh`` on commit 9e7c4ec's logic gave 0.0309 uW over the frame, 3.14 uW over the
+   search, and 2.92 uW over the frame with the gate's enable forced high in the testbench. The
+   gate's own clock pin takes 26.5 nW of the 30.9 nW (its Liberty energy at 2 million edges a
+   second), the readout frame's edges and the output loads 4.0 nW, and leakage 0.9 nW. The
+   clock wire from the port to the gate is powered by the host's driver and is not counted.
+
+A tied enable stopped the bench
+   With the enable tied high, as in the planted fault, the flow drives GATE from a tie cell and
+   no timing path reaches it. The enable-slack reader then failed and the bench stopped before
+   it printed power, which would have turned the fault into an error instead of a missed row.
+   An enable held by a tie cell is now reported as tied, and any other enable without a path
+   still fails the bench.
+
+Flip-flops skipped by the netlist reader
+   The first netlist reader dropped cells whose names hold ``$``, and counted one of two
+   flip-flops in a test case without complaint. It now splits the netlist into statements and
+   fails on any kit-cell statement that it cannot parse.
+
+Search window with unknown outputs
+   The search window first ended at the first host drive after cal_done, which took in 0.2 us
+   in which trim and rst were unknown, because the reset test keeps the host controls unknown
+   until cal_done. The window now closes on the rising edge of cal_done.
+
+Icarus's dump note
+   Icarus prints ``VCD info: dumpfile ... opened for output.`` on its standard output, which the
+   reset-log parser rejects. The gate-level reader drops exactly that line and passes the rest
+   to the parser.
 
 Channel model
 -------------

@@ -7,7 +7,8 @@ added cases R1 and R2. A reading of the first cut's netlists, benches and wavefo
 ss_cold added cases R3 to R8, and the logic bench and the channel model added R9 and R10. The
 second release's changes were reviewed in the same way (DR15 to DR18), and a reading of the first
 release's extracted design, benches and model added R11 to R23, and a clean-clone run of the
-second release on a slower machine added T1. Each finding below names its
+second release on a slower machine added T1. A reading of the calibration logic, its benches
+and the whole channel's power added L1 to L7. Each finding below names its
 failing case, its severity, the fix that the design carries, and the bench or run that covers
 it. The figures in the failing cases of DR1 to DR18 are hand calculations from the plan, and
 those of R11 onward come from the runs that they name. The covering rows are judged by ``make test``, and
@@ -371,3 +372,86 @@ the README gives their figures with the run that made them.
      - The clean-clone CI run named in the README: calgain's longest run and every other
        bench's against its time-out, printed by ``make test`` (``measure/wall_times.py``,
        ``tests/test_wall_times.py``) and recorded in the design notes.
+   * - L1
+     - The power row counted only the transistors. The logic ran in co-simulation and drew
+       nothing, yet with its free-running 1 MHz clock the routed netlist took 2.69 uW at tt
+       (OpenSTA with static activity), and the channel would then take 10.32 uW against 11.
+       The plan's stopped clock was never built.
+     - serious
+     - Every flip-flop of ``rtl/cinta_cal.sv`` runs from the kit's clock gate
+       (sky130_fd_sc_hd__dlclkp_1), whose enable falls with cal_done, and rst_n reopens it. The
+       gate is simulated from the kit's Verilog model in the channel, calgain and logic runs and
+       is kept through the flow. The flow bench simulates the routed netlist with the kit's cell
+       models from power-up through cal_done and one 100 us readout frame, and OpenSTA reads
+       that run's activity with the routed parasitics.
+     - ``flow_power_integration`` (0.031 uW against 0.05 uW, 2.92 uW with the enable held), the
+       planted fault ``clock_gate_enable_held`` (2.91 uW), and the flow bench's check that every
+       flip-flop's clock comes from a dlclkp cell.
+   * - L2
+     - The logic bench took the trial phases from the design's own parameters. Releasing rst
+       before gsw, releasing caz after inj, or firing cclk one cycle after inj each left
+       0 failures.
+     - serious
+     - The bench holds its own phase table and compares every output with it cycle by cycle. It
+       also checks the order on the outputs in every trial (gsw, rst, caz, inj), cclk at least
+       three edges before the edge that latches the bit, and enough cycles from inj to cclk to
+       outlast the settling bound at the top of the clock range. It refuses a table of its own
+       that breaks these rules.
+     - ``logic_bench``, the planted fault ``cal_caz_after_inj`` (992 failures), and scratch
+       mutations on copies (rst released before gsw: 992, cclk one cycle after inj: 2920).
+   * - L3
+     - The bench's comparator decided on the full step the instant cclk rose, so an early cclk
+       gave the same code.
+     - moderate
+     - The comparator decides on the part of the step settled by cclk, step·(1 − exp(−t/tau)),
+       with t timed in the simulation from inj to cclk and tau the one-pole time constant of
+       each case's channel from the corner parameters. The case generator uses the same
+       settling at the design's 46 cycles.
+     - ``logic_bench``: cclk one cycle after inj moves the final code in 484 cases.
+   * - L4
+     - The reset test was blind to an unknown that reaches a decision, because
+       ``if (cmp_sync[1])`` and ``if (bias_sync[1])`` read X as false. With bias_sync's reset
+       removed it still reported 0 unknowns. It ran on the RTL only.
+     - serious
+     - Immediate assertions in the RTL fail on an unknown decision input or synchronised
+       bias_ok where each is used, and the logic report counts them as failures and unknowns.
+       The reset test also runs on the routed netlist with the kit's cell models.
+     - ``logic_reset``, ``flow_reset``, and a scratch mutation on a copy (bias_sync's reset
+       removed: 211 failures and 4 unknowns).
+   * - L5
+     - The cases never reached codes 3, 11, 15, 19 and 27, and the generator never checked that
+       a search reached its target. No case restarted before bias_ok or after cal_done, bias_ok
+       never glitched (a two-edge pulse ran a whole search), and a stuck comparator gave code
+       0 or 31 with cal_done and no flag.
+     - moderate
+     - A search starts only on bias_ok seen high at three edges in a row. cal_sat is asserted
+       with cal_done when the code ends at 0 or 31, and host_trim_en with host_trim replaces the
+       code after cal_done. The generator aims the sweep between the settled steps of the
+       search's own trials, sweeps all 32 codes at every corner, checks each target, and prints
+       an unreachable code as a listed miss. Cases added: restarts before bias_ok and after
+       cal_done, bias_ok glitches shorter than two cycles, a comparator stuck high and stuck low,
+       and the host code before, after and across cal_done.
+     - ``logic_bench`` over 496 cases, no code listed as unreachable, and the generator's tests.
+   * - L6
+     - The benches drove trim, rst, gsw, inj, caz and cclk from bridge outputs with no source
+       impedance and 5 ns edges, and cmp drove 5 fF and an ideal bridge input.
+     - moderate
+     - In the channel and calgain benches every logic output reaches the analog inverters
+       through the cell that the flow places on that port (sky130_fd_sc_hd__clkdlybuf4s15_1,
+       from the kit's SPICE netlist), and cmp and bias_ok drive that cell's input. Its 0.1 ns
+       edges move the reset pedestal from 0.2 to −11.9 mV at tt and to −15.8 mV at ff_cold.
+     - ``channel`` and ``calgain`` rows at every corner, ``reset_pedestal``.
+   * - L7
+     - A trial gave the step 42 us from inj to cclk at 1 MHz, while the step settled to 0.3% in
+       47.2 us at ss_hot and 51.8 us at ss_cold (trim bench, code 14). No clock range was
+       stated, and with bias_ok at its 150 us limit the clock must stay above 0.93 MHz for
+       cal_done by 500 us, so no trial length served both ends.
+     - serious
+     - The clock range is 0.98 to 1.02 MHz. The trial phases give 46 cycles from inj to cclk
+       (45.1 us at 1.02 MHz). The logic's boost output selects the trial's state: a 1.2 pF trial
+       load on out (``cells/cinta_load.spice``), switched in from the first trial to cal_done,
+       while the column switch is held open. The step then settles in 36.4 us at ss_cold, and
+       the decision noise, measured in that state, is 2.98 mV at ff_cold against 3.6 mV.
+     - ``trim_settle`` (at most 45 us at every corner), ``decision_noise`` in the trial's
+       state, ``trial_phase_margin`` and ``trial_reset_phase_margin``, and the calgain runs at
+       both ends of the clock range outside CI (design notes, Clock range).

@@ -9,6 +9,8 @@ BENCH_PROGRESS = re.compile(r"progress: \d+ cases run, \d+ failures")
 BENCH_SUMMARY = re.compile(r"SUMMARY cases (\d+) checks (\d+) failures (\d+)")
 RESET_UNKNOWN = re.compile(r"UNKNOWN cycle (\d+) (\w+) [01xzXZ]+")
 RESET_SUMMARY = re.compile(r"SUMMARY cycles (\d+) outputs (\d+) unknowns (\d+)")
+# printed by the RTL's assertions on an unknown decision input
+DESIGN_ASSERT = re.compile(r"ASSERT \S+: \S.*")
 
 
 class ReportError(Exception):
@@ -31,8 +33,13 @@ def _one_summary(summaries, name):
 
 
 def bench_failures(text, cases=None):
-    """Failed checks of the testbench log, its FAIL lines and summary in agreement."""
+    """Failed checks of the testbench log and the design's assertions in it.
+
+    The summary counts the testbench's own FAIL lines and must agree with them. Every ASSERT line
+    then adds one failure, because the testbench cannot see an assertion that the design prints.
+    """
     failed = set()
+    asserts = 0
     summaries = []
     for number, line in _lines(text):
         if match := BENCH_FAIL.fullmatch(line):
@@ -40,6 +47,8 @@ def bench_failures(text, cases=None):
             if key in failed:
                 raise ReportError(f"bench log line {number}: case {key[0]} fails {key[1]} twice")
             failed.add(key)
+        elif DESIGN_ASSERT.fullmatch(line):
+            asserts += 1
         elif match := BENCH_SUMMARY.fullmatch(line):
             summaries.append(tuple(int(value) for value in match.groups()))
         elif not BENCH_PROGRESS.fullmatch(line):
@@ -54,16 +63,22 @@ def bench_failures(text, cases=None):
         raise ReportError(f"bench log: summary says {failures} failures, {len(failed)} FAIL lines")
     if failures > checks:
         raise ReportError(f"bench log: {failures} failures in {checks} checks")
-    return failures
+    return failures + asserts
 
 
 def reset_unknowns(text):
-    """Unknown outputs counted by the reset test, its lines and summary in agreement."""
+    """Unknown outputs counted by the reset test, and the design's assertions on unknown inputs.
+
+    The summary counts the UNKNOWN lines and must agree with them. Every ASSERT line adds one.
+    """
     listed = 0
+    asserts = 0
     summaries = []
     for number, line in _lines(text):
         if RESET_UNKNOWN.fullmatch(line):
             listed += 1
+        elif DESIGN_ASSERT.fullmatch(line):
+            asserts += 1
         elif match := RESET_SUMMARY.fullmatch(line):
             summaries.append(tuple(int(value) for value in match.groups()))
         else:
@@ -76,7 +91,7 @@ def reset_unknowns(text):
         raise ReportError(f"reset log: summary says {unknowns} unknowns, {listed} UNKNOWN lines")
     if unknowns > cycles * outputs:
         raise ReportError(f"reset log: {unknowns} unknowns in {cycles} cycles of {outputs} outputs")
-    return unknowns
+    return unknowns + asserts
 
 
 def table_cases(path):

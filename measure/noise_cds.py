@@ -9,8 +9,9 @@ from measure.rawfile import read_raw
 from model.cinta import ELECTRON
 
 CDS_INTERVAL = 1e-3
-# caz release (cycle 16) to cclk (cycle 59) of rtl/cinta_cal.sv, on the 1 MHz clock
-DECISION_INTERVAL = 43e-6
+# caz release (cycle 13) to cclk (cycle 60) of rtl/cinta_cal.sv at the 0.98 MHz bottom of the
+# clock range, where the interval is longest
+DECISION_INTERVAL = 47 / 0.98e6
 GAIN_FREQUENCY = 100.0
 
 
@@ -50,6 +51,7 @@ BLOCKS = {
     "xinjector": "injector",
     "xcomparator": "comparator",
     "xbias": "bias",
+    "xload": "trial load",
     "xcol": "column switch",
     "xpd": "photodiode",
 }
@@ -188,6 +190,12 @@ def read_spectrum(folder):
     return noise, frequency, total, flicker_density(noise), volts_per_electron
 
 
+def decision_noise_mv(folder, interval=DECISION_INTERVAL):
+    """3-sigma output noise between caz release and cclk, from the trial-state noise run."""
+    trial = read_raw(os.path.join(folder, "noise_trial.raw"))
+    return 3 * np.sqrt(cds_variance(trial["frequency"].real, trial["onoise_spectrum"].real, interval)) * 1e3
+
+
 def main(folder):
     noise, frequency, total, flicker, volts_per_electron = read_spectrum(folder)
     print(f"noise: CDS over {CDS_INTERVAL * 1e3:g} ms, gain {volts_per_electron * 1e6:.3f} uV/e-")
@@ -216,9 +224,8 @@ def main(folder):
         flicker = np.sqrt(split.get((group, "flicker"), 0.0)) / volts_per_electron
         print(f"split: {group:<22} thermal {thermal:6.2f} e-   flicker {flicker:6.2f} e-")
 
-    # A calibration trial is the same integrating state, sampled by caz release and cclk.
-    decision_mv = 3 * np.sqrt(cds_variance(frequency, total, DECISION_INTERVAL)) * 1e3
-    print(f"decision_noise_mv = {decision_mv:.4g}")
+    # A calibration trial integrates with the trial load on and is sampled by caz release and cclk
+    print(f"decision_noise_mv = {decision_noise_mv(folder):.4g}")
 
 
 if __name__ == "__main__":

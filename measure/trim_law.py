@@ -69,10 +69,29 @@ def nearest_code(gains, target=TARGET_UV_E):
     return min(range(len(gains)), key=lambda code: abs(gains[code] - target))
 
 
+def read_injector(path):
+    """Ratio of the injector's measured capacitance to its design value."""
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 or fields[0] not in ("cinj", "cinj_design") or fields[0] in values:
+                raise ValueError(f"{path}: bad line {line!r}")
+            values[fields[0]] = float(fields[1])
+    if set(values) != {"cinj", "cinj_design"}:
+        raise ValueError(f"{path}: needs cinj and cinj_design")
+    if not (values["cinj"] > 0 and values["cinj_design"] > 0):
+        raise ValueError(f"{path}: capacitances must be positive")
+    return values["cinj"] / values["cinj_design"]
+
+
 def report(folder):
     """Print the law's figures and write its table of steps."""
     rows = read_codes(os.path.join(folder, "trim_law.txt"), 1)
     gains = [gain_uv_e(cf_eff) for (cf_eff,) in rows]
+    ratio = read_injector(os.path.join(folder, "injector.txt"))
     steps, mean, dnl = law(gains)
     percent = [100 * step / gain for step, gain in zip(steps, gains)]
     print(f"trim law: AC gain at {CODES} codes, {gains[0]:.4g} to {gains[-1]:.4g} uV/e-, mean step {mean:.4g} uV/e-")
@@ -96,10 +115,12 @@ def report(folder):
     print(f"dnl_lsb = {worst:.4g}")
     print(f"dnl_code = {worst_code}")
 
-    # steps around the code nearest the target
-    code = nearest_code(gains)
+    # steps around the code that calibration aims at, nearest the target against the test charge
+    test_gains = [ratio * gain for gain in gains]
+    code = nearest_code(test_gains)
+    print(f"cinj_ratio = {ratio:.5g}")
     print(f"code_nearest = {code}")
-    print(f"gain_nearest_uv_e = {gains[code]:.5g}")
+    print(f"gain_nearest_uv_e = {test_gains[code]:.5g}")
     if code > 0:
         print(f"step_below_pct = {percent[code - 1]:.4g}")
     else:
@@ -108,11 +129,16 @@ def report(folder):
         print(f"step_above_pct = {percent[code]:.4g}")
     else:
         print("trim law: the nearest code is 31, so there is no step above it")
+    return code
 
 
 def main(folder):
-    trim_steps.main(folder)
-    report(folder)
+    settle_code = trim_steps.main(folder)
+    code = report(folder)
+
+    # The settling step must be the code that the law puts nearest the target
+    if settle_code != code:
+        raise ValueError(f"the settling step is at code {settle_code}, the law's nearest code is {code}")
 
 
 if __name__ == "__main__":

@@ -1,12 +1,14 @@
 // CINTA start-up calibration
 `timescale 1ns / 1ns
 
+// A trial gives the step 46 cycles from inj to cclk and the pedestal 10 cycles from rst to caz.
+// cclk leads the decision by the comparator's resolution and the two synchroniser edges.
 module cinta_cal #(
-    parameter int GSW_OFF = 4,
-    parameter int RST_OFF = 6,
-    parameter int CAZ_OFF = 16,
-    parameter int INJ_ON = 17,
-    parameter int CCLK_ON = 59,
+    parameter int GSW_OFF = 2,
+    parameter int RST_OFF = 3,
+    parameter int CAZ_OFF = 13,
+    parameter int INJ_ON = 14,
+    parameter int CCLK_ON = 60,
     parameter int DECIDE = 63
 ) (
     input  logic       clk,
@@ -24,6 +26,7 @@ module cinta_cal #(
     output logic       inj,
     output logic       caz,
     output logic       cclk,
+    output logic       boost,
     output logic       cal_done,
     output logic       cal_sat
 );
@@ -132,6 +135,7 @@ module cinta_cal #(
       inj_q    <= 1'b0;
       caz      <= 1'b1;
       cclk     <= 1'b0;
+      boost    <= 1'b0;
       cal_done <= 1'b0;
       cal_sat  <= 1'b0;
     end else if (state == TRIAL) begin
@@ -141,10 +145,12 @@ module cinta_cal #(
       inj_q  <= trial_inj;
       caz    <= trial_caz;
       cclk   <= trial_cclk;
+      boost  <= 1'b1;
     end else if (state == DONE) begin
       code_q   <= code;
       caz      <= 1'b0;
       cclk     <= 1'b0;
+      boost    <= 1'b0;
       cal_done <= 1'b1;
       // A search that ends at either end of the range has found no code that matches
       cal_sat  <= code == 5'd0 || code == 5'd31;

@@ -37,6 +37,22 @@ def test_two_unknowns_count_two():
     assert reset_unknowns(reversed_lines(text("logic_reset_two.log"))) == 2
 
 
+def test_assert_lines_count_as_bench_failures():
+    assert bench_failures(text("logic_bench_assert.log"), cases=60) == 3
+    assert bench_failures(reversed_lines(text("logic_bench_assert.log")), cases=60) == 3
+
+
+def test_assert_lines_count_as_unknowns():
+    assert reset_unknowns(text("logic_reset_assert.log")) == 3
+
+
+def test_assert_lines_stay_out_of_the_summary_agreement():
+    with pytest.raises(ReportError, match="FAIL lines"):
+        bench_failures(text("logic_bench_assert.log").replace("failures 1", "failures 3"))
+    with pytest.raises(ReportError, match="UNKNOWN lines"):
+        reset_unknowns(text("logic_reset_assert.log").replace("unknowns 1", "unknowns 3"))
+
+
 def test_clean_reset():
     assert reset_unknowns("SUMMARY cycles 435 outputs 7 unknowns 0\n") == 0
 
@@ -83,6 +99,10 @@ def test_no_case_run_fails():
         "FAIL case seven final_code: trim 14, expected 13",
         "failures = 0",
         "VCD warning: something",
+        "ASSERT cal_bench.dut:",
+        "ASSERT: cmp unknown at the decision",
+        "ERROR phase table: gsw 4, rst 3, caz 16 and inj 17 are not released in order",
+        "ERROR case table line 2 has 78 of 79 fields",
     ],
 )
 def test_garbled_bench_line_fails(line):
@@ -93,7 +113,8 @@ def test_garbled_bench_line_fails(line):
 
 @pytest.mark.parametrize(
     "line",
-    ["UNKNOWN cycle 4 rst", "UNKNOWN cycle 4 rst 2", "SUMMARY cycles 435 outputs 7", "reset_unknowns = 0"],
+    ["UNKNOWN cycle 4 rst", "UNKNOWN cycle 4 rst 2", "SUMMARY cycles 435 outputs 7", "reset_unknowns = 0",
+     "ASSERT reset_test.dut"],
 )
 def test_garbled_reset_line_fails(line):
     with pytest.raises(ReportError):
@@ -138,6 +159,13 @@ def test_figures_printed(tmp_path, capsys):
     assert table_cases(table) == 120
     assert main(["--cases", str(table), str(CASES / "logic_bench_three.log"), str(CASES / "logic_reset_two.log")]) == 0
     assert capsys.readouterr().out.splitlines() == ["failures = 3", "reset_unknowns = 2"]
+
+
+def test_figures_count_assert_lines(tmp_path, capsys):
+    table = tmp_path / "cases.txt"
+    table.write_text("# columns\n" + "0 0 1\n" * 60)
+    assert main(["--cases", str(table), str(CASES / "logic_bench_assert.log"), str(CASES / "logic_reset_assert.log")]) == 0
+    assert capsys.readouterr().out.splitlines() == ["failures = 3", "reset_unknowns = 3"]
 
 
 def test_no_figure_from_a_crashed_run(capsys):

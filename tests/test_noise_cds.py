@@ -6,6 +6,7 @@ import pytest
 from measure.noise_cds import (
     cds_variance,
     conversion_gain,
+    decision_noise_mv,
     flicker_density,
     generator,
     group_densities,
@@ -187,3 +188,28 @@ def test_unknown_ota_device_fails():
 def test_no_noise_parts_fails():
     with pytest.raises(ValueError):
         group_densities({"onoise_spectrum": np.ones(3)}, {})
+
+
+def write_noise_raw(path, frequency, density):
+    lines = ["Title: test", "Date: today", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             "No. Variables: 2", f"No. Points: {len(frequency)}", "Variables:",
+             "\t0\tfrequency\tfrequency grid=3", "\t1\tonoise_spectrum\tvoltage", "Values:"]
+    for index, (instant, value) in enumerate(zip(frequency, density)):
+        lines += [f" {index}\t{instant:.12e}", f"\t{value:.12e}"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("interval", [40e-6, 48e-6])
+def test_decision_noise_of_white_noise(tmp_path, interval):
+    # Far above 1/T the CDS weight averages 2, so the variance is 2 S^2 times the band
+    frequency = np.linspace(10, 1e6, 200001)
+    write_noise_raw(tmp_path / "noise_trial.raw", frequency, np.full_like(frequency, 10e-9))
+    expected = 3 * np.sqrt(2 * (10e-9) ** 2 * 1e6) * 1e3
+    assert decision_noise_mv(str(tmp_path), interval) == pytest.approx(expected, rel=0.02)
+
+
+def test_decision_noise_needs_the_trial_run(tmp_path):
+    frequency = np.linspace(10, 1e6, 1001)
+    write_noise_raw(tmp_path / "noise.raw", frequency, np.full_like(frequency, 10e-9))
+    with pytest.raises(FileNotFoundError):
+        decision_noise_mv(str(tmp_path))

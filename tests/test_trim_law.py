@@ -2,7 +2,7 @@
 
 import pytest
 
-from measure.trim_law import ELECTRON, gain_uv_e, law, main, nearest_code, read_codes, report, worst_signed
+from measure.trim_law import ELECTRON, gain_uv_e, law, main, nearest_code, read_codes, read_injector, report, worst_signed
 from tests.test_trim_steps import printed, write_case
 
 
@@ -18,11 +18,12 @@ def steps_to_gains(steps, start=22.0):
     return gains
 
 
-def write_law(folder, gains):
+def write_law(folder, gains, cinj_ratio=1.0):
     with open(folder / "trim_law.txt", "w") as handle:
         handle.write("# code, then Cf_eff in F from out to in with x free\n")
         for code, gain in enumerate(gains):
             handle.write(f"{code} {ELECTRON / (gain * 1e-6):.9e}\n")
+    (folder / "injector.txt").write_text(f"cinj {8.3e-15 * cinj_ratio:.9e}\ncinj_design 8.3e-15\n")
 
 
 def test_gain_from_capacitance():
@@ -95,12 +96,22 @@ def test_report_figures(tmp_path, capsys):
 
 
 def test_bench_post_prints_both_parts(tmp_path, capsys):
-    write_case(tmp_path, (2e-6, 2e-6))
-    write_law(tmp_path, popcount_gains(start=22.0))
+    gains = popcount_gains(start=22.0)
+    write_case(tmp_path, (2e-6, 2e-6, 2e-6), nearest=f"nearest{nearest_code(gains)}")
+    write_law(tmp_path, gains)
     main(str(tmp_path))
     figures = printed(capsys)
     assert "range_up_pct" in figures
     assert "dnl_lsb" in figures
+    assert figures["settle_code"] == figures["code_nearest"]
+
+
+def test_settling_step_off_the_nearest_code_fails(tmp_path):
+    gains = popcount_gains(start=22.0)
+    write_case(tmp_path, (2e-6, 2e-6, 2e-6), nearest=f"nearest{nearest_code(gains) + 1}")
+    write_law(tmp_path, gains)
+    with pytest.raises(ValueError):
+        main(str(tmp_path))
 
 
 def test_missing_table_fails(tmp_path):
@@ -138,3 +149,22 @@ def test_read_codes_returns_rows_in_order(tmp_path):
     rows = read_codes(str(path), 2)
     assert rows[5] == [10.0, 15.0]
     assert rows[31] == [62.0, 93.0]
+
+
+def test_nearest_code_follows_the_test_charge(tmp_path, capsys):
+    # A 20% larger unit raises the test gain, so calibration aims at a lower absolute gain
+    gains = popcount_gains(start=22.0)
+    write_law(tmp_path, gains, cinj_ratio=1.2)
+    report(str(tmp_path))
+    figures = printed(capsys)
+    assert figures["code_nearest"] == nearest_code([1.2 * gain for gain in gains])
+    assert figures["code_nearest"] < nearest_code(gains)
+    assert figures["gain_nearest_uv_e"] == pytest.approx(30, abs=0.3)
+
+
+@pytest.mark.parametrize("text", ["cinj 8e-15\n", "cinj 8e-15\ncinj_design 0\n", "cinj x\ncinj_design 8e-15\n",
+                                  "cinj 8e-15\ncinj 8e-15\ncinj_design 8e-15\n", "cinj 8e-15 1\ncinj_design 8e-15\n"])
+def test_garbled_injector_fails(tmp_path, text):
+    (tmp_path / "injector.txt").write_text(text)
+    with pytest.raises(ValueError):
+        read_injector(str(tmp_path / "injector.txt"))

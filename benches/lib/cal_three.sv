@@ -19,6 +19,7 @@ module cal_three (
     output logic       inj_low,
     output logic       caz_low,
     output logic       cclk_low,
+    output logic       boost_low,
     output logic       cal_done_low,
     output logic [4:0] trim_mid,
     output logic       rst_mid,
@@ -26,6 +27,7 @@ module cal_three (
     output logic       inj_mid,
     output logic       caz_mid,
     output logic       cclk_mid,
+    output logic       boost_mid,
     output logic       cal_done_mid,
     output logic [4:0] trim_high,
     output logic       rst_high,
@@ -33,6 +35,7 @@ module cal_three (
     output logic       inj_high,
     output logic       caz_high,
     output logic       cclk_high,
+    output logic       boost_high,
     output logic       cal_done_high
 );
 
@@ -41,21 +44,21 @@ module cal_three (
   cinta_cal low (
       .clk, .rst_n, .host_rst, .host_gsw, .host_inj,
       .bias_ok(bias_ok_low), .cmp(cmp_low), .trim(trim_low), .rst(rst_low), .gsw(gsw_low),
-      .inj(inj_low), .caz(caz_low), .cclk(cclk_low), .cal_done(cal_done_low), .cal_sat(),
+      .inj(inj_low), .caz(caz_low), .cclk(cclk_low), .boost(boost_low), .cal_done(cal_done_low), .cal_sat(),
       .host_trim_en(1'b0), .host_trim(5'd0)
   );
 
   cinta_cal mid (
       .clk, .rst_n, .host_rst, .host_gsw, .host_inj,
       .bias_ok(bias_ok_mid), .cmp(cmp_mid), .trim(trim_mid), .rst(rst_mid), .gsw(gsw_mid),
-      .inj(inj_mid), .caz(caz_mid), .cclk(cclk_mid), .cal_done(cal_done_mid), .cal_sat(),
+      .inj(inj_mid), .caz(caz_mid), .cclk(cclk_mid), .boost(boost_mid), .cal_done(cal_done_mid), .cal_sat(),
       .host_trim_en(1'b0), .host_trim(5'd0)
   );
 
   cinta_cal high (
       .clk, .rst_n, .host_rst, .host_gsw, .host_inj,
       .bias_ok(bias_ok_high), .cmp(cmp_high), .trim(trim_high), .rst(rst_high), .gsw(gsw_high),
-      .inj(inj_high), .caz(caz_high), .cclk(cclk_high), .cal_done(cal_done_high), .cal_sat(),
+      .inj(inj_high), .caz(caz_high), .cclk(cclk_high), .boost(boost_high), .cal_done(cal_done_high), .cal_sat(),
       .host_trim_en(1'b0), .host_trim(5'd0)
   );
 

@@ -11,7 +11,7 @@ SIZE = re.compile(r"\b([wl])=([0-9.]+)")
 
 # signoff's area figures of the drawn blocks
 DRAWN = {"cinta_ota": 21893.0, "cinta_divider": 2395.0}
-SCHEMATIC = ("cinta_injector", "cinta_comparator", "cinta_bias")
+SCHEMATIC = ("cinta_injector", "cinta_comparator", "cinta_bias", "cinta_load")
 
 
 def footprint(line):
