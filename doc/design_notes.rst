@@ -430,6 +430,13 @@ Clock range
    both ends with the column capacitor on out (see above), so the trial loop was made faster
    and the range was not narrowed further.
 
+Floating trial plate at the cold corners
+   With the trial load off, its plate first sat between the open switch and the MIM with no DC
+   path. At ss_cold the noise and stability benches then found their operating point only by
+   ngspice's transient fallback, 179 mV and 148 mV from the reset level against the 10 mV rows
+   (CI run of commit 13af123). A minimum nfet driven by boost_b now holds the plate at vss while
+   the load is off, and the operating point is within 0.03 mV at every corner.
+
 Logic port cells in the channel benches
    The routed logic has sky130_fd_sc_hd__clkdlybuf4s15_1 on every port but rst_n (read from the
    flow's routed netlist), so in the channel and calgain benches each logic output drives the

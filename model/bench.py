@@ -511,9 +511,9 @@ def transistor_figures(run, code=CODE):
         "save v(out)",
         f"tran 20n {stop:.9g} 0 100n",
         f"write transistor_{name}.raw v(out)",
-        f'echo "# test_charge in C, then name before_s sample_s" > exposures_{name}.txt',
+        f'echo "# test_charge in C, then name before_s sample_s inject_s" > exposures_{name}.txt',
         f'echo "test_charge $&test_charge" >> exposures_{name}.txt',
-        f'echo "{name} {before:.9g} {sample:.9g}" >> exposures_{name}.txt',
+        f'echo "{name} {before:.9g} {sample:.9g} {inject:.9g}" >> exposures_{name}.txt',
         ".endc",
         ".end",
     ]
@@ -522,7 +522,7 @@ def transistor_figures(run, code=CODE):
     # read the step against the leakage ramp
     charge, exposures = read_exposures(run.folder / f"exposures_{name}.txt")
     wave = read_vectors(run.folder / f"transistor_{name}.raw", ["time", "v(out)"])
-    (_, before, sample), = exposures
+    (_, before, sample, _), = exposures
     step, settled, _ = read_step(wave["time"].real, wave["v(out)"].real, before, sample)
     return {"step": step, "settling_pct": settled, "gain_uv_e": step * ELECTRON / charge * 1e6}
 
