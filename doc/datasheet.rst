@@ -53,11 +53,14 @@ Block diagram
    * - ``cinta_bias``
      - beta multiplier on res_high_po, start-up, bias detector
      - schematic
+   * - ``cinta_load``
+     - 1.2 pF trial load, switched onto out by boost, its plate held at vss while off
+     - schematic
    * - ``cinta_core``
-     - the five blocks above, no devices of its own
+     - the six blocks above, no devices of its own
      - schematic
    * - ``cinta_cal``
-     - calibration state machine (SystemVerilog)
+     - calibration state machine with its clock gate (SystemVerilog)
      - synthesised and routed on sky130hd by ``flow/``
 
 Pins
@@ -386,26 +389,27 @@ the capacitor corner: by calculation from about 24.6 uV/e- (30/1.22) at high cap
    * - tt
      - typical
      - 14
-     - 30.03 uV/e-
-     - 30.02 uV/e-
+     - 29.85 uV/e-
+     - 29.80 uV/e-
    * - ss_hot
      - high
      - 14
-     - 29.84 uV/e-
-     - 24.42 uV/e-
+     - 29.74 uV/e-
+     - 24.29 uV/e-
    * - ss_cold
      - high
-     - 15
-     - 30.36 uV/e-
-     - 24.84 uV/e-
+     - 14
+     - 29.64 uV/e-
+     - 24.19 uV/e-
    * - ff_cold
      - low
-     - 13
-     - 29.66 uV/e-
-     - 36.64 uV/e-
+     - 14
+     - 29.97 uV/e-
+     - 37.03 uV/e-
 
-The figures come from the ``channel`` bench on the extracted OTA and divider (CI run named in
-the README). If your reader needs an absolute gain in electrons, calibrate it once against a
+The figures come from the ``channel`` bench on the extracted OTA and divider (CI run of commit
+3111c7e named in the README). The reset sample is held 10 us after the release of rst, while about
+3 mV of the pedestal's tail is still to come, which lowers each figure by about 0.6%. If your reader needs an absolute gain in electrons, calibrate it once against a
 known light level, or scale by the measured MIM capacitance of the die.
 
 Performance
@@ -499,8 +503,9 @@ The channel draws 7.66 uW from 1.8 V at 27 C while it integrates: 7.63 uW in the
 (``channel`` bench at tt, mean supply power over the integration, extracted OTA and divider) and
 0.031 uW in the calibration logic with its clock gated (``flow`` bench, the routed netlist's
 gate-level activity over one 100 us readout frame at tt). The OTA takes about 3.5 uA of it
-(``ota`` bench at tt). During the search the logic takes 3.14 uW, and 2.92 uW would flow in
-integration with the clock left running.
+(``ota`` bench at tt). During the search the logic takes 3.19 uW, and 2.96 uW would flow in
+integration with the clock left running. Each figure comes from the clean-clone CI run of commit
+3111c7e.
 
 Area
 ~~~~
@@ -603,5 +608,5 @@ Results
 -------
 
 The results table of every row of the specification and the project's own rows, from ``make
-test`` on commit f66245b run by ``.ci/run`` in a clean clone, is in the README. The open items,
+test`` on commit 3111c7e run by ``.ci/run`` in a clean clone, is in the README. The open items,
 each with its reason, are listed in ``signoff/pending``.

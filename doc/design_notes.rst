@@ -16,7 +16,7 @@ Vectors of a finished analysis
    bench saves the plot's name from ``$curplot`` and reads the vector as ``{$law_plot}.cf_eff``.
 
 Bench wall times in CI
-   The clean-clone CI run of commit 79df08a took 11 min 38 s on 8 cores. ``make test`` prints
+   The clean-clone CI run of commit 3111c7e took 14 min 31 s on 8 cores. ``make test`` prints
    each bench's longest run against its time-out (``measure/wall_times.py``, from the times of
    the files in each run folder: the launch's command line to the last write of the run's log or
    of its post script's log). In that run:
@@ -24,30 +24,33 @@ Bench wall times in CI
    =========== ========== ======== ========= ======
    Bench       Longest    Where    Time-out  Share
    =========== ========== ======== ========= ======
-   calgain     329 s      ss_hot   30 min    18%
-   flow        87 s       tt       10 min    15%
-   model       86 s       ss_hot   10 min    14%
-   channel     82 s       ff_cold  20 min    7%
-   comparator  50 s       sample   30 min    3%
-   trim        35 s       ss_cold  30 min    2%
-   linearity   26 s       ff_cold  30 min    1%
-   noise       16 s       ss_hot   30 min    1%
-   fpn         12 s       sample   30 min    1%
-   stability   10 s       ss_cold  30 min    1%
-   logic       3 s        tt       30 min    0%
+   calgain     406 s      ss_cold  30 min    23%
+   model       83 s       ss_hot   10 min    14%
+   flow        83 s       tt       10 min    14%
+   channel     81 s       ff_cold  20 min    7%
+   comparator  39 s       sample   30 min    2%
+   trim        37 s       ff_cold  30 min    2%
+   noise       26 s       tt       30 min    1%
+   linearity   18 s       ss_hot   30 min    1%
+   stability   14 s       ss_cold  30 min    1%
+   fpn         7 s        sample   30 min    0%
+   logic       7 s        tt       30 min    0%
    dark        2 s        ss_hot   30 min    0%
-   bias        1 s        ss_cold  30 min    0%
-   ota         37 s       ss_cold  30 min    2%
+   bias        1 s        ff_cold  30 min    0%
+   ota         58 s       ss_cold  30 min    3%
    =========== ========== ======== ========= ======
 
    The ota bench is the OTA configuration's; the divider configuration's two benches took under
-   a second. The planted faults' runs took at most 71 s (the model bench under
-   ``injector_unit_size``, 12% of its 10 minutes). The spec group took 508 s and the planted
-   faults 134 s. An earlier clean-clone run of commit b06ebc5, with the same benches, took
-   9 min 29 s, with calgain at 242 s and channel at 43 s. The two runs printed the same figures;
-   the second's processes took 70 minutes of CPU against 54, with nothing else of this project
-   running beside it, so the machine itself ran slower. The second release's
-   CI run (commit f66245b, 22 minutes) gave calgain 923 s, model 176 s and channel 163 s.
+   a second. The planted faults' runs took at most 150 s (the model bench under
+   ``injector_unit_size``, 25% of its 10 minutes), and the flow bench under
+   ``clock_gate_enable_held`` 99 s. The spec group took 494 s and the planted faults 296 s.
+   calgain grew from 329 s in the CI run of commit 79df08a, mostly through the 39 logic port
+   cells of its three channels (about 1.37 times, see Logic port cells in the channel benches),
+   and the third exposure of the trim bench added a few seconds. The run before it, of commit
+   13af123, took 13 min and failed on the model bench's exposure table and on the noise and
+   stability operating points at ss_cold (see Floating trial plate at the cold corners); its
+   calgain took 485 s at ff_cold. The second release's CI run (commit f66245b, 22 minutes) gave
+   calgain 923 s, model 176 s and channel 163 s.
 
 Calibrated-gain bench near its time-out
    On a machine of CI's kind about 1.4 times slower than CI's, the calgain bench of the second
@@ -274,6 +277,12 @@ Code nearest the target
    on the law copy's input and picks the code by the gain against the test charge, and the law's
    post script checks that the settling step is at that code.
 
+Exposure table shared with the model bench
+   The exposure table gained an injection time for the settling figure, and its reader now
+   refuses a line with three fields. The model bench writes its own exposure tables and reads
+   them with the same reader, so in the CI run of commit 13af123 both model rows gave no value.
+   The model bench now writes the injection time too.
+
 Crossings
 ---------
 
@@ -385,13 +394,16 @@ Trial settling at the slow corner
    search chose too high a code, and the calibrated gain came out 5.2% high with the reference
    shifted by +9 mV. The trials are now 64 cycles long with cclk at cycle 59, which leaves 42 us,
    and cal_done comes at about 424 us. The calgain bench's worst error at ss_cold fell to 1.7%.
+   The phases were rearranged again later (see Trial settling against the clock range).
 
 Search length against the power-up budget
    The plan's power-up budget took five trials of at most 50 us. The trials are 64 cycles long
    (see above), and cal_done comes 323 clock cycles after the first edge that samples bias_ok
    high (logic bench, every case). The start-up row still holds because bias_ok comes by 93 us
    at the slowest corner, which leaves cal_done at 424 us against 500 us. A bias that started
-   later than about 176 us after the ramp's start would break the row.
+   later than about 176 us after the ramp's start would break the row. Since bias_ok must be seen
+   at three edges in a row before a search starts, cal_done comes 325 edges after that first
+   edge, at 425.6 us in the channel bench.
 
 Trial settling against the clock range
    The trim bench's third exposure measures the time from inj until the step at the code that
@@ -582,6 +594,11 @@ not complete. The hold repair reached 0.1 ns with placement parasitics, and rout
 fast corner back to 0.094 ns, which is still met with the 0.2 ns uncertainty included. The
 detailed router needed six passes to clear the 59 faults of its first pass.
 
+The logic with its clock gate, cal_sat, the host code and boost (flow bench in the clean-clone CI
+run of commit 3111c7e, 83 s) holds 2150 um2 of cells in a 5140 um2 core, with 36 flip-flops
+behind the gate. Its worst setup slack is 797.92 ns and its worst hold slack 0.097 ns, and the
+gate's enable check has 997.43 ns of setup and 0.494 ns of hold slack.
+
 Logic power and the clock gate
    Every flip-flop of the logic runs from the kit's clock gate, sky130_fd_sc_hd__dlclkp_1, whose
    enable is the inverse of cal_done. The flow keeps the gate and builds the clock tree after
@@ -598,11 +615,13 @@ Logic power and the clock gate
    the bench fails unless every pin is annotated from the simulation, the power report has
    every section, and every flip-flop's clock comes from a dlclkp cell through buffers alone.
 
-   ``flow/run.sh`` on commit 9e7c4ec's logic gave 0.0309 uW over the frame, 3.14 uW over the
-   search, and 2.92 uW over the frame with the gate's enable forced high in the testbench. The
-   gate's own clock pin takes 26.5 nW of the 30.9 nW (its Liberty energy at 2 million edges a
-   second), the readout frame's edges and the output loads 4.0 nW, and leakage 0.9 nW. The
-   clock wire from the port to the gate is powered by the host's driver and is not counted.
+   The flow bench of the clean-clone CI run of commit 3111c7e gave 0.0309 uW over the frame,
+   3.19 uW over the search, and 2.96 uW over the frame with the gate's enable forced high in the
+   testbench, and the planted fault that ties the enable high gave 2.95 uW. In a working run of
+   the same logic without boost the gate's own clock pin took 26.5 nW of the 30.9 nW (its Liberty
+   energy at 2 million edges a second), the readout frame's edges and the output loads 4.0 nW,
+   and leakage 0.9 nW. The clock wire from the port to the gate is powered by the host's driver
+   and is not counted.
 
 A tied enable stopped the bench
    With the enable tied high, as in the planted fault, the flow drives GATE from a tie cell and

@@ -384,9 +384,9 @@ the README gives their figures with the run that made them.
        is kept through the flow. The flow bench simulates the routed netlist with the kit's cell
        models from power-up through cal_done and one 100 us readout frame, and OpenSTA reads
        that run's activity with the routed parasitics.
-     - ``flow_power_integration`` (0.031 uW against 0.05 uW, 2.92 uW with the enable held), the
-       planted fault ``clock_gate_enable_held`` (2.91 uW), and the flow bench's check that every
-       flip-flop's clock comes from a dlclkp cell.
+     - ``flow_power_integration`` (0.031 uW against 0.05 uW, 2.96 uW with the enable forced high
+       in the testbench), the planted fault ``clock_gate_enable_held`` (2.95 uW), and the flow
+       bench's check that every flip-flop's clock comes from a dlclkp cell.
    * - L2
      - The logic bench took the trial phases from the design's own parameters. Releasing rst
        before gsw, releasing caz after inj, or firing cclk one cycle after inj each left

@@ -6,7 +6,9 @@ divider feedback: a 50 fF capacitor Cf returns to the input from the mid-node of
 C2 (about 370 fF), acts as 5.34 fF, and gives 30 uV per electron in high gain (3.2 uV per
 electron in low gain, Cf alone). At every power-up the channel injects a known test charge, and a
 StrongARM comparator and a 5-bit successive-approximation search trim C2 until the output step
-matches a reference step. A beta-multiplier bias with start-up feeds the OTA.
+matches a reference step. During the trials a 1.2 pF trial load, switched by the logic's boost
+output, sets the loop with the column switch open. A beta-multiplier bias with start-up feeds the
+OTA. The calibration logic stops its own clock with the kit's clock gate once the code is latched.
 
 ```
             vref                                   clk rst_n
@@ -26,58 +28,70 @@ the failures met on the way are in `doc/design_notes.rst`.
 
 ## Results
 
-Every figure below was made by `make test` on commit 79df08a, run by `.ci/run` in a clean clone
-with an empty HOME in 11 min 38 s on 8 cores. The models configuration (`signoff/cinta.toml`)
+Every figure below was made by `make test` on commit 3111c7e, run by `.ci/run` in a clean clone
+with an empty HOME in 14 min 31 s on 8 cores. The models configuration (`signoff/cinta.toml`)
 ended in SIGNOFF PASS, the OTA's in SIGNOFF PASS and the divider's in SIGNOFF OPEN on its Cx row
-alone. Pytest gave 288 passed. The commits after it change documents only. The OTA and the
+alone. Pytest gave 366 passed. The commits after it change documents only. The OTA and the
 divider are drawn, and every channel row simulates their extracted netlists (Magic, capacitance
-only) with the injector, comparator and bias on their schematics: the Source column calls this
-"extracted". Worst means the worst of the four CI corners (tt, ss_hot, ss_cold, ff_cold) unless
-the row names its corners. Read noise is an estimate from .noise, because ngspice transients
+only) with the injector, comparator, bias and trial load on their schematics and the logic's
+port cells from the kit's standard-cell netlist: the Source column calls this "extracted". Worst
+means the worst of the four CI corners (tt, ss_hot, ss_cold, ff_cold) unless the row names its
+corners. Read noise and decision noise are estimates from .noise, because ngspice transients
 carry no device noise. `make test` also prints each bench's longest run against its time-out;
-in that run the longest was calgain's, 329 s at ss_hot (18% of its 30 minutes), and no run took
+in that run the longest was calgain's, 406 s at ss_cold (23% of its 30 minutes), and no run took
 more than a third of its time-out (design notes, Bench wall times in CI).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Gain against photodiode charge, whole channel from power-up | 28.8 to 31.2 uV/e- | 30.02 uV/e- | tt | extracted | met |
-| Gain against the test charge, whole channel from power-up | 28.8 to 31.2 uV/e- | 29.66 to 30.36 uV/e- | all | extracted | met |
-| Bias start-up and latched trim code after the ramp's start | at most 500 us | 423.6 us | all | extracted | met |
-| Power during integration | at most 11 uW | 7.63 uW | tt | extracted | met |
-| Calibrated gain error, reference shifted by -9, 0, +9 mV | at most 4% | 2.69% | ss_hot | extracted | met |
+| Gain against photodiode charge, whole channel from power-up | 28.8 to 31.2 uV/e- | 29.80 uV/e- | tt | extracted | met |
+| Gain against the test charge, whole channel from power-up | 28.8 to 31.2 uV/e- | 29.64 to 29.97 uV/e- | all | extracted | met |
+| Bias start-up and latched trim code after the ramp's start | at most 500 us | 425.6 us | all | extracted | met |
+| Power during integration, transistors | at most 11 uW | 7.63 uW | tt | extracted | met |
+| Power of the routed logic over a 100 us readout frame, clock gated | at most 0.05 uW | 0.031 uW | tt | routed netlist, gate-level activity | met |
+| Calibrated gain error, reference shifted by -9, 0, +9 mV | at most 4% | 2.78% | ss_hot | extracted | met |
 | Comparator offset as an output step, 3 sigma of 30 | at most 9 mV | 6.96 mV | tt | schematic | met |
 | Trim range above 30 uV/e- (code 31) | at least 20% | 29.07% | ss_cold | extracted | met |
 | Trim range below 30 uV/e- (code 0) | at least 20% | 24.13% | ff_cold | extracted | met |
-| Settling of each trim step, less the leakage ramp | at most 0.1% | 0.0025% | ss_hot | extracted | met |
+| Settling of each trim step, less the leakage ramp | at most 0.1% | 0.0024% | ss_hot | extracted | met |
+| Settling of the step at the calibration code to 0.3%, trial's state | at most 45 us | 36.4 us | ss_cold | extracted | met |
 | Trim law DNL, AC runs at all 32 codes | within 0.5 LSB | -0.31 LSB | ff_cold | extracted | met |
 | Input-referred leakage into in and x, codes 0, 31 and nearest 30 uV/e- | within 41 fA | 12.6 fA | ff_cold at 1.7 V, 70 C | extracted | met |
 | Same leakage at the CI corners (stretch) | within 41 fA | -110 fA | ff_cold | extracted | missed, in `signoff/pending` |
-| Gain FPN before trim, sigma/mean of 30 | at most 1.5% (stretch 0.7%) | 0.27% | tt | extracted | met, stretch met |
-| Read noise with CDS over 1 ms | at most 35 e- (stretch 22 e-) | 34.13 e- | ss_hot | extracted, .noise estimate | met, stretch missed |
+| Gain FPN before trim, sigma/mean of 30 | at most 1.5% (stretch 0.7%) | 0.28% | tt | extracted | met, stretch met |
+| Read noise with CDS over 1 ms | at most 35 e- (stretch 22 e-) | 34.12 e- | ss_hot | extracted, .noise estimate | met, stretch missed |
 | High-gain linear swing, INL within 1% | at least 0.8 V | 1.04 V | ss_hot | extracted | met |
-| High-gain INL over 0.8 V | at most 1% FS | 0.85% | ss_hot | extracted | met |
+| High-gain INL over 0.8 V | at most 1% FS | 0.84% | ss_hot | extracted | met |
 | High-gain INL over 0.8 V at ff, 1.7 V and 70 C | at most 1% FS | 0.96% | ff_cold at 1.7 V, 70 C | extracted | met |
 | Low-gain linear swing, INL within 1% | at least 0.8 V | 1.11 V | ss_hot | extracted | met |
 | Low-gain INL over 0.8 V | at most 1% FS | 0.11% | ss_cold | extracted | met |
 | Phase margin, low gain | at least 55 deg | 88.1 deg | ff_cold | extracted | met |
 | Phase margin, high gain | at least 55 deg | 90.2 deg | ss_cold | extracted | met |
-| Phase margin, reset with the sample switch open | at least 55 deg | 61.7 deg | ff_cold | extracted | met |
+| Phase margin, reset with the sample switch open | at least 55 deg | 61.8 deg | ff_cold | extracted | met |
+| Phase margin, trial's high gain and trial's reset (trial load on, column open) | at least 55 deg | 90.1 deg, 73.4 deg | ss_cold, ff_cold | extracted | met |
 | Bias start-up, 100 us ramp | at most 150 us | 93.0 us | ss_cold | schematic | met |
 | Bias start-up, 10 ms ramp | at most 10050 us | 9135 us | ss_cold | schematic | met |
-| High-gain reset pedestal | within 30 mV | 7.8 mV | ff_cold | extracted | met |
-| Decision noise in a calibration trial, 3 sigma | at most 3.6 mV | 2.57 mV | ff_cold | extracted, .noise estimate | met |
+| High-gain reset pedestal | within 30 mV | -15.8 mV | ff_cold | extracted | met |
+| Decision noise in a calibration trial, 3 sigma, trial's state | at most 3.6 mV | 2.98 mV | ff_cold | extracted, .noise estimate | met |
 | Model's gain against the test charge, against one transistor exposure at code 16 | at most 3% | 0.037% | ff_cold | model and extracted | met |
 | Model's gain at codes 0 and 31 against transistor exposures | at most 1% | 0.078% | ff_cold | model and extracted | met |
-| Logic bench failures, 352 cases around the model | 0 | 0 | RTL, Icarus | model | met |
+| Logic bench failures, 496 cases around the model | 0 | 0 | RTL, Icarus | model | met |
 | Outputs unknown after reset | 0 | 0 | RTL, Icarus | RTL | met |
-| Worst setup slack of the routed logic, slow and fast, 5% derate | at least 0 ns | 798.43 ns | sky130hd | routed layout (OpenROAD) | met |
-| Worst hold slack of the routed logic, slow and fast, 5% derate | at least 0 ns | 0.094 ns | sky130hd | routed layout (OpenROAD) | met |
+| Outputs unknown after reset, routed netlist | 0 | 0 | kit cell models, Icarus | routed netlist | met |
+| Worst setup slack of the routed logic, slow and fast, 5% derate | at least 0 ns | 797.92 ns | sky130hd | routed layout (OpenROAD) | met |
+| Worst hold slack of the routed logic, slow and fast, 5% derate | at least 0 ns | 0.097 ns | sky130hd | routed layout (OpenROAD) | met |
 | Detailed-route DRC, antenna and unrouted nets | 0 | 0 | sky130hd | routed layout (OpenROAD) | met |
 
-The three planted faults of the models configuration are caught: `bias_startup_open` (the bias
+The operating-point rows of the noise and stability benches (each within 0.03 mV of the reset
+level against 10 mV) are met and not listed. The routed logic takes 3.19 uW during the search and
+would take 2.96 uW in integration with its clock left running (flow bench). The logic bench's
+generator reaches all 32 codes at every corner and lists no unreachable code.
+
+The five planted faults of the models configuration are caught: `bias_startup_open` (the bias
 start-up device left unconnected, fails the 100 us start-up row), `injector_unit_size` (Cinj drawn
-1.98 um wide, fails the model agreement at 4.0 to 4.4%) and `cal_keep_on_exceed` (the calibration
-decision inverted, fails the logic bench).
+1.98 um wide, fails the model agreement at 4.0 to 4.4%), `cal_keep_on_exceed` (the calibration
+decision inverted, 1968 logic bench failures), `cal_caz_after_inj` (caz released one cycle after
+inj, 992 failures) and `clock_gate_enable_held` (the clock gate's enable tied high, 2.95 uW
+against the 0.05 uW row).
 
 The drawn blocks have configurations of their own, judged on their extracted layouts in the
 same run. DRC is clean in the KLayout and Magic decks and LVS matches for both.
@@ -100,13 +114,15 @@ Cx misses its budget because Magic extracts each met4 link between x's top plate
 The records too long for CI are made by `make records` and committed: the model's parameters at
 each corner (`model/corner_params.csv`), FPN, calibration and dynamic range over 10,000 model
 channels and the trim law at each corner (`doc/records/`), and the datasheet's curves
-(`doc/plots/`). `make fpn-calibrated` calibrated 24 mismatch samples of the whole channel at tt
-and ss_hot on commit b06ebc5 (gain FPN 0.68% and 0.82%; the 0.7% aim is missed at ss_hot and
-stands in `signoff/pending`). The crossings outside CI (`make crossings`) were run once
-on the circuits and layouts of commit aef6f46, which are the same as here (the benches have
-since changed their clock source and longest time step only), and their figures are
-in `doc/design_notes.rst`. The open items, each with its reason, are listed in `signoff/pending`,
-which `make test` prints.
+(`doc/plots/`). They were not rerun after the trial load, the new trial phases and the port
+cells were added. `make fpn-calibrated` calibrated 24 mismatch samples of the whole channel at tt and
+ss_hot on commit b06ebc5 (gain FPN 0.68% and 0.82%; the 0.7% aim is missed at ss_hot and stands
+in `signoff/pending`), before the trial's state and phases changed, and was not rerun. The
+crossings outside CI (`make crossings`) were run once on the circuits and layouts of commit
+aef6f46 and were not rerun with the trial load, the new trial phases or the port cells. Their
+figures are in `doc/design_notes.rst`. The ends of the 0.98 to 1.02 MHz clock range were run
+outside CI with the calgain deck (design notes, Clock range). The open items, each with its
+reason, are listed in `signoff/pending`, which `make test` prints.
 
 ## Commands
 
@@ -114,7 +130,7 @@ which `make test` prints.
 make            # compile the calibration logic, draw the layouts, run the channel bench at tt
 make test       # pytest, then signoff run on every configuration in signoff/
 make logic      # the logic testbench and reset test around the channel model
-make flow       # the calibration logic through the kit's OpenROAD flow
+make flow       # the calibration logic through the kit's OpenROAD flow, its gate-level reset test and power
 make records    # block-run parameters of the model, records over channels and the datasheet curves
 make fpn-calibrated  # 24 mismatch samples of the whole channel at tt and ss_hot, each calibrated by the logic
 make crossings  # each block's shortest bench at the crossing corners, outside CI
