@@ -429,7 +429,9 @@ Trial settling against the clock range
    the trial load the step settles in 36.4 us at ss_cold and 33.2 us at ss_hot, and the
    decision noise in the trial's state is 2.98 mV at ff_cold, the worst corner (trim, noise and
    stability benches at the four corners on the extracted OTA and divider). The phase margin
-   in the trial's state is 90 deg in high gain and at least 73 deg in reset.
+   in the trial's state is 90 deg in high gain and at least 73 deg in reset. A copy with the
+   trial load mutated to 3 pF read 70.18 us at ss_cold against the 45 us row, so the row fails
+   on the cell that it guards.
 
 Clock range
    The clock range is 0.98 to 1.02 MHz. Its ends were run outside CI on scratch copies of the
@@ -461,9 +463,9 @@ Logic port cells in the channel benches
    −16.0 mV at ff_cold (channel bench). The same deck with an ideal bridge of 0.1 ns edges gave
    −11.4 mV, so the edge rate is the cause, not the cell's drive. The pedestal's tail, about
    3.5 mV at tt, is still settling when the reset sample is held 10 us after the release, which
-   lowers every CDS gain by about 0.6% at the same code. The reset switch and its dummies are
-   redrawn with the input node's T switch, and the reset wait is lengthened with it. With 39
-   port cells calgain runs about 1.37 times longer.
+   lowers every CDS gain by about 0.6% at the same code. The fix belongs in the divider's reset
+   switch and its dummies, which are not changed here, and the channel bench's 10 us reset wait
+   is not lengthened either. With 39 port cells calgain runs about 1.37 times longer.
 
 Calibration logic bench
 -----------------------
