@@ -2,14 +2,14 @@
 .subckt cinta_load vdd vss out boost
 
 * boost drivers
-* Static gates use hvt pfets, which leak a thousandth of a plain pfet's current when off.
+* Static gates use hvt pfets, which leak far less than plain pfets when off.
 XBI1N boost_b boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBI1P boost_b boost vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XBI2N boost_t boost_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBI2P boost_t boost_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * load switch
-* Its few kOhm against the load put a zero near 100 MHz, far above the loop's crossover.
+* Its on-resistance in series with the load leaves the trial's phase margin near 90 deg.
 XLN out boost_t plate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLP out boost_b plate vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -43,6 +43,12 @@ def value_at(time, volts, at):
     return float(np.interp(at, time, volts))
 
 
+def leakage_ramp(time, volts, before, window=WINDOW):
+    """Output level at the instant before the step and its slope over the window before that."""
+    base = value_at(time, volts, before)
+    return base, (base - value_at(time, volts, before - window)) / window
+
+
 def read_step(time, volts, before, sample, window=WINDOW):
     """Step, its settling in % and the baseline ramp in V/s, all against the ramp before the step.
 
@@ -52,8 +58,8 @@ def read_step(time, volts, before, sample, window=WINDOW):
     """
     if sample - window <= before:
         raise ValueError("settling window starts before the step")
-    ramp = (value_at(time, volts, before) - value_at(time, volts, before - window)) / window
-    step = value_at(time, volts, sample) - value_at(time, volts, before) - ramp * (sample - before)
+    base, ramp = leakage_ramp(time, volts, before, window)
+    step = value_at(time, volts, sample) - base - ramp * (sample - before)
     if step == 0:
         raise ValueError("no step at the output")
     drift = value_at(time, volts, sample) - value_at(time, volts, sample - window) - ramp * window
@@ -66,8 +72,7 @@ def settle_time(time, volts, before, inject, sample, band=SETTLE_BAND, window=WI
     The output is read against the same leakage ramp as in read_step, and the crossing out of
     the band is interpolated between simulated points.
     """
-    ramp = (value_at(time, volts, before) - value_at(time, volts, before - window)) / window
-    base = value_at(time, volts, before)
+    base, ramp = leakage_ramp(time, volts, before, window)
     span = (time >= inject) & (time <= sample)
     instants = time[span]
     error = volts[span] - base - ramp * (instants - before)
