@@ -196,6 +196,13 @@ release of rst). The photocurrent then pulls charge from in, the output rises fr
 level, and you sample the signal level at the end of the integration. The CDS output is the
 difference of the two samples. In low gain gsw stays asserted through the integration.
 
+The gain figures of this datasheet (``channel`` bench) hold rst for at least 4 us, with gsw
+asserted with it and released 2 us before it, and are shown only after exposures within full
+scale. After an exposure far beyond full scale, a reset of a few microseconds is seen to leave
+the reset level hundreds of millivolts low in both gains, and the next frame is then wrong. Hold
+rst and gsw longer after such an exposure. No bench of the project resets the channel after
+one, so this datasheet names no hold time as enough.
+
 ::
 
     host_gsw  ‾‾‾‾‾‾‾\__________________________________________/‾‾‾‾‾
@@ -209,21 +216,28 @@ difference of the two samples. In low gain gsw stays asserted through the integr
 Power-up and calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Hold rst_n low until the supply is up. After rst_n is released, the logic waits until it has seen
-bias_ok high at three clock edges in a row, so a pulse shorter than two cycles starts nothing. It
-then asserts boost, which connects the trial load to out, and runs five trials of 64 clock
-cycles, one for each trim bit from the most significant down. Each trial sets the trial code (the
-bit under test set), asserts rst, gsw and caz with inj low, and releases gsw at cycle 2, rst at
-cycle 3 and caz at cycle 13. inj rises at cycle 14, which steps the injector plate down and draws
-the test charge from in, and the comparator reference steps up at the same time. cclk fires once
-at cycle 60, which leaves the output 46 cycles to settle (45.1 us at 1.02 MHz), and the decision
-is latched at cycle 63. A bit is kept while the output step is still below the reference step,
-because a larger code gives a larger gain. After the fifth trial the code is latched, boost
-falls, cal_done is asserted, and rst, gsw and inj follow host_rst, host_gsw and host_inj. cal_sat
-is asserted with cal_done when the code ends at 0 or 31, which a channel whose gain lies outside
-the trim range, or whose comparator is stuck, gives. The kit's clock gate then stops the clock of
-every flip-flop, so the logic draws only the gate's clock pin and leakage, and you need not stop
-clk. A low pulse on rst_n at any time restarts the calibration from its start.
+Calibration is shown for a supply that ramps up in 100 us, with rst_n held low through the ramp
+and released at its end. That is the specification's start-up condition, and the only one that
+the calibrating benches (``channel``, ``calgain``) run. With a faster ramp, such as 1 us or
+10 us, and rst_n released at its end, the search is seen to latch a wrong code. bias_ok then
+rises before the OTA has settled at vref, so the first trials start with out far from the reset
+level and keep bits that they should drop.
+
+After rst_n is released, the logic waits until it has seen bias_ok high at three clock edges in a
+row, so a pulse shorter than two cycles starts nothing. It then asserts boost, which connects the
+trial load to out, and runs five trials of 64 clock cycles, one for each trim bit from the most
+significant down. Each trial sets the trial code (the bit under test set), asserts rst, gsw and
+caz with inj low, and releases gsw at cycle 2, rst at cycle 3 and caz at cycle 13. inj rises at
+cycle 14, which steps the injector plate down and draws the test charge from in, and the
+comparator reference steps up at the same time. cclk fires once at cycle 60, which leaves the
+output 46 cycles to settle (45.1 us at 1.02 MHz), and the decision is latched at cycle 63. A bit
+is kept while the output step is still below the reference step, because a larger code gives a
+larger gain. After the fifth trial the code is latched, boost falls, cal_done is asserted, and
+rst, gsw and inj follow host_rst, host_gsw and host_inj. cal_sat is asserted with cal_done when
+the code ends at 0 or 31, which a channel whose gain lies outside the trim range, or whose
+comparator is stuck, gives. The kit's clock gate then stops the clock of every flip-flop, so the
+logic draws only the gate's clock pin and leakage, and you need not stop clk. A low pulse on rst_n
+at any time restarts the calibration from its start.
 
 ::
 
@@ -371,12 +385,14 @@ the model's spread is 0.13%.
 Gain accuracy against the capacitor corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Calibration holds the gain against the test charge, 30 uV/e- within 4% with the comparator's
-3-sigma offset included. The test charge is Cinj times the 0.385 V plate step, and Cinj is one
-MIM unit, which follows the kit's capacitor corner (about -19% to +22% for the 1.89 um unit,
-density and edge growth together). The photodiode's gain in uV per electron therefore follows
-the capacitor corner: by calculation from about 24.6 uV/e- (30/1.22) at high capacitance to
-37 uV/e- (30/0.81) at low capacitance. The channel bench measures it after calibration:
+Calibration holds the gain against the test charge counted with Cinj at its design value
+(3.204 fC), 30 uV/e- within 4% with the comparator's 3-sigma offset included. Cinj is one MIM
+unit, and the die's unit follows the kit's capacitor corner (about -19% to +22% for the 1.89 um
+unit, density and edge growth together), so the charge that the injector delivers follows it
+too. Per electron, whether from the test charge or the photodiode, the gain therefore follows
+the capacitor corner, as the table's last column shows. By calculation it runs from about
+24.6 uV/e- (30/1.22) at high capacitance to 37 uV/e- (30/0.81) at low capacitance. The channel
+bench measures it after calibration:
 
 .. list-table::
    :header-rows: 1
@@ -384,7 +400,7 @@ the capacitor corner: by calculation from about 24.6 uV/e- (30/1.22) at high cap
    * - Corner
      - Capacitors
      - Code
-     - Against the test charge
+     - Against the test charge, Cinj at its design value
      - Against the photodiode charge
    * - tt
      - typical

@@ -44,8 +44,8 @@ more than a third of its time-out (design notes, Bench wall times in CI).
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Gain against photodiode charge, whole channel from power-up | 28.8 to 31.2 uV/e- | 29.80 uV/e- | tt | extracted | met |
-| Gain against the test charge, whole channel from power-up | 28.8 to 31.2 uV/e- | 29.64 to 29.97 uV/e- | all | extracted | met |
-| Bias start-up and latched trim code after the ramp's start | at most 500 us | 425.6 us | all | extracted | met |
+| Gain against the test charge counted with Cinj at its design value (3.204 fC), whole channel from power-up. Per electron it follows the capacitor corner. | 28.8 to 31.2 uV/e- | 29.64 to 29.97 uV/e- | all | extracted | met |
+| Bias start-up and latched trim code after the start of a 100 us supply ramp, rst_n released at its end (a faster ramp is seen to latch a wrong code) | at most 500 us | 425.6 us | all | extracted | met |
 | Power during integration, transistors | at most 11 uW | 7.63 uW | tt | extracted | met |
 | Power of the routed logic over a 100 us readout frame, clock gated | at most 0.05 uW | 0.031 uW | tt | routed netlist, gate-level activity | met |
 | Calibrated gain error, reference shifted by -9, 0, +9 mV | at most 4% | 2.78% | ss_hot | extracted | met |
