@@ -196,12 +196,12 @@ release of rst). The photocurrent then pulls charge from in, the output rises fr
 level, and you sample the signal level at the end of the integration. The CDS output is the
 difference of the two samples. In low gain gsw stays asserted through the integration.
 
-The gain figures of this datasheet (``channel`` bench) hold rst for at least 4 us, with gsw
-asserted with it and released 2 us before it, and are shown only after exposures within full
-scale. After an exposure far beyond full scale, a reset of a few microseconds is seen to leave
-the reset level hundreds of millivolts low in both gains, and the next frame is then wrong. Hold
-rst and gsw longer after such an exposure. No bench of the project resets the channel after
-one, so this datasheet names no hold time as enough.
+The ``channel`` bench, which gives the gains under Gain accuracy against the capacitor corner,
+holds rst for at least 4 us, with gsw asserted with it and released 2 us before it, and reads
+them only after exposures within full scale. After an exposure far beyond full scale, a reset of
+a few microseconds is seen to leave the reset level hundreds of millivolts low in both gains,
+and the next frame is then wrong. Hold rst and gsw longer after such an exposure. No bench of
+the project measures the reset level after one, so this datasheet names no hold time as enough.
 
 ::
 

@@ -456,7 +456,7 @@ the README gives their figures with the run that made them.
        state, ``trial_phase_margin`` and ``trial_reset_phase_margin``, and the calgain runs at
        both ends of the clock range outside CI (design notes, Clock range).
    * - U1
-     - The datasheet omitted the 100 us ramp that calibration needs and the reset hold after
+     - The datasheet omitted the 100 us ramp that calibration is shown for and the reset hold after
        over-range exposures, and read the test-charge gain as per electron.
      - moderate
      - The datasheet states each condition.
