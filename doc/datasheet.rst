@@ -567,7 +567,9 @@ Layout
 The OTA and the divider are drawn. Each has a layout script (``layout/cinta_ota.py``,
 ``layout/cinta_divider.py``) that ``make gds`` runs, and its own sign-off configuration
 (``signoff/cinta_ota.toml``, ``signoff/cinta_divider.toml``) with DRC in the KLayout and Magic
-decks, LVS and a row on the block alone. The channel's benches simulate their extracted netlists.
+decks, LVS and a row on the block alone. Neither deck reports the kit's rule licon.15 (npc
+0.1 um beyond every poly contact) on these layouts, so ``tests/test_layout_npc.py`` reads it from
+both drawn GDS files, and both meet it. The channel's benches simulate their extracted netlists.
 The injector, comparator and bias are simulated from their schematics.
 
 .. list-table::

@@ -8,7 +8,9 @@ ss_cold added cases R3 to R8, and the logic bench and the channel model added R9
 second release's changes were reviewed in the same way (DR15 to DR18), and a reading of the first
 release's extracted design, benches and model added R11 to R23, and a clean-clone run of the
 second release on a slower machine added T1. A reading of the calibration logic, its benches
-and the whole channel's power added L1 to L7. Each finding below names its
+and the whole channel's power added L1 to L7, a reading of the datasheet added U1, and a
+check of the divider's GDS against the kit's rules in KLayout, outside the sign-off, added K1.
+Each finding below names its
 failing case, its severity, the fix that the design carries, and the bench or run that covers
 it. The figures in the failing cases of DR1 to DR18 are hand calculations from the plan, and
 those of R11 onward come from the runs that they name. The covering rows are judged by ``make test``, and
@@ -461,3 +463,13 @@ the README gives their figures with the run that made them.
      - moderate
      - The datasheet states each condition.
      - No bench. Documents only.
+   * - K1
+     - In the divider's trim switch rows, npc reached 0.09 um beyond the poly licon of the
+       outermost gate contact at each end of a row (six contacts), against the 0.1 um of the
+       kit's rule licon.15. The sign-off's DRC, in the kit's KLayout and Magic decks, passes
+       that drawing.
+     - moderate
+     - The npc over each switch row reaches 0.1 um beyond every gate contact's licon. Only npc
+       changed: the extracted netlist is the same line for line.
+     - ``tests/test_layout_npc.py`` on both drawn layouts, and its planted short npc
+       (``tests/cases/divider_npc_short.patch``), caught at its six contacts.

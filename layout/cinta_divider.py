@@ -559,7 +559,9 @@ def switch_row(drawing, centre_x, bits, facing):
         drawing.box("poly", gx - 0.135, gate_y - 0.165, gx + 0.135, gate_y + 0.165)
         contact(drawing, gx, gate_y)
         pins.append((net, gx, gate_y))
-    drawing.box("npc", edges[0][1] - 0.1, low - 0.55 - 0.185, edges[-1][0] + 0.1, low + 0.185)
+    # one npc over every gate contact, 0.1 beyond each licon (licon.15)
+    first, last = edges[0][1] + 0.075, edges[len(gates) - 1][1] + 0.075
+    drawing.box("npc", first - 0.185, low - 0.55 - 0.185, last + 0.185, low + 0.185)
     extent = (min(edges[0][0], min(x for _, x, _ in pins) - 0.145), max(edges[-1][1], max(x for _, x, _ in pins) + 0.145))
     return pins, extent
 

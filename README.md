@@ -94,7 +94,9 @@ inj, 992 failures) and `clock_gate_enable_held` (the clock gate's enable tied hi
 against the 0.05 uW row).
 
 The drawn blocks have configurations of their own, judged on their extracted layouts in the
-same run. DRC is clean in the KLayout and Magic decks and LVS matches for both.
+same run. DRC is clean in the KLayout and Magic decks and LVS matches for both. Neither deck
+reports the kit's rule licon.15 (npc 0.1 um beyond every poly contact) on these layouts, so
+`tests/test_layout_npc.py` reads it from both drawn GDS files, and both meet it.
 
 | Block and row | Limit | Figure | Status |
 |---|---|---|---|
@@ -154,5 +156,6 @@ make plots      # the layout pictures of the datasheet
 - OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD and Yosys, for the calibration logic.
 - Python 3.11 with numpy, pytest, the klayout module, which draws the layouts, and matplotlib,
   which draws the records and curves (`requirements.txt`).
+- GNU patch, which applies the planted layout fault of `tests/test_layout_npc.py` to a copy.
 
-`.ci/run` installs the Python packages and runs `make test`.
+`.ci/run` installs make, patch and the Python packages, and runs `make test`.
