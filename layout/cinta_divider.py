@@ -552,16 +552,15 @@ def switch_row(drawing, centre_x, bits, facing):
     # Gates 0.43 apart cannot all have contacts in one line, so every other one reaches
     # 0.55 further down and passes between its neighbours' narrow pads.
     low = y1 - 0.335
-    for index, net in enumerate(gates):
-        gx = edges[index][1] + 0.075
+    gate_xs = [edges[index][1] + 0.075 for index in range(len(gates))]
+    for index, (net, gx) in enumerate(zip(gates, gate_xs)):
         gate_y = low - (0.55 if index % 2 else 0)
         drawing.box("poly", gx - 0.075, gate_y, gx + 0.075, y2 + 0.13)
         drawing.box("poly", gx - 0.135, gate_y - 0.165, gx + 0.135, gate_y + 0.165)
         contact(drawing, gx, gate_y)
         pins.append((net, gx, gate_y))
     # one npc over every gate contact, 0.1 beyond each licon (licon.15)
-    first, last = edges[0][1] + 0.075, edges[len(gates) - 1][1] + 0.075
-    drawing.box("npc", first - 0.185, low - 0.55 - 0.185, last + 0.185, low + 0.185)
+    drawing.box("npc", gate_xs[0] - 0.185, low - 0.55 - 0.185, gate_xs[-1] + 0.185, low + 0.185)
     extent = (min(edges[0][0], min(x for _, x, _ in pins) - 0.145), max(edges[-1][1], max(x for _, x, _ in pins) + 0.145))
     return pins, extent
 

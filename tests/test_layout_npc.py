@@ -7,21 +7,16 @@ each layout script draws."""
 
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from test_layout_divider import draw
+
 ROOT = Path(__file__).resolve().parent.parent
 ENCLOSURE = 0.1  # um, licon.15
 LAYERS = {"licon": (66, 44), "poly": (66, 20), "diff": (65, 20), "tap": (65, 44), "npc": (95, 20)}
-
-
-def draw(script, gds):
-    result = subprocess.run([sys.executable, str(script), str(gds)], capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stderr
-    return gds
 
 
 def npc_faults(gds):
